@@ -10,11 +10,11 @@ norvic cmfb: common-mode loop gain at the load gates, loop closed
 .param cancel=1
 
 * the core's blocks, opened at the load-gate node for Tian's injection
-xbias vdd 0 ibias vbp vcm zr norvic_bias
-xgm vdd 0 gp gn outp outn ibias vbp vctl_load norvic_gm
-xcmfb vdd 0 outp outn vcm ibias vctl_amp norvic_cmfb
-xvciip vdd 0 outp outn zr vbp cancel_en norvic_vcii
-xvciin vdd 0 outn outp zr vbp cancel_en norvic_vcii
+xbias vdd 0 ibias ibn ibp vcm norvic_bias
+xgm vdd 0 gp gn outp outn ibn ibp vctl_load norvic_gm
+xcmfb vdd 0 outp outn vcm ibn vctl_amp norvic_cmfb
+xvciip vdd 0 outp outn ibp ibn vcm cancel_en norvic_vcii
+xvciin vdd 0 outn outp ibp ibn vcm cancel_en norvic_vcii
 xtest vdd 0 inp inn gp gn outp outn 0 0 0 0 0 0 comp_q norvic_test
 vinj vctl_load vctl_amp dc 0 ac 1
 iinj 0 vctl_load dc 0 ac 0

@@ -1,10 +1,11 @@
 * norvic core: gain stage, common-mode feedback, load cancellation
+* bias arrives as currents: 50 uA into ibn, 50 uA drawn out of ibp
 
-.subckt norvic_core vdd vss gp gn outp outn vbn vbp vcm zr cancel_en
-xgm vdd vss gp gn outp outn vbn vbp vctl norvic_gm
-xcmfb vdd vss outp outn vcm vbn vctl norvic_cmfb
+.subckt norvic_core vdd vss gp gn outp outn ibn ibp vcm cancel_en
+xgm vdd vss gp gn outp outn ibn ibp vctl norvic_gm
+xcmfb vdd vss outp outn vcm ibn vctl norvic_cmfb
 
 * cross-coupled cancellation cells
-xvciip vdd vss outp outn zr vbp cancel_en norvic_vcii
-xvciin vdd vss outn outp zr vbp cancel_en norvic_vcii
+xvciip vdd vss outp outn ibp ibn vcm cancel_en norvic_vcii
+xvciin vdd vss outn outp ibp ibn vcm cancel_en norvic_vcii
 .ends

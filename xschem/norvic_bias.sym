@@ -20,14 +20,14 @@ T {vss} -55 34 0 0 0.2 0.2 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=ibias dir=in}
 L 4 -80 60 -60 60 {}
 T {ibias} -55 54 0 0 0.2 0.2 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=vbp dir=out}
+B 5 -82.5 77.5 -77.5 82.5 {name=ibn dir=out}
 L 4 -80 80 -60 80 {}
-T {vbp} -55 74 0 0 0.2 0.2 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=vcm dir=out}
+T {ibn} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=ibp dir=out}
 L 4 -80 100 -60 100 {}
-T {vcm} -55 94 0 0 0.2 0.2 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=zr dir=out}
+T {ibp} -55 94 0 0 0.2 0.2 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=vcm dir=out}
 L 4 -80 120 -60 120 {}
-T {zr} -55 114 0 0 0.2 0.2 {}
+T {vcm} -55 114 0 0 0.2 0.2 {}
 T {@symname} 0 145 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -20 0 0 0.25 0.25 {hcenter=true}

@@ -23,7 +23,7 @@ C {lab_pin.sym} -180 -30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} -220 0 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} -180 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -180 0 0 1 {name=l12 lab=vss}
-T {2 mA, 40 fingers of the bias diode,
+T {2 mA, 40 fingers of the nmos unit,
 low vdsat for 0.2 V at slow_cold} -150 10 0 0 0.2 0.2 {}
 T {loads} 300 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -500 0 0 {name=M4 l=0.2u w=56u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -36,8 +36,8 @@ C {lab_pin.sym} 580 -530 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 540 -500 0 0 {name=l18 lab=vbp}
 C {lab_pin.sym} 580 -470 0 1 {name=l19 lab=outn}
 C {lab_pin.sym} 580 -500 0 1 {name=l20 lab=vdd}
-T {fixed part, 28 units of the bias
-reference: pair current and conveyor dc} 320 -440 0 0 0.2 0.2 {}
+T {fixed part, 28 pmos units:
+pair current and conveyor dc} 320 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -300 0 0 {name=M6 l=0.2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -330 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 340 -300 0 0 {name=l22 lab=vctl}
@@ -66,12 +66,25 @@ C {lab_pin.sym} 800 -150 0 1 {name=l34 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 -180 0 0 {name=C2 model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 900 -210 0 1 {name=l35 lab=outn}
 C {lab_pin.sym} 900 -150 0 1 {name=l36 lab=vss}
+T {references} -260 140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 260 0 0 {name=M8 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 230 0 1 {name=l37 lab=vbn}
+C {lab_pin.sym} -220 260 0 0 {name=l38 lab=vbn}
+C {lab_pin.sym} -180 290 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} -180 260 0 1 {name=l40 lab=vss}
+T {nmos unit, 50 uA fed in at vbn} -150 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 260 0 0 {name=M9 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 230 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 140 260 0 0 {name=l42 lab=vbp}
+C {lab_pin.sym} 180 290 0 1 {name=l43 lab=vbp}
+C {lab_pin.sym} 180 260 0 1 {name=l44 lab=vdd}
+T {pmos unit, 50 uA drawn out at vbp} 210 270 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -570 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -540 0 0 {name=p3 lab=gp}
 C {ipin.sym} -600 -510 0 0 {name=p4 lab=gn}
 C {opin.sym} -600 -480 0 0 {name=p5 lab=outp}
 C {opin.sym} -600 -450 0 0 {name=p6 lab=outn}
-C {ipin.sym} -600 -420 0 0 {name=p7 lab=vbn}
-C {ipin.sym} -600 -390 0 0 {name=p8 lab=vbp}
+C {iopin.sym} -600 -420 0 0 {name=p7 lab=vbn}
+C {iopin.sym} -600 -390 0 0 {name=p8 lab=vbp}
 C {ipin.sym} -600 -360 0 0 {name=p9 lab=vctl}

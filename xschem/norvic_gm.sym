@@ -29,10 +29,10 @@ T {outp} -55 94 0 0 0.2 0.2 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=outn dir=out}
 L 4 -80 120 -60 120 {}
 T {outn} -55 114 0 0 0.2 0.2 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=vbn dir=in}
+B 5 -82.5 137.5 -77.5 142.5 {name=vbn dir=inout}
 L 4 -80 140 -60 140 {}
 T {vbn} -55 134 0 0 0.2 0.2 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=vbp dir=in}
+B 5 -82.5 157.5 -77.5 162.5 {name=vbp dir=inout}
 L 4 -80 160 -60 160 {}
 T {vbp} -55 154 0 0 0.2 0.2 {}
 B 5 -82.5 177.5 -77.5 182.5 {name=vctl dir=in}

@@ -88,10 +88,29 @@ C {lab_pin.sym} 1000 -150 0 1 {name=l39 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1100 -180 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1100 -210 0 1 {name=l40 lab=x}
 C {lab_pin.sym} 1100 -150 0 1 {name=l41 lab=vss}
+T {z reference} -260 200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 300 0 0 {name=M8 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 270 0 1 {name=l90 lab=vdd}
+C {lab_pin.sym} -220 300 0 0 {name=l91 lab=vbp}
+C {lab_pin.sym} -180 330 0 1 {name=l92 lab=zr}
+C {lab_pin.sym} -180 300 0 1 {name=l93 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 420 0 0 {name=M9 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 390 0 1 {name=l94 lab=zr}
+C {lab_pin.sym} -220 420 0 0 {name=l95 lab=zr}
+C {lab_pin.sym} -180 450 0 1 {name=l96 lab=xr}
+C {lab_pin.sym} -180 420 0 1 {name=l97 lab=vss}
+T {replica of one follower finger} -150 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 540 0 0 {name=R5 w=2e-6 l=26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 510 0 1 {name=l98 lab=xr}
+C {lab_pin.sym} 0 570 0 1 {name=l99 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 200 420 0 0 {name=C6 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 390 0 1 {name=l100 lab=zr}
+C {lab_pin.sym} 200 450 0 1 {name=l101 lab=vss}
 C {iopin.sym} -600 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -570 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -540 0 0 {name=p3 lab=n}
 C {iopin.sym} -600 -510 0 0 {name=p4 lab=nb}
-C {ipin.sym} -600 -480 0 0 {name=p5 lab=zr}
-C {ipin.sym} -600 -450 0 0 {name=p6 lab=vbp}
-C {ipin.sym} -600 -420 0 0 {name=p7 lab=cancel_en}
+C {ipin.sym} -600 -480 0 0 {name=p5 lab=vbp}
+C {ipin.sym} -600 -450 0 0 {name=p6 lab=vbn}
+C {ipin.sym} -600 -420 0 0 {name=p7 lab=vcm}
+C {ipin.sym} -600 -390 0 0 {name=p8 lab=cancel_en}

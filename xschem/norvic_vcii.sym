@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 0 60 0 {}
-L 4 -60 160 60 160 {}
-L 4 -60 0 -60 160 {}
-L 4 60 0 60 160 {}
+L 4 -60 180 60 180 {}
+L 4 -60 0 -60 180 {}
+L 4 60 0 60 180 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=vdd dir=inout}
 L 4 -80 20 -60 20 {}
 T {vdd} -55 14 0 0 0.2 0.2 {}
@@ -23,14 +23,17 @@ T {n} -55 54 0 0 0.2 0.2 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=nb dir=inout}
 L 4 -80 80 -60 80 {}
 T {nb} -55 74 0 0 0.2 0.2 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=zr dir=in}
+B 5 -82.5 97.5 -77.5 102.5 {name=vbp dir=in}
 L 4 -80 100 -60 100 {}
-T {zr} -55 94 0 0 0.2 0.2 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=vbp dir=in}
+T {vbp} -55 94 0 0 0.2 0.2 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=vbn dir=in}
 L 4 -80 120 -60 120 {}
-T {vbp} -55 114 0 0 0.2 0.2 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=cancel_en dir=in}
+T {vbn} -55 114 0 0 0.2 0.2 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=vcm dir=in}
 L 4 -80 140 -60 140 {}
-T {cancel_en} -55 134 0 0 0.2 0.2 {}
-T {@symname} 0 165 0 0 0.25 0.25 {hcenter=true}
+T {vcm} -55 134 0 0 0.2 0.2 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=cancel_en dir=in}
+L 4 -80 160 -60 160 {}
+T {cancel_en} -55 154 0 0 0.2 0.2 {}
+T {@symname} 0 185 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -20 0 0 0.25 0.25 {hcenter=true}
