@@ -34,12 +34,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
-ac dec 20 10meg 1g
+ac dec 20 10meg 6g
 wrdata cancel_on.dat v(outp) v(outn)
 
 alterparam cancel=0
 reset
-ac dec 20 10meg 1g
+ac dec 20 10meg 6g
 wrdata cancel_off.dat v(outp) v(outn)
 .endc
 .end

@@ -296,28 +296,44 @@ def run_loopgain(args):
 
 # cancellation
 
-def capacitance_per_side(frequency, v_outp, v_outn, at):
+def capacitance_per_side(frequency, v_outp, v_outn):
     if frequency[0] <= 0:
         raise MeasureError("frequencies must be positive")
-    if not frequency[0] <= at <= frequency[-1]:
-        raise MeasureError(f"sweep {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not hold {at:.4g} Hz")
     difference = v_outp - v_outn
     if np.any(difference == 0):
         raise MeasureError("differential output is zero")
     admittance = 2.0 / difference
-    capacitance = admittance.imag / (2 * np.pi * frequency)
-    return log_interp(at, frequency, capacitance)
+    return admittance.imag / (2 * np.pi * frequency)
+
+
+def covers(frequency, low, high):
+    if not frequency[0] <= low <= high <= frequency[-1]:
+        raise MeasureError(f"sweep {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not hold {low:.4g} to {high:.4g} Hz")
+
+
+def measure_cancel(frequency, c_on, c_off, at, low, high):
+    covers(frequency, low, high)
+    covers(frequency, at, at)
+    band = (frequency >= low) & (frequency <= high)
+    if np.any(c_off[band] <= 0):
+        worst = frequency[band][np.argmin(c_off[band])]
+        raise MeasureError(f"capacitance with cancellation off is not positive at {worst:.4g} Hz")
+    ratio = (c_off - c_on) / c_off
+    worst = np.argmax(np.where(band, ratio, -np.inf))
+    return {"ratio": ratio[worst], "ratio_freq_mhz": frequency[worst] / 1e6,
+            "ratio_at_mhz": log_interp(at, frequency, ratio),
+            "c_on_ff": log_interp(at, frequency, c_on) * 1e15,
+            "c_off_ff": log_interp(at, frequency, c_off) * 1e15}
 
 
 def run_cancel(args):
-    result = {}
-    for name, path in (("on", args.on), ("off", args.off)):
-        frequency, (v_outp, v_outn) = read_wrdata(path, ["v(outp)", "v(outn)"], complex_values=True)
-        result[name] = capacitance_per_side(frequency, v_outp, v_outn, args.freq)
-    if result["off"] <= 0:
-        raise MeasureError(f"capacitance with cancellation off is {result['off'] * 1e15:.4g} fF, not positive")
-    return {"c_on_ff": result["on"] * 1e15, "c_off_ff": result["off"] * 1e15,
-            "ratio": (result["off"] - result["on"]) / result["off"]}
+    frequency, (on_p, on_n) = read_wrdata(args.on, ["v(outp)", "v(outn)"], complex_values=True)
+    off_frequency, (off_p, off_n) = read_wrdata(args.off, ["v(outp)", "v(outn)"], complex_values=True)
+    if len(frequency) != len(off_frequency) or np.any(frequency != off_frequency):
+        raise MeasureError("the two runs have different frequency points")
+    c_on = capacitance_per_side(frequency, on_p, on_n)
+    c_off = capacitance_per_side(frequency, off_p, off_n)
+    return measure_cancel(frequency, c_on, c_off, args.freq, args.low, args.high)
 
 
 # command line
@@ -404,13 +420,15 @@ outn) with the input at rest, and each file holds frequency, v(outp), v(outn):
   .control
   set wr_singlescale
   set wr_vecnames
-  ac dec 20 10meg 1g
+  ac dec 20 10meg 6g
   wrdata cancel_on.txt v(outp) v(outn)
   .endc
 
 Y = 2/(v(outp) - v(outn)) is the admittance per side and
-C = Im(Y)/(2*pi*f), taken at 100 MHz (--freq) by interpolation in log
-frequency. ratio = (c_off - c_on)/c_off.
+C = Im(Y)/(2*pi*f) at each point. ratio = (c_off - c_on)/c_off is the
+worst (largest) from 20 MHz to 5 GHz (--low, --high), with its frequency.
+ratio_at_mhz, c_on_ff and c_off_ff are taken at 100 MHz (--freq) by
+interpolation in log frequency. Both runs must share their frequencies.
 """
 
 
@@ -461,7 +479,9 @@ def build_parser():
     cancel = command("cancel", CANCEL_HELP)
     cancel.add_argument("--on", required=True, help="run with cancellation on")
     cancel.add_argument("--off", required=True, help="run with cancellation off")
-    cancel.add_argument("--freq", type=float, default=100e6, help="frequency, Hz (default 100e6)")
+    cancel.add_argument("--freq", type=float, default=100e6, help="spot frequency, Hz (default 100e6)")
+    cancel.add_argument("--low", type=float, default=20e6, help="band start, Hz (default 20e6)")
+    cancel.add_argument("--high", type=float, default=5e9, help="band end, Hz (default 5e9)")
     cancel.set_defaults(run=run_cancel)
     return parser
 

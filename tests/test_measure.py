@@ -376,30 +376,79 @@ def test_loopgain_positive_feedback_fails(tmp_path):
 
 # cancellation
 
-CANCEL_FREQUENCY = np.logspace(7, 9, 41)
+CANCEL_FREQUENCY = np.logspace(7, 10, 61)
 
 
-def antiphase(capacitance, conductance=2e-4):
-    admittance = conductance + 2j * np.pi * CANCEL_FREQUENCY * capacitance
+def antiphase(capacitance, conductance=2e-4, frequency=CANCEL_FREQUENCY):
+    admittance = conductance + 2j * np.pi * frequency * capacitance
     return {"v(outp)": 1 / admittance, "v(outn)": -1 / admittance}
+
+
+def dip(depth, centre, frequency=CANCEL_FREQUENCY):
+    return depth * np.exp(-np.log10(frequency / centre) ** 2 / 0.02)
+
+
+def cancel_files(tmp_path, c_on, c_off=240e-15):
+    on = write_wrdata(tmp_path / "on.txt", "frequency", CANCEL_FREQUENCY, antiphase(c_on))
+    off = write_wrdata(tmp_path / "off.txt", "frequency", CANCEL_FREQUENCY, antiphase(c_off))
+    return on, off
 
 
 @pytest.mark.parametrize("c_on, ratio", [(60e-15, 0.75), (-24e-15, 1.1)])
 def test_cancel_known_capacitor(tmp_path, c_on, ratio):
-    on = write_wrdata(tmp_path / "on.txt", "frequency", CANCEL_FREQUENCY, antiphase(c_on))
-    off = write_wrdata(tmp_path / "off.txt", "frequency", CANCEL_FREQUENCY, antiphase(240e-15))
+    on, off = cancel_files(tmp_path, c_on)
     code, figures, _ = run("cancel", "--on", on, "--off", off)
     assert code == 0
     assert figures["c_on_ff"] == pytest.approx(c_on * 1e15, rel=1e-5)
     assert figures["c_off_ff"] == pytest.approx(240, rel=1e-5)
     assert figures["ratio"] == pytest.approx(ratio, rel=1e-5)
+    assert figures["ratio_at_mhz"] == pytest.approx(ratio, rel=1e-5)
 
 
-def test_cancel_sweep_below_100mhz_fails(tmp_path):
-    keep = CANCEL_FREQUENCY < 9e7
+def test_cancel_ratio_peaking_in_band(tmp_path):
+    # 60 fF left at 100 MHz, only 20 fF near 1 GHz
+    on, off = cancel_files(tmp_path, 60e-15 - dip(40e-15, 1e9))
+    code, figures, _ = run("cancel", "--on", on, "--off", off)
+    assert code == 0
+    assert figures["ratio_at_mhz"] == pytest.approx(0.75, abs=1e-3)
+    assert figures["ratio"] == pytest.approx(220 / 240, abs=2e-3)
+    assert figures["ratio_freq_mhz"] == pytest.approx(1000, rel=0.07)
+
+
+@pytest.mark.parametrize("low_depth, high_depth, worst_mhz", [(40e-15, 20e-15, 316), (20e-15, 40e-15, 3162)])
+def test_cancel_worst_of_two_dips(tmp_path, low_depth, high_depth, worst_mhz):
+    on, off = cancel_files(tmp_path, 60e-15 - dip(low_depth, 10 ** 8.5) - dip(high_depth, 10 ** 9.5))
+    code, figures, _ = run("cancel", "--on", on, "--off", off)
+    assert code == 0
+    assert figures["ratio"] == pytest.approx(220 / 240, abs=2e-3)
+    assert figures["ratio_freq_mhz"] == pytest.approx(worst_mhz, rel=0.07)
+
+
+def test_cancel_dip_outside_band_ignored(tmp_path):
+    on, off = cancel_files(tmp_path, 60e-15 - dip(40e-15, 8e9))
+    code, figures, _ = run("cancel", "--on", on, "--off", off)
+    assert code == 0
+    assert figures["ratio"] < 0.8
+
+
+def test_cancel_sweep_short_of_band_fails(tmp_path):
+    keep = CANCEL_FREQUENCY < 3e9
+    values = {name: v[keep] for name, v in antiphase(60e-15).items()}
+    on = write_wrdata(tmp_path / "on.txt", "frequency", CANCEL_FREQUENCY[keep], values)
+    off = write_wrdata(tmp_path / "off.txt", "frequency", CANCEL_FREQUENCY[keep], {n: v[keep] for n, v in antiphase(240e-15).items()})
+    assert_fails("cancel", "--on", on, "--off", off)
+
+
+def test_cancel_different_grids_fail(tmp_path):
+    keep = CANCEL_FREQUENCY < 6e9
     values = {name: v[keep] for name, v in antiphase(60e-15).items()}
     on = write_wrdata(tmp_path / "on.txt", "frequency", CANCEL_FREQUENCY[keep], values)
     off = write_wrdata(tmp_path / "off.txt", "frequency", CANCEL_FREQUENCY, antiphase(240e-15))
+    assert_fails("cancel", "--on", on, "--off", off)
+
+
+def test_cancel_negative_off_capacitance_fails(tmp_path):
+    on, off = cancel_files(tmp_path, 60e-15, -10e-15)
     assert_fails("cancel", "--on", on, "--off", off)
 
 

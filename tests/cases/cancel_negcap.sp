@@ -17,19 +17,19 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-ac dec 20 10meg 1g
+ac dec 20 10meg 6g
 wrdata cancel_off.txt v(outp) v(outn)
 
 * cancels 1.1 times the node capacitance
 alter cnegp -264f
 alter cnegn -264f
-ac dec 20 10meg 1g
+ac dec 20 10meg 6g
 wrdata cancel_over.txt v(outp) v(outn)
 
 * cancels half of it
 alter cnegp -120f
 alter cnegn -120f
-ac dec 20 10meg 1g
+ac dec 20 10meg 6g
 wrdata cancel_half.txt v(outp) v(outn)
 .endc
 .end
