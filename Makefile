@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist signoff test clean schematics
+.PHONY: all netlist signoff test clean schematics crossings
 
 all: netlist rtl
 
@@ -32,3 +32,8 @@ test:
 # the test-block schematics are typed out by the scripts in xschem/typed
 schematics:
 	cd xschem/typed && for cell in ladder mux comp; do python3 $$cell.py ..; done
+
+# crossings beyond the locked corners, run once outside CI
+CROSSINGS := ss_bcs,ff_wcs,tt_low_hot,ss_high_cold
+crossings: all
+	signoff sim benches/crossings.toml ac cmfb cancel startup gaincheck --corner $(CROSSINGS) --samples 0 --out build/crossings

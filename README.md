@@ -67,6 +67,12 @@ Run the project's own tests (measurement scripts, known-answer decks):
 
 `bash .ci/run` does both from a clean build, after installing the packages it uses, and prints signoff/pending. The tools it expects on the machine are ngspice 45, xschem, Icarus Verilog 13 and the IHP SG13G2 kit under $PDK_ROOT. On a clean clone with 8 cores the whole run took 4 minutes 27 seconds of wall time (30 minutes of CPU), of which the sign-off run was 4 minutes.
 
+## Checks
+
+Every check of the sign-off is made by `signoff` and none is repeated by the project. The project's own tests cover only what it measures itself: the post scripts of the benches (benches/measure.py) and the known-answer decks in tests/cases.
+
+The layout rules that matter most for this stage, the 20 um limit from any N+ area to a substrate tie (LU.b) and the wider spacing beside wide lines on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), are held in the kit's KLayout DRC deck, which signoff's drc check runs on a drawn block. LU.b is in the deck's latch-up table, and the wide-line rules are in its metal tables, TM2.bR among the deck's recommended rules. The project therefore writes no rule measurement of its own, since it would only repeat a check that signoff makes. The core is to be drawn so that these rules hold by construction, with substrate ties beside every NMOS row and no TopMetal2. It is not drawn yet, so none of these rules has been judged on it.
+
 ## Files
 
 | Folder | Contents |
