@@ -11,6 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 all: netlist rtl
 
 include rtl/rtl.mk
+include benches/gaincheck.mk
 
 netlist: $(NETLISTS)
 

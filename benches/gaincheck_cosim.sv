@@ -4,7 +4,7 @@
 // one vector each way keeps that order whatever order the ports get.
 module gaincheck_cosim (
   input  logic [1:0]  pins_in,
-  output logic [11:0] pins_out
+  output logic [18:0] pins_out
 );
 
   logic       clk = 1'b0;
@@ -22,11 +22,9 @@ module gaincheck_cosim (
   logic [1:0] mux_sel;
   logic       comp_clk;
 
-  logic       check1_done;
-  logic       check1_pass;
-  logic       check2_done;
-  logic       check2_pass;
-  logic       finished;
+  logic [3:0] ended;
+  logic [3:0] done;
+  logic [3:0] pass;
 
   // 100 MHz test clock
   always #5 clk = ~clk;
@@ -35,7 +33,7 @@ module gaincheck_cosim (
   assign comp_q = pins_in[0];
 
   assign pins_out = {cancel_en, tst_en, tst_pol, tst_hold, mux_sel[1], mux_sel[0], comp_clk,
-                     check1_done, check1_pass, check2_done, check2_pass, finished};
+                     ended, done, pass};
 
   norvic_ctrl controller (
     .clk       (clk),
@@ -53,16 +51,14 @@ module gaincheck_cosim (
   );
 
   gaincheck_tester tester (
-    .clk         (clk),
-    .rst_n       (rst_n),
-    .sdo         (sdo),
-    .sdi         (sdi),
-    .sen         (sen),
-    .check1_done (check1_done),
-    .check1_pass (check1_pass),
-    .check2_done (check2_done),
-    .check2_pass (check2_pass),
-    .finished    (finished)
+    .clk   (clk),
+    .rst_n (rst_n),
+    .sdo   (sdo),
+    .sdi   (sdi),
+    .sen   (sen),
+    .ended (ended),
+    .done  (done),
+    .pass  (pass)
   );
 
 endmodule
