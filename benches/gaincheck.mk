@@ -11,9 +11,9 @@ gaincheck_yield: netlist rtl
 	@rm -rf $(YIELD_BUILD)
 	@mkdir -p $(YIELD_BUILD)/logs
 	@for corner in $(YIELD_CORNERS); do \
-	  signoff sim signoff/gaincheck_yield.toml gaincheck --corner $$corner --samples $(YIELD_SAMPLES) \
+	  signoff sim benches/gaincheck_yield.toml gaincheck --corner $$corner --samples $(YIELD_SAMPLES) \
 	    -j $(YIELD_JOBS) --out $(YIELD_BUILD)/$$corner > $(YIELD_BUILD)/logs/$$corner.log 2>&1; \
-	  signoff sim signoff/gaincheck_yield.toml comp_offset --corner $$corner --samples $(YIELD_SAMPLES) \
+	  signoff sim benches/gaincheck_yield.toml comp_offset --corner $$corner --samples $(YIELD_SAMPLES) \
 	    -j $(YIELD_JOBS) --out $(YIELD_BUILD)/$$corner-comp > $(YIELD_BUILD)/logs/$$corner-comp.log 2>&1; \
 	  test -d $(YIELD_BUILD)/$$corner/spec/gaincheck || exit 1; \
 	done
