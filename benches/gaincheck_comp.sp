@@ -20,8 +20,11 @@ vref_hi ref_hi 0 {(0.75 + threshold/2)*vdd}
 vref_lo ref_lo 0 {(0.75 - threshold/2)*vdd}
 
 * channel at an output-like level, stepped by the threshold plus the trial
-* with the polarity flip
+* with the polarity flip. it is fed through 1 kohm, about the mux switch,
+* because the systematic offset depends on that impedance (3.5 mV from an
+* ideal source at typ, 0.3 mV through 1 kohm)
 vchan drive 0 pwl(0 {level*vdd} 111n {level*vdd} 112n {level*vdd + threshold*vdd + trial})
+rchan drive chan 1k
 
 * check sequence of the controller at 100 MHz
 vtst_en tst_en 0 pwl(0 0 20n 0 20.05n {vdd})
@@ -29,7 +32,6 @@ vtst_hold tst_hold 0 pwl(0 0 100n 0 100.05n {vdd})
 vtst_pol tst_pol 0 pwl(0 0 110n 0 110.05n {vdd})
 vcomp_clk comp_clk 0 pwl(0 0 190n 0 190.05n {vdd} 200n {vdd} 200.05n 0)
 
-rchan drive chan 1k
 xcomp vdd 0 chan cm ref_hi ref_lo tst_en tst_pol tst_hold comp_clk comp_q norvic_comp
 cq comp_q 0 5f
 

@@ -136,9 +136,9 @@ C {lab_pin.sym} 120 1170 2 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1140 2 0 {name=l34 sig_type=std_logic lab=vss}
 T {long, about 30 ua in test mode} 40 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1140 0 0 {name=M6
-l=0.6u
-w=8u
-ng=2
+l=1.2u
+w=16u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -147,11 +147,11 @@ C {lab_pin.sym} 420 1110 2 0 {name=l35 sig_type=std_logic lab=drain_a}
 C {lab_pin.sym} 380 1140 0 0 {name=l36 sig_type=std_logic lab=sig}
 C {lab_pin.sym} 420 1170 2 0 {name=l37 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 1140 2 0 {name=l38 sig_type=std_logic lab=vss}
-T {4.8 um2, 2.5 mv pair sigma} 340 1190 0 0 0.2 0.2 {}
+T {19.2 um2, 1.3 mv pair sigma} 340 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1140 0 0 {name=M7
-l=0.6u
-w=8u
-ng=2
+l=1.2u
+w=16u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -160,11 +160,11 @@ C {lab_pin.sym} 720 1110 2 0 {name=l39 sig_type=std_logic lab=drain_b}
 C {lab_pin.sym} 680 1140 0 0 {name=l40 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 720 1170 2 0 {name=l41 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 720 1140 2 0 {name=l42 sig_type=std_logic lab=vss}
-T {4.8 um2, 2.5 mv pair sigma} 640 1190 0 0 0.2 0.2 {}
+T {19.2 um2, 1.3 mv pair sigma} 640 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1140 0 0 {name=M8
-l=0.5u
-w=4u
-ng=2
+l=1u
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -173,11 +173,11 @@ C {lab_pin.sym} 1020 1110 2 0 {name=l43 sig_type=std_logic lab=out_a}
 C {lab_pin.sym} 980 1140 0 0 {name=l44 sig_type=std_logic lab=out_b}
 C {lab_pin.sym} 1020 1170 2 0 {name=l45 sig_type=std_logic lab=drain_a}
 C {lab_pin.sym} 1020 1140 2 0 {name=l46 sig_type=std_logic lab=vss}
-T {latch, sized for offset} 940 1190 0 0 0.2 0.2 {}
+T {latch, 8 um2 for offset} 940 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 1400 0 0 {name=M9
-l=0.5u
-w=4u
-ng=2
+l=1u
+w=8u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -187,9 +187,9 @@ C {lab_pin.sym} 80 1400 0 0 {name=l48 sig_type=std_logic lab=out_a}
 C {lab_pin.sym} 120 1430 2 0 {name=l49 sig_type=std_logic lab=drain_b}
 C {lab_pin.sym} 120 1400 2 0 {name=l50 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=M10
-l=0.5u
-w=4u
-ng=2
+l=1u
+w=8u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -198,11 +198,11 @@ C {lab_pin.sym} 420 1370 2 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 1400 0 0 {name=l52 sig_type=std_logic lab=out_b}
 C {lab_pin.sym} 420 1430 2 0 {name=l53 sig_type=std_logic lab=out_a}
 C {lab_pin.sym} 420 1400 2 0 {name=l54 sig_type=std_logic lab=vdd}
-T {latch, sized for offset} 340 1450 0 0 0.2 0.2 {}
+T {latch, 8 um2 for offset} 340 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1400 0 0 {name=M11
-l=0.5u
-w=4u
-ng=2
+l=1u
+w=8u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
