@@ -22,7 +22,7 @@ vref_lo ref_lo 0 {(0.75 - threshold/2)*vdd}
 * channel at an output-like level, stepped by the threshold plus the trial
 * with the polarity flip. it is fed through 1 kohm, about the mux switch,
 * because the systematic offset depends on that impedance (3.5 mV from an
-* ideal source at typ, 0.3 mV through 1 kohm)
+* ideal source and 0.3 mV through 1 kohm at typ, with the first sizes)
 vchan drive 0 pwl(0 {level*vdd} 111n {level*vdd} 112n {level*vdd + threshold*vdd + trial})
 rchan drive chan 1k
 

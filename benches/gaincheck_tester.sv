@@ -51,8 +51,8 @@ module gaincheck_tester #(
     logic finished;
     logic decision;
 
-    sdi  = 1'b0;
-    sen  = 1'b0;
+    sdi   = 1'b0;
+    sen   = 1'b0;
     ended = '0;
     done  = '0;
     pass  = '0;

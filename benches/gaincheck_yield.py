@@ -57,7 +57,9 @@ def main():
             gains.append(found["gain_db"])
 
         def listed(seeds):
-            return f"{len(seeds)}" + (f" (seeds {', '.join(seeds)})" if seeds else "")
+            if not seeds:
+                return "0"
+            return f"{len(seeds)} (seed{'s' if len(seeds) > 1 else ''} {', '.join(seeds)})"
 
         gain = f"{min(gains):.2f} to {max(gains):.2f}" if gains else "none"
         if len(offsets) > 1:

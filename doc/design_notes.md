@@ -30,4 +30,50 @@ At slow_cold every bench that holds the test block found its operating point onl
 
 The StrongARM first had a tail switch clocked by comp_clk. When the tail turned on it pulled about 350 mV of charge off the floating top plates of the sampling capacitors, and the two bottom plates recovered at different speeds (one is driven from outp, the other from a ladder tap). A differential error of 14 to 20 mV resulted, so an 8 dB stand-in amplifier and the unity-gain channel both read as a pass in scratch runs with a behavioural stand-in for the amplifier. The tail is now a long NMOS (1 um by 4 um) enabled by tst_en, so it draws about 30 uA in test mode and nothing in data mode, and comp_clk drives only the precharge devices. The input pair's gate capacitance then attenuates the plate change to about 0.81 on both sides alike, so the threshold does not move. In the same scratch runs (tt at 1.2 V and 25 C, ss at 1.08 V and -40 C, ff at 1.32 V and -40 C) a 12 dB stand-in passed with 17 to 20 mV of margin, an 8 dB one failed with about 5 mV, and the unity-gain channel failed with 27 to 31 mV.
 
-The comparator's offset sigma over 27 mismatch samples at tt is 3.4 mV, above the 3 mV that the gain-check budget allots to it. Larger latch and precharge devices are the likely fix and have not been tried.
+## Gain check blind to its own threshold
+
+The first gain-check bench ran channel 01 (must pass) and channel 10 (must fail). Both answers stay right for any threshold between 0 dB and the part's gain, so a reference step built at half size, which puts the threshold at 3 dB, still gave 0 errors at every corner. The bench now runs four checks in one transient with the controller in co-simulation:
+
+| Check | Channel | Load across the outputs | Right answer |
+|---|---|---|---|
+| 1 | 01 | none | pass |
+| 2 | 10 | 2 kohm calibration load | fail |
+| 3 | 01 | set for 10 dB | pass |
+| 4 | 01 | set for 8 dB | fail |
+
+The differential gain is measured in each check from outp, outn and the gate nodes just before tst_hold and just before comp_clk. Because A = gm (Rout || R/2), the open gain and the gain under the calibration load give the resistor for any lower target. The load is a bench resistor (rgain), never a device of the IP. d_cosim runs only in the first analysis of a deck, so the load is changed with alter at a `stop when` breakpoint after each check has ended (the tester raises one ended flag per check) and the transient continues with `resume`. errors counts every wrong or missing decision and every lowered gain more than 0.5 dB from its target.
+
+The figures below come from `signoff sim signoff/norvic.toml gaincheck --corner CORNER -j 2 --out build/sim-gaincheck-CORNER` on the schematic, with the comparator sizes of the offset entry below.
+
+| Corner | Open gain (dB) | 10 dB check (dB) | 8 dB check (dB) | Decisions, checks 1 to 4 | errors |
+|---|---|---|---|---|---|
+| typ | 12.88 | 10.00 | 7.99 | pass, fail, pass, fail | 0 |
+| slow_hot | 12.11 | 10.00 | 7.99 | pass, fail, pass, pass | 1 |
+| slow_cold | 12.89 | 9.99 | 7.99 | pass, fail, pass, fail | 0 |
+| fast_cold | 12.97 | 10.00 | 7.99 | pass, fail, pass, fail | 0 |
+| fast_hot | 10.88 | 10.00 | 8.00 | pass, fail, pass, fail | 0 |
+
+A scratch copy of the design with the reference step built at half size (ladder R3 and R6 shortened to 1.31 um, R2 and R7 lengthened by 5.42 um so the other taps stay put) gave errors = 1 at all five corners, with the first comparator sizes and with the present ones, each time from the 8 dB check passing.
+
+## 8 dB part passing at slow_hot
+
+At slow_hot the 8 dB check passes. The comparator samples outp alone, so it takes any common-mode move of the outputs between the two samples as gain. Eight test-clock cycles after the inputs switch to the ladder taps, and again eight cycles after tst_pol flips, the output common mode is still settling (the test inputs sit at 0.75 vdd against 0.9 V in data mode, and the polarity flip kicks it). In the 8 dB check outp moved by 53.6 mV and outn by -35.6 mV, so the common mode rose by 9.0 mV between the samples, and the comparator's input at the decision was +2.1 mV where it should have been negative. A scratch copy of the controller with SETTLE_CYCLES raised to 16 gave outputs that moved by 71.7 and -71.2 mV in the open check, comparator inputs of +4.0 mV in the 10 dB check and -3.3 mV in the 8 dB check, and errors = 0 at slow_hot (scratch ngspice run of the bench's deck, 3.5 us transient). The fix lies in the controller's settle time or in faster common-mode settling of the core. Neither is part of the test block, so the gain_check row still fails at slow_hot. A longer settle time also needs a longer transient than the bench's 2.3 us.
+
+## Threshold step 6% short
+
+The ladder's reference span (ref_hi minus ref_lo) is 53.1 mV at typ against the 56.4 mV meant, and 5 to 6% short at every corner (47.6 mV at slow_hot, 59.0 mV at fast_cold), while the input span is within 1.3% of vdd/60. The threshold therefore sits near 8.5 dB, not 9 dB. The ratio of R3 to R4 comes out at 1.66 against the 1.82 meant, so the short rppd pieces do not follow the head resistance assumed in the ladder's generator. The 10 dB and 8 dB checks still fall on the right sides at four corners, with the comparator's input at +3.9 and -3.5 mV at typ, because a systematic offset from the sampling instant of about 2 mV (against a pass) makes up much of it. The span is set in xschem/typed/ladder.py and has not been changed here. These figures come from scratch ngspice runs of the bench's deck with the inner nodes saved.
+
+## Comparator offset sigma of 3.9 mV
+
+The comparator's offset is measured by benches/gaincheck_comp.sp, which runs the cell alone through the controller's sequence and bisects the channel's step around the threshold step (10 steps from plus and minus 20 mV). Over 30 fixed-seed mismatch samples at typ the first sizes (input pair 8 um by 0.6 um, latch 4 um by 0.5 um, both with ng=2) gave 3.87 mV of sigma and 0.09 mV of mean, above the 3 mV that the gain-check budget allots to the comparator. The input pair is now 16 um by 1.2 um and the NMOS and PMOS latch devices 8 um by 1 um, all with ng=4, which gave 2.80 mV of sigma over the same seeds. The four-check bench then gave the decisions of the table above at every corner.
+
+`make gaincheck_yield` runs the four-check bench and the offset bench over 30 fixed-seed mismatch samples at typ and fast_hot (`signoff sim benches/gaincheck_yield.toml BENCH --corner CORNER --samples 30 -j 2`) and prints the counts. A false fail is a sample in which channel 01 fails or channel 10 passes, as a production test would reject that part.
+
+The result of `make gaincheck_yield` with the present sizes (seeds 1 to 30) follows.
+
+| Corner | False fails | 10 dB check failed | 8 dB check passed | Open gain (dB) | Comparator offset sigma (mV) |
+|---|---|---|---|---|---|
+| typ | 0 | 0 | 1 (seed 5) | 12.44 to 13.31 | 2.80 |
+| fast_hot | 0 | 0 | 5 (seeds 1, 18, 21, 25, 29) | 10.54 to 11.12 | 3.08 |
+
+No sample failed a good part. The 8 dB parts that pass mark the check's resolution, because the 1 dB between 8 dB and the threshold is only about 2 sigma of the comparator's offset. At fast_hot the offset sigma is still above its 3 mV share.
