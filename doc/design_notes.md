@@ -41,7 +41,7 @@ The first gain-check bench ran channel 01 (must pass) and channel 10 (must fail)
 | 3 | 01 | set for 10 dB | pass |
 | 4 | 01 | set for 8 dB | fail |
 
-The differential gain is measured in each check from outp, outn and the gate nodes just before tst_hold and just before comp_clk. Because A = gm (Rout || R/2), the open gain and the gain under the calibration load give the resistor for any lower target. The load is a bench resistor (rgain), never a device of the IP. d_cosim runs only in the first analysis of a deck, so the load is changed with alter at a `stop when` breakpoint after each check has ended (the tester raises one ended flag per check) and the transient continues with `resume`. errors counts every wrong or missing decision and every lowered gain more than 0.5 dB from its target.
+The differential gain is measured in each check from outp, outn and the gate nodes just before tst_hold and just before comp_clk. Because A = gm (Rout || R/2), the open gain and the gain under the calibration load give the resistor for any lower target. The load is a bench resistor (rgain), never a device of the IP. d_cosim runs only in the first analysis of a deck, so the load is changed with alter at a `stop when` breakpoint after each check has ended (the tester raises one ended flag per check) and the transient continues with `resume`. The printed errors figure counts every wrong or missing decision and every lowered gain more than 0.5 dB from its target.
 
 The figures below come from `signoff sim signoff/norvic.toml gaincheck --corner CORNER -j 2 --out build/sim-gaincheck-CORNER` on the schematic, with the comparator sizes of the offset entry below.
 
