@@ -10,9 +10,9 @@ norvic cmfb: common-mode loop gain at the load gates, loop closed
 .param cancel=1
 
 * the core's blocks, opened at the load-gate node for Tian's injection
-xbias vdd 0 ibias ibn ibp vcm norvic_bias
-xgm vdd 0 gp gn outp outn ibn ibp vctl_load norvic_gm
-xcmfb vdd 0 outp outn vcm ibn vctl_amp norvic_cmfb
+xbias vdd 0 ibias ibn ibp ibl norvic_bias
+xgm vdd 0 gp gn outp outn ibn ibp ibl vctl_load vcm norvic_gm
+xcmfb vdd 0 outp outn vcm ibp vctl_amp norvic_cmfb
 xvciip vdd 0 outp outn ibp ibn vcm cancel_en norvic_vcii
 xvciin vdd 0 outn outp ibp ibn vcm cancel_en norvic_vcii
 xtest vdd 0 inp inn gp gn outp outn 0 0 0 0 0 0 comp_q norvic_test
@@ -38,6 +38,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+
+* operating point: common-mode error and branch currents
+op
+let cm_error_mv = 1000 * abs((v(outp) + v(outn)) / 2 - v(vcm))
+let tail_ua = 1e6 * @n.xgm.xm3.nsg13_lv_nmos[ids]
+let load_fixed_ua = 1e6 * abs(@n.xgm.xm4.nsg13_lv_pmos[ids])
+let load_cmfb_ua = 1e6 * abs(@n.xgm.xm6.nsg13_lv_pmos[ids])
+let load_cmfb_pct = 100 * load_cmfb_ua / (load_fixed_ua + load_cmfb_ua)
+print cm_error_mv tail_ua load_fixed_ua load_cmfb_ua load_cmfb_pct
 
 ac dec 50 1k 10g
 wrdata tian_on_v.dat v(vctl_load) i(vinj)

@@ -1,9 +1,10 @@
 * norvic core: gain stage, common-mode feedback, load cancellation
-* bias arrives as currents: 50 uA into ibn, 50 uA drawn out of ibp
+* bias arrives as currents: 50 uA into ibn, 50 uA drawn out of ibp and of ibl
+* vcm is made beside the input pair and leaves the core for the benches
 
-.subckt norvic_core vdd vss gp gn outp outn ibn ibp vcm cancel_en
-xgm vdd vss gp gn outp outn ibn ibp vctl norvic_gm
-xcmfb vdd vss outp outn vcm ibn vctl norvic_cmfb
+.subckt norvic_core vdd vss gp gn outp outn ibn ibp ibl vcm cancel_en
+xgm vdd vss gp gn outp outn ibn ibp ibl vctl vcm norvic_gm
+xcmfb vdd vss outp outn vcm ibp vctl norvic_cmfb
 
 * cross-coupled cancellation cells
 xvciip vdd vss outp outn ibp ibn vcm cancel_en norvic_vcii

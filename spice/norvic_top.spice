@@ -4,7 +4,7 @@
 .include norvic_test.spice
 
 .subckt norvic_top vdd vss inp inn outp outn ibias cancel_en tst_en tst_pol tst_hold mux_sel1 mux_sel0 comp_clk comp_q
-xbias vdd vss ibias ibn ibp vcm norvic_bias
-xcore vdd vss gp gn outp outn ibn ibp vcm cancel_en norvic_core
+xbias vdd vss ibias ibn ibp ibl norvic_bias
+xcore vdd vss gp gn outp outn ibn ibp ibl vcm cancel_en norvic_core
 xtest vdd vss inp inn gp gn outp outn tst_en tst_pol tst_hold mux_sel1 mux_sel0 comp_clk comp_q norvic_test
 .ends

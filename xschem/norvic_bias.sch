@@ -35,18 +35,15 @@ C {lab_pin.sym} 740 -500 0 0 {name=l14 lab=pb}
 C {lab_pin.sym} 780 -470 0 1 {name=l15 lab=ibn}
 C {lab_pin.sym} 780 -500 0 1 {name=l16 lab=vdd}
 T {50 uA fed into the core's nmos unit} 800 -450 0 0 0.2 0.2 {}
-T {output common mode} -260 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -200 0 0 0 {name=R2 w=0.5e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 -30 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} -200 30 0 1 {name=l26 lab=vcm}
-C {sg13g2_pr/rppd.sym} -200 120 0 0 {name=R3 w=0.5e-6 l=44e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 90 0 1 {name=l27 lab=vcm}
-C {lab_pin.sym} -200 150 0 1 {name=l28 lab=vss}
-T {vcm = 0.55 vdd, 0.59 V at 1.08 V:
-50 mV of margin for pair, loads and followers} -180 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -100 0 0 {name=M6 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 -130 0 1 {name=l21 lab=ibl}
+C {lab_pin.sym} 140 -100 0 0 {name=l22 lab=ibias}
+C {lab_pin.sym} 180 -70 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 180 -100 0 1 {name=l24 lab=vss}
+T {50 uA drawn from the core's load unit} 200 -50 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -570 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -540 0 0 {name=p3 lab=ibias}
 C {opin.sym} -600 -510 0 0 {name=p4 lab=ibn}
 C {opin.sym} -600 -480 0 0 {name=p5 lab=ibp}
-C {opin.sym} -600 -450 0 0 {name=p6 lab=vcm}
+C {opin.sym} -600 -450 0 0 {name=p6 lab=ibl}

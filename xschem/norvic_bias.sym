@@ -26,8 +26,8 @@ T {ibn} -55 74 0 0 0.2 0.2 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=ibp dir=out}
 L 4 -80 100 -60 100 {}
 T {ibp} -55 94 0 0 0.2 0.2 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=vcm dir=out}
+B 5 -82.5 117.5 -77.5 122.5 {name=ibl dir=out}
 L 4 -80 120 -60 120 {}
-T {vcm} -55 114 0 0 0.2 0.2 {}
+T {ibl} -55 114 0 0 0.2 0.2 {}
 T {@symname} 0 145 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -20 0 0 0.25 0.25 {hcenter=true}

@@ -26,9 +26,9 @@ T {outn} -55 74 0 0 0.2 0.2 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=vcm dir=in}
 L 4 -80 100 -60 100 {}
 T {vcm} -55 94 0 0 0.2 0.2 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=vbn dir=in}
+B 5 -82.5 117.5 -77.5 122.5 {name=vbp dir=inout}
 L 4 -80 120 -60 120 {}
-T {vbn} -55 114 0 0 0.2 0.2 {}
+T {vbp} -55 114 0 0 0.2 0.2 {}
 B 5 -82.5 137.5 -77.5 142.5 {name=vctl dir=out}
 L 4 -80 140 -60 140 {}
 T {vctl} -55 134 0 0 0.2 0.2 {}
