@@ -60,4 +60,8 @@ To cut the output common-mode error in mismatch, the error amplifier's inputs we
 
 ## Supply ripple on the output common mode
 
-The first cut's 2.2 pF compensation capacitor held the controlled loads' gates to vss while their sources moved with vdd, and the output common mode moved by +8 dB of the supply ripple at 100 MHz. Both compensation capacitors now return to vdd. The psrr bench gives -6.3 dB at 100 MHz at typ. At low frequency the output common mode follows vdd by -7.5 dB, because vcm takes 0.42 of vdd through its divider on purpose.
+The first cut's 2.2 pF compensation capacitor held the controlled loads' gates to vss while their sources moved with vdd, and the output common mode moved by +8 dB of the supply ripple at 100 MHz. Both compensation capacitors now return to vdd. The psrr bench gives -6.3 dB at 100 MHz at typ and -5.0 to -8.0 dB over the five corners (worst at slow_hot). At low frequency the output common mode follows vdd by -7.5 dB, because vcm takes 0.42 of vdd through its divider on purpose.
+
+## Offset sigma of 5.6 mV
+
+Thirty mismatch samples of the offset bench at typ give 5.61 mV of sigma against the 4 mV row (`signoff sim signoff/norvic.toml offset --samples 30`, schematic mismatch). The same run of the cut before the new common-mode law gives 10.56 mV. Scratch runs with mismatch switched off per cell (mm_ok=0) over 12 draws give 6.7 mV of sigma from the two conveyors alone, 2.4 mV from the gain stage alone, and nothing measurable from the CMFB and the bias block. The conveyors' DC current errors, which land on the outputs, are therefore the part to fix. This is not fixed here.
