@@ -22,18 +22,60 @@ rsn sn inn 50
 cloadp outp 0 150f
 cloadn outn 0 150f
 
+* threshold references for the conveyors' saturation margins, on their own supply
+* so that the power figure stays the stage's alone
+vref vref 0 {vdd}
+xthn thn thn 0 0 sg13_lv_nmos w=1.3u l=0.13u ng=1
+ithn 0 thn 1.5u
+xthp thp thp vref vref sg13_lv_pmos w=1u l=0.2u ng=1
+ithp thp 0 0.75u
+bkelvin kelvin 0 v=temper+273.15
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save outp outn vdd vdd#branch
+save outp outn vdd vdd#branch thn thp vref kelvin
+save xdut.xcore.xvciip.y xdut.xcore.xvciip.z xdut.xcore.xvciip.zs xdut.xcore.xvciip.x xdut.xcore.xvciip.g xdut.xcore.xvciip.gb xdut.xcore.xvciip.pd xdut.xcore.xvciin.y xdut.xcore.xvciin.z xdut.xcore.xvciin.zs xdut.xcore.xvciin.x xdut.xcore.xvciin.g xdut.xcore.xvciin.gb xdut.xcore.xvciin.pd
 tran 2p 58n
 let vod = v(outp)-v(outn)
 wrdata eye.dat vod
 meas tran supply_current avg i(vdd) from=5n to=58n
 let power_mw = -1000 * supply_current * v(vdd)[0]
 print power_mw
+
+* conveyor saturation margins: vds - vdsat, with vdsat = vgs - vth + 2 kT/q
+let twophit = 2*8.617e-5*v(kelvin)
+let vthn = v(thn)
+let vthp = v(vref)-v(thp)
+let a = (v(vdd)-v(xdut.xcore.xvciip.y)) - (v(vdd)-v(xdut.xcore.xvciip.pd) - vthp + twophit)
+let b = (v(vdd)-v(xdut.xcore.xvciin.y)) - (v(vdd)-v(xdut.xcore.xvciin.pd) - vthp + twophit)
+let margin = 1000*(a+b-abs(a-b))/2
+meas tran sat_m1_mv min margin from=5n to=58n
+let a = (v(xdut.xcore.xvciip.z)-v(xdut.xcore.xvciip.zs)) - (v(xdut.xcore.xvciip.y)-v(xdut.xcore.xvciip.zs) - vthn + twophit)
+let b = (v(xdut.xcore.xvciin.z)-v(xdut.xcore.xvciin.zs)) - (v(xdut.xcore.xvciin.y)-v(xdut.xcore.xvciin.zs) - vthn + twophit)
+let margin = 1000*(a+b-abs(a-b))/2
+meas tran sat_m3_mv min margin from=5n to=58n
+let a = v(outn) - (v(xdut.xcore.xvciip.y) - vthn + twophit)
+let b = v(outp) - (v(xdut.xcore.xvciin.y) - vthn + twophit)
+let margin = 1000*(a+b-abs(a-b))/2
+meas tran sat_m4_mv min margin from=5n to=58n
+let a = (v(outp)-v(xdut.xcore.xvciip.x)) - (v(xdut.xcore.xvciip.g)-v(xdut.xcore.xvciip.x) - vthn + twophit)
+let b = (v(outn)-v(xdut.xcore.xvciin.x)) - (v(xdut.xcore.xvciin.g)-v(xdut.xcore.xvciin.x) - vthn + twophit)
+let margin = 1000*(a+b-abs(a-b))/2
+meas tran sat_m7_mv min margin from=5n to=58n
+let a = (v(vdd)-v(xdut.xcore.xvciip.gb)) - (v(vdd)-v(xdut.xcore.xvciip.pd) - vthp + twophit)
+let b = (v(vdd)-v(xdut.xcore.xvciin.gb)) - (v(vdd)-v(xdut.xcore.xvciin.pd) - vthp + twophit)
+let margin = 1000*(a+b-abs(a-b))/2
+meas tran sat_m8_mv min margin from=5n to=58n
+let sat_min_mv = sat_m1_mv
+foreach margin_name sat_m3_mv sat_m4_mv sat_m7_mv sat_m8_mv
+  if $margin_name < sat_min_mv
+    let sat_min_mv = $margin_name
+  end
+end
+print sat_min_mv
 .endc
 .end

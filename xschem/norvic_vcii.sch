@@ -5,107 +5,127 @@ V {}
 S {}
 E {}
 T {y input} -260 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -200 -500 0 0 {name=C1 model=cap_cmim w=9.0e-6 l=9.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 -500 0 0 {name=C1 model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -530 0 1 {name=l1 lab=n}
 C {lab_pin.sym} -200 -470 0 1 {name=l2 lab=y}
-T {120 fF: with R2/R3 near 4 and a follower
-gain near 0.5 it cancels 0.4 of the output} -180 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -500 0 0 {name=M1 l=0.2u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {96 fF: small enough for a y pole near
+3.5 GHz against the diode's 1/gm} -180 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -500 0 0 {name=M1 l=0.2u w=24u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -530 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} 40 -500 0 0 {name=l4 lab=vbp}
+C {lab_pin.sym} 40 -500 0 0 {name=l4 lab=pd}
 C {lab_pin.sym} 80 -470 0 1 {name=l5 lab=y}
 C {lab_pin.sym} 80 -500 0 1 {name=l6 lab=vdd}
-T {250 uA y bias, near the C1 current
-of a full data edge} 100 -560 0 0 0.2 0.2 {}
+T {8 local units, 400 uA: twice the
+C1 current of a full data edge} 100 -560 0 0 0.2 0.2 {}
 T {y to z mirror and y1 copy} -260 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -250 0 0 {name=M2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -250 0 0 {name=M2 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -280 0 1 {name=l7 lab=y}
 C {lab_pin.sym} -220 -250 0 0 {name=l8 lab=y}
 C {lab_pin.sym} -180 -220 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} -180 -250 0 1 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=M3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=M3 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 1 {name=l11 lab=z}
 C {lab_pin.sym} -20 -250 0 0 {name=l12 lab=y}
-C {lab_pin.sym} 20 -220 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 20 -220 0 1 {name=l13 lab=zs}
 C {lab_pin.sym} 20 -250 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -250 0 0 {name=M4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -250 0 0 {name=M4 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 1 {name=l15 lab=nb}
 C {lab_pin.sym} 180 -250 0 0 {name=l17 lab=y}
 C {lab_pin.sym} 220 -220 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 220 -250 0 1 {name=l19 lab=vss}
-T {minimum length: y pole above 5 GHz
-with C1 and three gates} -200 -190 0 0 0.2 0.2 {}
+T {minimum length, equal fingers:
+y1 must copy the C1 current exactly} -200 -190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M6 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -130 0 1 {name=l16 lab=zs}
+C {lab_pin.sym} -20 -100 0 0 {name=l46 lab=cancel_en}
+C {lab_pin.sym} 20 -70 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 20 -100 0 1 {name=l48 lab=vss}
+T {cancellation off: the switch sits in the z copy's source,
+where its capacitance loads no signal node. z then rises
+to vdd, and the ac-coupled follower keeps its dc} 40 -90 0 0 0.2 0.2 {}
 T {z} 400 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -500 0 0 {name=M5 l=0.2u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 -530 0 1 {name=l20 lab=vdd}
-C {lab_pin.sym} 440 -500 0 0 {name=l21 lab=vbp}
-C {lab_pin.sym} 480 -470 0 1 {name=l22 lab=z}
-C {lab_pin.sym} 480 -500 0 1 {name=l23 lab=vdd}
-T {carries the mirrored dc, so R2
-carries signal only} 500 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 660 -420 0 0 {name=R2 w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 660 -450 0 1 {name=l24 lab=z}
-C {lab_pin.sym} 660 -390 0 1 {name=l25 lab=zr}
-T {R2, 1.6 kohm} 680 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -420 0 0 {name=M6 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 -450 0 1 {name=l26 lab=z}
-C {lab_pin.sym} 840 -420 0 0 {name=l27 lab=cancel_en}
-C {lab_pin.sym} 880 -390 0 1 {name=l28 lab=zr}
-C {lab_pin.sym} 880 -420 0 1 {name=l29 lab=zr}
-T {cancellation off: well on zr, not vdd, since with
-z near 0.7 V the body effect leaves a vdd-bulk switch
-at several kohm, which is no short across R2} 900 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 460 -500 0 0 {name=R2 w=1e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 460 -530 0 1 {name=l20 lab=vdd}
+C {lab_pin.sym} 460 -470 0 1 {name=l22 lab=z}
+T {R2, 1.5 kohm to vdd: it carries the z copy's dc,
+so no pmos source loads z, and vdd is the quietest
+reference there is. The follower gives the rest of
+the gain, so z swings only about 0.25 V on an edge} 480 -560 0 0 0.2 0.2 {}
 T {x follower} 400 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -200 0 0 {name=M7 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -200 0 0 {name=M7 l=0.13u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -230 0 1 {name=l30 lab=n}
 C {lab_pin.sym} 440 -200 0 0 {name=l31 lab=g}
 C {lab_pin.sym} 480 -170 0 1 {name=l32 lab=x}
 C {lab_pin.sym} 480 -200 0 1 {name=l33 lab=vss}
 T {drain on its own output: the x current
-returns there. 8 units of the replica, 400 uA} 500 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 660 -120 0 0 {name=R3 w=2e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+returns there. 10 units of the replica, 500 uA} 500 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 660 -120 0 0 {name=R3 w=2e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 -150 0 1 {name=l34 lab=x}
 C {lab_pin.sym} 660 -90 0 1 {name=l35 lab=vss}
-T {R3, 425 ohm: x near 0.17 V leaves
-the follower 0.3 V at the low output peak} 680 -130 0 0 0.2 0.2 {}
+T {R3, 200 ohm: near the follower's 1/gm} 680 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 860 -120 0 0 {name=C7 model=cap_cmim w=12.0e-6 l=12.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 860 -150 0 1 {name=l36 lab=x}
+C {lab_pin.sym} 860 -90 0 1 {name=l37 lab=vss}
+T {216 fF across R3: its zero near 3.7 GHz
+offsets part of the y and z poles' lag} 880 -130 0 0 0.2 0.2 {}
 T {follower gate} 400 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 460 40 0 0 {name=C5 model=cap_cmim w=12.0e-6 l=12.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 460 10 0 1 {name=l42 lab=z}
-C {lab_pin.sym} 460 70 0 1 {name=l43 lab=g}
-C {sg13g2_pr/rppd.sym} 660 40 0 0 {name=R4 w=0.5e-6 l=90e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 660 10 0 1 {name=l44 lab=zr}
+C {sg13g2_pr/cap_cmim.sym} 460 40 0 0 {name=C5 model=cap_cmim w=16.0e-6 l=16.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 460 10 0 1 {name=l42 lab=g}
+C {lab_pin.sym} 460 70 0 1 {name=l43 lab=z}
+C {sg13g2_pr/rppd.sym} 660 40 0 0 {name=R4 w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 10 0 1 {name=l44 lab=gb}
 C {lab_pin.sym} 660 70 0 1 {name=l45 lab=g}
-T {ac coupled, 216 fF and 47 kohm, corner near 16 MHz:
-the gate takes its dc from the replica, so mirror mismatch
-at z does not reach the outputs multiplied by R2/R3} 480 90 0 0 0.2 0.2 {}
-T {wire loads} 900 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -180 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 900 -210 0 1 {name=l36 lab=y}
-C {lab_pin.sym} 900 -150 0 1 {name=l37 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 -180 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 -210 0 1 {name=l38 lab=z}
-C {lab_pin.sym} 1000 -150 0 1 {name=l39 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 -180 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1100 -210 0 1 {name=l40 lab=x}
-C {lab_pin.sym} 1100 -150 0 1 {name=l41 lab=vss}
-T {z reference} -260 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 300 0 0 {name=M8 l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ac coupled, 384 fF and 31 kohm, corner near 13 MHz, so mirror
+mismatch at z does not reach the outputs. Bottom plate on z, and
+a short R4: neither puts capacitance on g that would cut the
+coupling ratio (R4 adds about 1 fF against 384 fF)} 480 90 0 0 0.2 0.2 {}
+T {follower bias} -260 200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 300 0 0 {name=M8 l=0.2u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 270 0 1 {name=l90 lab=vdd}
-C {lab_pin.sym} -220 300 0 0 {name=l91 lab=vbp}
-C {lab_pin.sym} -180 330 0 1 {name=l92 lab=zr}
+C {lab_pin.sym} -220 300 0 0 {name=l91 lab=pd}
+C {lab_pin.sym} -180 330 0 1 {name=l92 lab=gb}
 C {lab_pin.sym} -180 300 0 1 {name=l93 lab=vdd}
+T {own 50 uA unit: the gate bias takes
+no current from z or the other cell} -150 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 420 0 0 {name=M9 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 390 0 1 {name=l94 lab=zr}
-C {lab_pin.sym} -220 420 0 0 {name=l95 lab=zr}
+C {lab_pin.sym} -180 390 0 1 {name=l94 lab=gb}
+C {lab_pin.sym} -220 420 0 0 {name=l95 lab=gb}
 C {lab_pin.sym} -180 450 0 1 {name=l96 lab=xr}
 C {lab_pin.sym} -180 420 0 1 {name=l97 lab=vss}
 T {replica of one follower finger} -150 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 540 0 0 {name=R5 w=2e-6 l=26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 540 0 0 {name=R5 w=2e-6 l=15.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 510 0 1 {name=l98 lab=xr}
 C {lab_pin.sym} 0 570 0 1 {name=l99 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 420 0 0 {name=C6 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 390 0 1 {name=l100 lab=zr}
-C {lab_pin.sym} 200 450 0 1 {name=l101 lab=vss}
+T {ten times R3} 20 530 0 0 0.2 0.2 {}
+T {local pmos reference} -260 660 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 900 0 0 {name=M10 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 870 0 1 {name=l60 lab=pd}
+C {lab_pin.sym} -220 900 0 0 {name=l61 lab=vbn}
+C {lab_pin.sym} -180 930 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} -180 900 0 1 {name=l63 lab=vss}
+T {nmos unit: 50 uA} -150 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 780 0 0 {name=M11 l=0.2u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 750 0 1 {name=l64 lab=vdd}
+C {lab_pin.sym} -220 780 0 0 {name=l65 lab=pd}
+C {lab_pin.sym} -180 810 0 1 {name=l66 lab=pd}
+C {lab_pin.sym} -180 780 0 1 {name=l67 lab=vdd}
+T {3 um unit at 50 uA: two thirds of the vbp unit's density,
+so M1 keeps 50 mV of margin with y near 0.7 V at slow_cold} -150 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 780 0 0 {name=C9 model=cap_cmim w=12.0e-6 l=12.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 750 0 1 {name=l68 lab=pd}
+C {lab_pin.sym} 200 810 0 1 {name=l69 lab=vdd}
+T {holds pd to vdd: without it y couples
+into pd through M1's gate-drain overlap} 220 790 0 0 0.2 0.2 {}
+T {wire loads} 900 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 900 -220 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 900 -250 0 1 {name=l38 lab=y}
+C {lab_pin.sym} 900 -190 0 1 {name=l39 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 -220 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1000 -250 0 1 {name=l40 lab=z}
+C {lab_pin.sym} 1000 -190 0 1 {name=l41 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 -220 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1100 -250 0 1 {name=l49 lab=x}
+C {lab_pin.sym} 1100 -190 0 1 {name=l50 lab=vss}
 C {iopin.sym} -600 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -570 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -540 0 0 {name=p3 lab=n}
