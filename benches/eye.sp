@@ -22,11 +22,14 @@ rsn sn inn 50
 cloadp outp 0 150f
 cloadn outn 0 150f
 
-* threshold references for the conveyors' saturation margins, on their own supply
-* so that the power figure stays the stage's alone
+* threshold references for the conveyors' saturation margins, one per device
+* length, each at 150 nA times W/L, on their own supply so that the power figure
+* stays the stage's alone
 vref vref 0 {vdd}
 xthn thn thn 0 0 sg13_lv_nmos w=1.3u l=0.13u ng=1
 ithn 0 thn 1.5u
+xthnl thnl thnl 0 0 sg13_lv_nmos w=3u l=0.3u ng=1
+ithnl 0 thnl 1.5u
 xthp thp thp vref vref sg13_lv_pmos w=1u l=0.2u ng=1
 ithp thp 0 0.75u
 bkelvin kelvin 0 v=temper+273.15
@@ -37,7 +40,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save outp outn vdd vdd#branch thn thp vref kelvin
+save outp outn vdd vdd#branch thn thnl thp vref kelvin xdut.ibn
 save xdut.xcore.xvciip.y xdut.xcore.xvciip.z xdut.xcore.xvciip.zs xdut.xcore.xvciip.x xdut.xcore.xvciip.g xdut.xcore.xvciip.gb xdut.xcore.xvciip.pd xdut.xcore.xvciin.y xdut.xcore.xvciin.z xdut.xcore.xvciin.zs xdut.xcore.xvciin.x xdut.xcore.xvciin.g xdut.xcore.xvciin.gb xdut.xcore.xvciin.pd
 tran 2p 58n
 let vod = v(outp)-v(outn)
@@ -46,32 +49,46 @@ meas tran supply_current avg i(vdd) from=5n to=58n
 let power_mw = -1000 * supply_current * v(vdd)[0]
 print power_mw
 
-* conveyor saturation margins: vds - vdsat, with vdsat = vgs - vth + 2 kT/q
+* conveyor saturation margins, the worse of the two cells over the pattern
+* vdsat is taken as vgs - vth + 2 kT/q from labelled node voltages, and the body
+* effect is left out, which overstates vdsat. diodes are saturated by construction
+* and M6 is a switch, so they are not listed
 let twophit = 2*8.617e-5*v(kelvin)
 let vthn = v(thn)
+let vthnl = v(thnl)
 let vthp = v(vref)-v(thp)
-let a = (v(vdd)-v(xdut.xcore.xvciip.y)) - (v(vdd)-v(xdut.xcore.xvciip.pd) - vthp + twophit)
-let b = (v(vdd)-v(xdut.xcore.xvciin.y)) - (v(vdd)-v(xdut.xcore.xvciin.pd) - vthp + twophit)
-let margin = 1000*(a+b-abs(a-b))/2
+let cellp = (v(vdd)-v(xdut.xcore.xvciip.y)) - (v(vdd)-v(xdut.xcore.xvciip.pd) - vthp + twophit)
+let celln = (v(vdd)-v(xdut.xcore.xvciin.y)) - (v(vdd)-v(xdut.xcore.xvciin.pd) - vthp + twophit)
+let margin = 1000*(cellp+celln-abs(cellp-celln))/2
 meas tran sat_m1_mv min margin from=5n to=58n
-let a = (v(xdut.xcore.xvciip.z)-v(xdut.xcore.xvciip.zs)) - (v(xdut.xcore.xvciip.y)-v(xdut.xcore.xvciip.zs) - vthn + twophit)
-let b = (v(xdut.xcore.xvciin.z)-v(xdut.xcore.xvciin.zs)) - (v(xdut.xcore.xvciin.y)-v(xdut.xcore.xvciin.zs) - vthn + twophit)
-let margin = 1000*(a+b-abs(a-b))/2
+
+let cellp = (v(xdut.xcore.xvciip.z)-v(xdut.xcore.xvciip.zs)) - (v(xdut.xcore.xvciip.y)-v(xdut.xcore.xvciip.zs) - vthn + twophit)
+let celln = (v(xdut.xcore.xvciin.z)-v(xdut.xcore.xvciin.zs)) - (v(xdut.xcore.xvciin.y)-v(xdut.xcore.xvciin.zs) - vthn + twophit)
+let margin = 1000*(cellp+celln-abs(cellp-celln))/2
 meas tran sat_m3_mv min margin from=5n to=58n
-let a = v(outn) - (v(xdut.xcore.xvciip.y) - vthn + twophit)
-let b = v(outp) - (v(xdut.xcore.xvciin.y) - vthn + twophit)
-let margin = 1000*(a+b-abs(a-b))/2
+
+let cellp = v(outn) - (v(xdut.xcore.xvciip.y) - vthn + twophit)
+let celln = v(outp) - (v(xdut.xcore.xvciin.y) - vthn + twophit)
+let margin = 1000*(cellp+celln-abs(cellp-celln))/2
 meas tran sat_m4_mv min margin from=5n to=58n
-let a = (v(outp)-v(xdut.xcore.xvciip.x)) - (v(xdut.xcore.xvciip.g)-v(xdut.xcore.xvciip.x) - vthn + twophit)
-let b = (v(outn)-v(xdut.xcore.xvciin.x)) - (v(xdut.xcore.xvciin.g)-v(xdut.xcore.xvciin.x) - vthn + twophit)
-let margin = 1000*(a+b-abs(a-b))/2
+
+let cellp = (v(outp)-v(xdut.xcore.xvciip.x)) - (v(xdut.xcore.xvciip.g)-v(xdut.xcore.xvciip.x) - vthn + twophit)
+let celln = (v(outn)-v(xdut.xcore.xvciin.x)) - (v(xdut.xcore.xvciin.g)-v(xdut.xcore.xvciin.x) - vthn + twophit)
+let margin = 1000*(cellp+celln-abs(cellp-celln))/2
 meas tran sat_m7_mv min margin from=5n to=58n
-let a = (v(vdd)-v(xdut.xcore.xvciip.gb)) - (v(vdd)-v(xdut.xcore.xvciip.pd) - vthp + twophit)
-let b = (v(vdd)-v(xdut.xcore.xvciin.gb)) - (v(vdd)-v(xdut.xcore.xvciin.pd) - vthp + twophit)
-let margin = 1000*(a+b-abs(a-b))/2
+
+let cellp = (v(vdd)-v(xdut.xcore.xvciip.gb)) - (v(vdd)-v(xdut.xcore.xvciip.pd) - vthp + twophit)
+let celln = (v(vdd)-v(xdut.xcore.xvciin.gb)) - (v(vdd)-v(xdut.xcore.xvciin.pd) - vthp + twophit)
+let margin = 1000*(cellp+celln-abs(cellp-celln))/2
 meas tran sat_m8_mv min margin from=5n to=58n
+
+let cellp = v(xdut.xcore.xvciip.pd) - (v(xdut.ibn) - vthnl + twophit)
+let celln = v(xdut.xcore.xvciin.pd) - (v(xdut.ibn) - vthnl + twophit)
+let margin = 1000*(cellp+celln-abs(cellp-celln))/2
+meas tran sat_m10_mv min margin from=5n to=58n
+
 let sat_min_mv = sat_m1_mv
-foreach margin_name sat_m3_mv sat_m4_mv sat_m7_mv sat_m8_mv
+foreach margin_name sat_m3_mv sat_m4_mv sat_m7_mv sat_m8_mv sat_m10_mv
   if $margin_name < sat_min_mv
     let sat_min_mv = $margin_name
   end

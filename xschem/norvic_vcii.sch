@@ -10,13 +10,14 @@ C {lab_pin.sym} -200 -530 0 1 {name=l1 lab=n}
 C {lab_pin.sym} -200 -470 0 1 {name=l2 lab=y}
 T {96 fF: small enough for a y pole near
 3.5 GHz against the diode's 1/gm} -180 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -500 0 0 {name=M1 l=0.2u w=24u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -500 0 0 {name=M1 l=0.2u w=18u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -530 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 40 -500 0 0 {name=l4 lab=pd}
 C {lab_pin.sym} 80 -470 0 1 {name=l5 lab=y}
 C {lab_pin.sym} 80 -500 0 1 {name=l6 lab=vdd}
-T {8 local units, 400 uA: twice the
-C1 current of a full data edge} 100 -560 0 0 0.2 0.2 {}
+T {6 local units, 300 uA: 1.7 times the C1 current
+of a full data edge. More current here costs gain,
+because the y1 copy's drain sits on nb} 100 -560 0 0 0.2 0.2 {}
 T {y to z mirror and y1 copy} -260 -360 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -250 0 0 {name=M2 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 -280 0 1 {name=l7 lab=y}
@@ -44,13 +45,12 @@ T {cancellation off: the switch sits in the z copy's source,
 where its capacitance loads no signal node. z then rises
 to vdd, and the ac-coupled follower keeps its dc} 40 -90 0 0 0.2 0.2 {}
 T {z} 400 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 460 -500 0 0 {name=R2 w=1e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 -500 0 0 {name=R2 w=1e-6 l=6.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 -530 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 460 -470 0 1 {name=l22 lab=z}
-T {R2, 1.5 kohm to vdd: it carries the z copy's dc,
-so no pmos source loads z, and vdd is the quietest
-reference there is. The follower gives the rest of
-the gain, so z swings only about 0.25 V on an edge} 480 -560 0 0 0.2 0.2 {}
+T {R2, 1.7 kohm to vdd: it carries the z copy's dc,
+so no pmos source loads z and the follower's ac
+coupling keeps the drop off the outputs} 480 -560 0 0 0.2 0.2 {}
 T {x follower} 400 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -200 0 0 {name=M7 l=0.13u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -230 0 1 {name=l30 lab=n}
@@ -59,14 +59,14 @@ C {lab_pin.sym} 480 -170 0 1 {name=l32 lab=x}
 C {lab_pin.sym} 480 -200 0 1 {name=l33 lab=vss}
 T {drain on its own output: the x current
 returns there. 10 units of the replica, 500 uA} 500 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 660 -120 0 0 {name=R3 w=2e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 660 -120 0 0 {name=R3 w=2e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 -150 0 1 {name=l34 lab=x}
 C {lab_pin.sym} 660 -90 0 1 {name=l35 lab=vss}
-T {R3, 200 ohm: near the follower's 1/gm} 680 -130 0 0 0.2 0.2 {}
+T {R3, 270 ohm} 680 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 860 -120 0 0 {name=C7 model=cap_cmim w=12.0e-6 l=12.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 860 -150 0 1 {name=l36 lab=x}
 C {lab_pin.sym} 860 -90 0 1 {name=l37 lab=vss}
-T {216 fF across R3: its zero near 3.7 GHz
+T {216 fF across R3: its zero near 2.8 GHz
 offsets part of the y and z poles' lag} 880 -130 0 0 0.2 0.2 {}
 T {follower gate} 400 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 460 40 0 0 {name=C5 model=cap_cmim w=16.0e-6 l=16.0e-6 m=1 spiceprefix=X}
@@ -93,7 +93,7 @@ C {lab_pin.sym} -220 420 0 0 {name=l95 lab=gb}
 C {lab_pin.sym} -180 450 0 1 {name=l96 lab=xr}
 C {lab_pin.sym} -180 420 0 1 {name=l97 lab=vss}
 T {replica of one follower finger} -150 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 540 0 0 {name=R5 w=2e-6 l=15.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 540 0 0 {name=R5 w=2e-6 l=20.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 510 0 1 {name=l98 lab=xr}
 C {lab_pin.sym} 0 570 0 1 {name=l99 lab=vss}
 T {ten times R3} 20 530 0 0 0.2 0.2 {}
@@ -110,7 +110,7 @@ C {lab_pin.sym} -220 780 0 0 {name=l65 lab=pd}
 C {lab_pin.sym} -180 810 0 1 {name=l66 lab=pd}
 C {lab_pin.sym} -180 780 0 1 {name=l67 lab=vdd}
 T {3 um unit at 50 uA: two thirds of the vbp unit's density,
-so M1 keeps 50 mV of margin with y near 0.7 V at slow_cold} -150 730 0 0 0.2 0.2 {}
+so M1 keeps its margin with y near 0.7 V at slow_cold} -150 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 780 0 0 {name=C9 model=cap_cmim w=12.0e-6 l=12.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 750 0 1 {name=l68 lab=pd}
 C {lab_pin.sym} 200 810 0 1 {name=l69 lab=vdd}
