@@ -28,10 +28,12 @@ cloadn outn 0 150f
 vref vref 0 {vdd}
 xthn thn thn 0 0 sg13_lv_nmos w=1.3u l=0.13u ng=1
 ithn 0 thn 1.5u
-xthnl thnl thnl 0 0 sg13_lv_nmos w=3u l=0.3u ng=1
+xthnl thnl thnl 0 0 sg13_lv_nmos w=12u l=1.2u ng=1
 ithnl 0 thnl 1.5u
 xthp thp thp vref vref sg13_lv_pmos w=1u l=0.2u ng=1
 ithp thp 0 0.75u
+xthpl thpl thpl vref vref sg13_lv_pmos w=4u l=0.8u ng=1
+ithpl thpl 0 0.75u
 bkelvin kelvin 0 v=temper+273.15
 
 .option method=gear reltol=1e-4
@@ -40,7 +42,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save outp outn vdd vdd#branch thn thnl thp vref kelvin xdut.ibn
+save outp outn vdd vdd#branch thn thnl thp thpl vref kelvin xdut.ibn
 save xdut.xcore.xvciip.y xdut.xcore.xvciip.z xdut.xcore.xvciip.zs xdut.xcore.xvciip.x xdut.xcore.xvciip.g xdut.xcore.xvciip.gb xdut.xcore.xvciip.pd xdut.xcore.xvciin.y xdut.xcore.xvciin.z xdut.xcore.xvciin.zs xdut.xcore.xvciin.x xdut.xcore.xvciin.g xdut.xcore.xvciin.gb xdut.xcore.xvciin.pd
 tran 2p 58n
 let vod = v(outp)-v(outn)
@@ -57,6 +59,7 @@ let twophit = 2*8.617e-5*v(kelvin)
 let vthn = v(thn)
 let vthnl = v(thnl)
 let vthp = v(vref)-v(thp)
+let vthpl = v(vref)-v(thpl)
 let cellp = (v(vdd)-v(xdut.xcore.xvciip.y)) - (v(vdd)-v(xdut.xcore.xvciip.pd) - vthp + twophit)
 let celln = (v(vdd)-v(xdut.xcore.xvciin.y)) - (v(vdd)-v(xdut.xcore.xvciin.pd) - vthp + twophit)
 let margin = 1000*(cellp+celln-abs(cellp-celln))/2
@@ -77,8 +80,8 @@ let celln = (v(outn)-v(xdut.xcore.xvciin.x)) - (v(xdut.xcore.xvciin.g)-v(xdut.xc
 let margin = 1000*(cellp+celln-abs(cellp-celln))/2
 meas tran sat_m7_mv min margin from=5n to=58n
 
-let cellp = (v(vdd)-v(xdut.xcore.xvciip.gb)) - (v(vdd)-v(xdut.xcore.xvciip.pd) - vthp + twophit)
-let celln = (v(vdd)-v(xdut.xcore.xvciin.gb)) - (v(vdd)-v(xdut.xcore.xvciin.pd) - vthp + twophit)
+let cellp = (v(vdd)-v(xdut.xcore.xvciip.gb)) - (v(vdd)-v(xdut.xcore.xvciip.pd) - vthpl + twophit)
+let celln = (v(vdd)-v(xdut.xcore.xvciin.gb)) - (v(vdd)-v(xdut.xcore.xvciin.pd) - vthpl + twophit)
 let margin = 1000*(cellp+celln-abs(cellp-celln))/2
 meas tran sat_m8_mv min margin from=5n to=58n
 

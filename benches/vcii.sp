@@ -18,7 +18,7 @@ xrefn ibn ibn 0 0 sg13_lv_nmos w=2u l=0.3u ng=1
 xrefp ibp ibp vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1
 
 * outputs: the stage's resistance per side, its own capacitance and the next stage
-* the inductors hold the outputs at vcm as the CMFB does, and are open above 1 MHz
+* the inductors hold the outputs at vcm as the CMFB does and are open over the sweep
 ecm cm 0 vcm 0 1
 lfeedn cm n 1m
 lfeednb cm nb 1m

@@ -78,39 +78,40 @@ C {lab_pin.sym} 660 70 0 1 {name=l45 lab=g}
 T {ac coupled, 384 fF and 31 kohm, corner near 13 MHz, so mirror
 mismatch at z does not reach the outputs. Bottom plate on z, and
 a short R4: neither puts capacitance on g that would cut the
-coupling ratio (R4 adds about 1 fF against 384 fF)} 480 90 0 0 0.2 0.2 {}
+coupling ratio (R4 adds about 3 fF against 384 fF)} 480 90 0 0 0.2 0.2 {}
 T {follower bias} -260 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 300 0 0 {name=M8 l=0.2u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 300 0 0 {name=M8 l=0.8u w=18u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 270 0 1 {name=l90 lab=vdd}
 C {lab_pin.sym} -220 300 0 0 {name=l91 lab=pd}
 C {lab_pin.sym} -180 330 0 1 {name=l92 lab=gb}
 C {lab_pin.sym} -180 300 0 1 {name=l93 lab=vdd}
-T {own 50 uA unit: the gate bias takes
-no current from z or the other cell} -150 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 420 0 0 {name=M9 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {own 50 uA source, long for matching: the gate
+bias takes no current from z or the other cell} -150 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 420 0 0 {name=M9 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 390 0 1 {name=l94 lab=gb}
 C {lab_pin.sym} -220 420 0 0 {name=l95 lab=gb}
 C {lab_pin.sym} -180 450 0 1 {name=l96 lab=xr}
 C {lab_pin.sym} -180 420 0 1 {name=l97 lab=vss}
-T {replica of one follower finger} -150 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 540 0 0 {name=R5 w=2e-6 l=20.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {replica of two follower fingers} -150 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 540 0 0 {name=R5 w=2e-6 l=9.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 510 0 1 {name=l98 lab=xr}
 C {lab_pin.sym} 0 570 0 1 {name=l99 lab=vss}
-T {ten times R3} 20 530 0 0 0.2 0.2 {}
+T {five times R3} 20 530 0 0 0.2 0.2 {}
 T {local pmos reference} -260 660 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 900 0 0 {name=M10 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 900 0 0 {name=M10 l=1.2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 870 0 1 {name=l60 lab=pd}
 C {lab_pin.sym} -220 900 0 0 {name=l61 lab=vbn}
 C {lab_pin.sym} -180 930 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} -180 900 0 1 {name=l63 lab=vss}
-T {nmos unit: 50 uA} -150 910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 780 0 0 {name=M11 l=0.2u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {50 uA from the nmos unit's gate. Long, so its
+mismatch, which is the cell's own, stays small} -150 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 780 0 0 {name=M11 l=0.8u w=9u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 750 0 1 {name=l64 lab=vdd}
 C {lab_pin.sym} -220 780 0 0 {name=l65 lab=pd}
 C {lab_pin.sym} -180 810 0 1 {name=l66 lab=pd}
 C {lab_pin.sym} -180 780 0 1 {name=l67 lab=vdd}
-T {3 um unit at 50 uA: two thirds of the vbp unit's density,
-so M1 keeps its margin with y near 0.7 V at slow_cold} -150 730 0 0 0.2 0.2 {}
+T {sets M1 below the vbp unit's density, so M1 keeps its
+margin with y near 0.7 V at slow_cold} -150 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 780 0 0 {name=C9 model=cap_cmim w=12.0e-6 l=12.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 750 0 1 {name=l68 lab=pd}
 C {lab_pin.sym} 200 810 0 1 {name=l69 lab=vdd}

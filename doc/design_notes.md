@@ -31,3 +31,82 @@ At slow_cold every bench that holds the test block found its operating point onl
 The StrongARM first had a tail switch clocked by comp_clk. When the tail turned on it pulled about 350 mV of charge off the floating top plates of the sampling capacitors, and the two bottom plates recovered at different speeds (one is driven from outp, the other from a ladder tap). A differential error of 14 to 20 mV resulted, so an 8 dB stand-in amplifier and the unity-gain channel both read as a pass in scratch runs with a behavioural stand-in for the amplifier. The tail is now a long NMOS (1 um by 4 um) enabled by tst_en, so it draws about 30 uA in test mode and nothing in data mode, and comp_clk drives only the precharge devices. The input pair's gate capacitance then attenuates the plate change to about 0.81 on both sides alike, so the threshold does not move. In the same scratch runs (tt at 1.2 V and 25 C, ss at 1.08 V and -40 C, ff at 1.32 V and -40 C) a 12 dB stand-in passed with 17 to 20 mV of margin, an 8 dB one failed with about 5 mV, and the unity-gain channel failed with 27 to 31 mV.
 
 The comparator's offset sigma over 27 mismatch samples at tt is 3.4 mV, above the 3 mV that the gain-check budget allots to it. Larger latch and precharge devices are the likely fix and have not been tried.
+
+## Conveyor poles near 1 GHz
+
+One VCII- cell probed alone at typical had its y-to-z transimpedance 3 dB down near 0.7 GHz, a y input of 487 ohm with a 2.0 GHz corner, and about 110 fF on z against R2's 1.56 kohm. Most of the z capacitance was the 20 um cancel_en switch across R2, the 10 um PMOS source and the coupling capacitor's plate, and the y pole was set by C1 and three mirror gates on the diode's 1/gm. Cancellation moved the stage's bandwidth only from 1.15 to 1.48 GHz.
+
+The cell was rebuilt as follows:
+
+- R2 returns z to vdd and carries the z copy's DC itself, so no PMOS source and no reference node load z. The drop across R2 moves z, but the follower gate is AC-coupled and never sees it.
+- The cancel_en switch sits in the source of the z copy (M6). With cancellation off the copy carries no current, z rests at vdd and no signal reaches the follower, while the y1 copy and the follower keep their DC, so the currents drawn from the outputs do not change between the modes. The switch loads no signal node.
+- C1 is 96 fF instead of 120 fF, and the y branch runs at 300 uA, so the y input is faster. The follower runs at about 500 uA with R3 at 270 ohm, and a 216 fF capacitor across R3 places a zero near 2.8 GHz that offsets part of the lag of the y and z poles.
+- The follower gate takes its DC through a 31 kohm rppd from its own replica, and the coupling capacitor is 384 fF with its bottom plate on z, so neither the resistor nor the plate cuts the coupling ratio.
+
+A common-gate y input was considered and not built. Its input resistance is 1/gm of the common-gate device, which at the same current is no lower than the diode's, so it only separates C1 from the mirror gates, and the y pole stays set by C1 and the input device's gm.
+
+The poles of one cell come from the conveyor testbench (`signoff sim signoff/norvic.toml vcii --corner typ -j 2 --out build/sim-vcii`, and the same at slow_hot), on the schematic. The cell is driven from 560 ohm with 210 fF per output, as in the core, and a test current is injected into y. The follower's corner is taken on its output current per volt at z, because the capacitor across R3 makes the voltage at x fall early on purpose.
+
+| Figure (bench name) | typ | slow_hot | First cut, typ |
+|---|---|---|---|
+| y input resistance (rin_ohm) | 359 ohm | 447 ohm | 487 ohm |
+| y pole (y_ghz) | 3.65 GHz | 2.95 GHz | 2.0 GHz |
+| y-to-z transimpedance (zt_ohm) | 1112 ohm | 1181 ohm | |
+| y-to-z -3 dB, y and z together (zt_ghz) | 2.65 GHz | 2.24 GHz | 0.7 GHz |
+| Follower voltage gain, x over z (follower_gain) | 0.44 | 0.42 | 0.46 |
+| Follower -3 dB, output current per z volt (follower_ghz) | 4.79 GHz | 3.65 GHz | |
+| Current returned to n per y current (conveyor_gain) | 1.82 | 1.70 | |
+| Its -3 dB frequency (conveyor_ghz) | 2.30 GHz | 1.91 GHz | |
+| The same, cancellation off (conveyor_off_gain) | 0.017 | 0.024 | |
+
+The poles are still below the plan's 5 GHz at typical and 4 GHz at slow_hot. The y pole is the lowest, and raising it further needs either a smaller C1 with more transimpedance behind it, which lowers the z pole, or more y current, which costs gain (see below). In the whole stage the bandwidth is 1.81 GHz at typical and 1.59 GHz at slow_hot, with at most 0.6 dB of peaking, from `signoff sim signoff/norvic.toml ac cancel vcii --corner <corner> -j 2 --out build/sim-vcii` on the schematic. The figures of every corner are in the table under "Conveyor at the corners".
+
+## Gain lost to the conveyor's output conductance
+
+The first rebuilt cell ran its y branch at 370 uA and gave 10.88 dB of gain at slow_hot against 11.67 dB for the first cut. Removing the y1 copy from nb restored 0.85 dB, and lengthening the mirror to 0.2 um did not help. At rest each cell adds about 0.14 mS through the y1 copy's drain and 0.14 mS through the follower's drain to an output whose own conductance is near 1.9 mS, and the extra DC it draws pushes the CMFB-controlled loads to a higher current. The y branch now runs at 300 uA, which still covers the 173 uA that C1 takes on a full data edge, and R3 was raised from 200 to 270 ohm. The gain at slow_hot is 11.17 dB. The conveyor still costs about 0.5 dB of gain at slow_hot, and a cascode on the y1 copy and the follower drains would recover it once the output common mode is raised and gives it room.
+
+## Follower bias shared with the z reference
+
+In the first cut each follower's gate took its DC from zr, the node held by a 50 uA replica that also took the z node's DC error through R2. The followers ran from 235 to 339 uA over the corners and spread by 13 % sigma over mismatch, and at the eye's peaks at slow_cold the z-node PMOS source left saturation. Each follower now has its own bias: a 50 uA PMOS unit feeds a replica of one follower finger over ten times R3, and the follower gate returns to that replica through R4. R2 no longer has a reference node of its own, since it returns to vdd.
+
+## Saturation margin of the y source at slow_cold
+
+With M1 biased straight from vbp, at the density of the 2 um reference unit, the y node sits near 0.70 V at slow_cold and M1 kept only 29 mV of margin at the eye's peaks. A local PMOS diode (M11, 3 um at 50 uA from an NMOS unit on vbn) now biases M1 and M8 at two thirds of that density. A first try with 0.13 um PMOS devices at the same width gave the margin but lost 0.15 GHz of bandwidth, because the short device's output conductance at y takes part of the C1 current away from the mirror. The local gate node also needs its own capacitor to vdd (C9): without it, y couples into the gate of M1 through its overlap capacitance and the bandwidth fell by 0.1 GHz.
+
+## Neutralising capacitor across the follower
+
+A 24 fF capacitor from nb to the follower gate cancelled the follower's gate-drain overlap and cut the capacitance with cancellation off by about 30 fF per output. Below the coupling corner of the follower gate, however, it raised the cancellation ratio to 1.79 at 20 MHz, so it was removed.
+
+## Conveyor saturation margins
+
+The eye testbench prints the saturation margin of every conveyor device that must stay saturated (M1, M3, M4, M7, M8, M10), as the worse of the two cells over the whole pattern, and their minimum as sat_min_mv. The margins are computed from node voltages that are labelled in the cell, so the testbench will run unchanged on an extracted core provided the nets y, z, zs, x, g, gb and pd keep their labels. Vdsat is taken as Vgs - Vth + 2kT/q, where Vth is the gate voltage of a reference device of the same type and length at 150 nA times W/L, placed in the testbench on its own supply. The body effect is left out. At the schematic's operating point this estimate exceeds the model's own Vdsat by 10 to 70 mV at slow_cold and by up to 100 mV at fast_hot, so the printed margins are pessimistic. M2 and M9 are diode-connected and M6 is a switch, so they are not listed.
+
+From `signoff sim signoff/norvic.toml eye startup --corner <corner> -j 2 --out build/sim-vcii`, on the schematic:
+
+| Figure | typ | slow_cold |
+|---|---|---|
+| M1, y source (sat_m1_mv) | 243 mV | 140 mV |
+| M3, z copy (sat_m3_mv) | 404 mV | 429 mV |
+| M4, y1 copy (sat_m4_mv) | 281 mV | 261 mV |
+| M7, follower (sat_m7_mv) | 168 mV | 154 mV |
+| M8, follower bias unit (sat_m8_mv) | 188 mV | 109 mV |
+| M10, local reference unit (sat_m10_mv) | 225 mV | 136 mV |
+| Eye ratio | 0.985 | 0.979 |
+| Power | 5.64 mW | 3.81 mW |
+| Start-up and cancel_en toggle (settled) | 1 | 1 |
+
+The power at typical is 0.84 mW above the first cut's 4.80 mW. M10 copies the bias block's NMOS unit with its drain at pd, near 0.38 V at slow_cold against the unit's 0.59 V, so it delivers about 9 % less than the unit there, and the unit itself receives 40 uA instead of 50 uA from the bias block at slow_cold. The y branch then runs at 200 uA at slow_cold (277 uA at typical), still above the 173 uA of a full data edge.
+
+## Conveyor at the corners
+
+From `signoff sim signoff/norvic.toml ac cancel vcii --corner <corner> -j 2 --out build/sim-vcii`, on the schematic with the first cut's gain stage, CMFB and bias. The mismatch columns are the 20 samples that the ac bench runs at each corner.
+
+| Corner | Gain | Bandwidth | Peaking | Peaking, worst sample | Bandwidth, cancellation off | Ratio (worst, 20 MHz to 5 GHz) | Conveyor -3 dB |
+|---|---|---|---|---|---|---|---|
+| typ | 12.38 dB | 1.81 GHz | 0.32 dB | 0.59 dB | 0.91 GHz | 0.55 | 2.30 GHz |
+| slow_hot | 11.17 dB | 1.59 GHz | 0.50 dB | 0.76 dB | 0.83 GHz | 0.56 | 1.91 GHz |
+| slow_cold | 12.80 dB | 1.66 GHz | 0.81 dB | 1.36 dB | 0.83 GHz | 0.61 | 1.98 GHz |
+| fast_cold | 12.87 dB | 2.05 GHz | 0.08 dB | 0.32 dB | 1.04 GHz | 0.53 | 2.64 GHz |
+| fast_hot | 8.35 dB | 2.04 GHz | 0 dB | 0.07 dB | 1.25 GHz | 0.44 | 2.15 GHz |
+
+The step settles at every corner and in every sample. The gain at fast_hot misses the specification's 11 dB, as it did in the first cut (9.21 dB in the same scratch setup), because the input pair leaves saturation there. The conveyor lowers it by a further 0.86 dB at a 0.55 vdd output common mode and by 0.54 dB at 0.65 vdd (plain ngspice runs of the same stage with the vcm divider changed). With cancellation off the output capacitance is 350 to 358 fF against 248 fF in the first cut, because the larger follower and y1 copy put more drain and overlap capacitance on the outputs, so the bandwidth with cancellation off fell from 1.14 to 0.91 GHz at typical.
