@@ -49,17 +49,17 @@ The poles of one cell come from the conveyor testbench (`signoff sim signoff/nor
 
 | Figure (bench name) | typ | slow_hot | First cut, typ |
 |---|---|---|---|
-| y input resistance (rin_ohm) | 359 ohm | 447 ohm | 487 ohm |
-| y pole (y_ghz) | 3.65 GHz | 2.95 GHz | 2.0 GHz |
-| y-to-z transimpedance (zt_ohm) | 1112 ohm | 1181 ohm | |
-| y-to-z -3 dB, y and z together (zt_ghz) | 2.65 GHz | 2.24 GHz | 0.7 GHz |
-| Follower voltage gain, x over z (follower_gain) | 0.44 | 0.42 | 0.46 |
-| Follower -3 dB, output current per z volt (follower_ghz) | 4.79 GHz | 3.65 GHz | |
-| Current returned to n per y current (conveyor_gain) | 1.82 | 1.70 | |
-| Its -3 dB frequency (conveyor_ghz) | 2.30 GHz | 1.91 GHz | |
+| y input resistance (rin_ohm) | 355 ohm | 451 ohm | 487 ohm |
+| y pole (y_ghz) | 3.71 GHz | 2.94 GHz | 2.0 GHz |
+| y-to-z transimpedance (zt_ohm) | 1103 ohm | 1183 ohm | |
+| y-to-z -3 dB, y and z together (zt_ghz) | 2.69 GHz | 2.24 GHz | 0.7 GHz |
+| Follower voltage gain, x over z (follower_gain) | 0.45 | 0.42 | 0.46 |
+| Follower -3 dB, output current per z volt (follower_ghz) | 5.01 GHz | 3.70 GHz | |
+| Current returned to n per y current (conveyor_gain) | 1.83 | 1.71 | |
+| Its -3 dB frequency (conveyor_ghz) | 2.36 GHz | 1.92 GHz | |
 | The same, cancellation off (conveyor_off_gain) | 0.017 | 0.024 | |
 
-The poles are still below the plan's 5 GHz at typical and 4 GHz at slow_hot. The y pole is the lowest, and raising it further needs either a smaller C1 with more transimpedance behind it, which lowers the z pole, or more y current, which costs gain (see below). In the whole stage the bandwidth is 1.81 GHz at typical and 1.59 GHz at slow_hot, with at most 0.6 dB of peaking, from `signoff sim signoff/norvic.toml ac cancel vcii --corner <corner> -j 2 --out build/sim-vcii` on the schematic. The figures of every corner are in the table under "Conveyor at the corners".
+The poles are still below the plan's 5 GHz at typical and 4 GHz at slow_hot. The y pole is the lowest, and raising it further needs either a smaller C1 with more transimpedance behind it, which lowers the z pole, or more y current, which costs gain (see below). In the whole stage the bandwidth is 1.83 GHz at typical and 1.59 GHz at slow_hot, from `signoff sim signoff/norvic.toml ac cancel vcii --corner <corner> -j 2 --out build/sim-vcii` on the schematic. The figures of every corner are in the table under "Conveyor at the corners".
 
 ## Gain lost to the conveyor's output conductance
 
@@ -67,11 +67,11 @@ The first rebuilt cell ran its y branch at 370 uA and gave 10.88 dB of gain at s
 
 ## Follower bias shared with the z reference
 
-In the first cut each follower's gate took its DC from zr, the node held by a 50 uA replica that also took the z node's DC error through R2. The followers ran from 235 to 339 uA over the corners and spread by 13 % sigma over mismatch, and at the eye's peaks at slow_cold the z-node PMOS source left saturation. Each follower now has its own bias: a 50 uA PMOS unit feeds a replica of one follower finger over ten times R3, and the follower gate returns to that replica through R4. R2 no longer has a reference node of its own, since it returns to vdd.
+In the first cut each follower's gate took its DC from zr, the node held by a 50 uA replica that also took the z node's DC error through R2. The followers ran from 235 to 339 uA over the corners and spread by 13 % sigma over mismatch, and at the eye's peaks at slow_cold the z-node PMOS source left saturation. Each follower now has its own bias: a 50 uA PMOS source feeds a replica of two follower fingers over five times R3, and the follower gate returns to that replica through R4. R2 no longer has a reference node of its own, since it returns to vdd.
 
 ## Saturation margin of the y source at slow_cold
 
-With M1 biased straight from vbp, at the density of the 2 um reference unit, the y node sits near 0.70 V at slow_cold and M1 kept only 29 mV of margin at the eye's peaks. A local PMOS diode (M11, 3 um at 50 uA from an NMOS unit on vbn) now biases M1 and M8 at two thirds of that density. A first try with 0.13 um PMOS devices at the same width gave the margin but lost 0.15 GHz of bandwidth, because the short device's output conductance at y takes part of the C1 current away from the mirror. The local gate node also needs its own capacitor to vdd (C9): without it, y couples into the gate of M1 through its overlap capacitance and the bandwidth fell by 0.1 GHz.
+With M1 biased straight from vbp, at the density of the 2 um reference unit, the y node sits near 0.70 V at slow_cold and M1 kept only 29 mV of margin at the eye's peaks. A local PMOS diode (M11, fed with 50 uA by M10 from the gate of the NMOS unit at vbn) now biases M1 at two thirds of that density. A first try with 0.13 um PMOS devices at the same width gave the margin but lost 0.15 GHz of bandwidth, because the short device's output conductance at y takes part of the C1 current away from the mirror. The local gate node also needs its own capacitor to vdd (C9): without it, y couples into the gate of M1 through its overlap capacitance and the bandwidth fell by 0.1 GHz.
 
 ## Neutralising capacitor across the follower
 
@@ -79,23 +79,23 @@ A 24 fF capacitor from nb to the follower gate cancelled the follower's gate-dra
 
 ## Conveyor saturation margins
 
-The eye testbench prints the saturation margin of every conveyor device that must stay saturated (M1, M3, M4, M7, M8, M10), as the worse of the two cells over the whole pattern, and their minimum as sat_min_mv. The margins are computed from node voltages that are labelled in the cell, so the testbench will run unchanged on an extracted core provided the nets y, z, zs, x, g, gb and pd keep their labels. Vdsat is taken as Vgs - Vth + 2kT/q, where Vth is the gate voltage of a reference device of the same type and length at 150 nA times W/L, placed in the testbench on its own supply. The body effect is left out. At the schematic's operating point this estimate exceeds the model's own Vdsat by 10 to 70 mV at slow_cold and by up to 100 mV at fast_hot, so the printed margins are pessimistic. M2 and M9 are diode-connected and M6 is a switch, so they are not listed.
+The eye testbench prints the saturation margin of every conveyor device that must stay saturated (M1, M3, M4, M7, M8, M10), as the worse of the two cells over the whole pattern, and their minimum as sat_min_mv. The margins are computed from node voltages that are labelled in the cell, so the testbench will run unchanged on an extracted core provided the nets y, z, zs, x, g, gb and pd keep their labels. Vdsat is taken as Vgs - Vth + 2kT/q, where Vth is the gate voltage of a reference device of the same type and length at 150 nA times W/L, placed in the testbench on its own supply. The body effect is left out. At the schematic's operating point this estimate exceeds the model's own Vdsat by 30 to 60 mV for the short devices and by about 130 mV for the long M10, so the printed margins are pessimistic. M2 and M9 are diode-connected and M6 is a switch, so they are not listed.
 
 From `signoff sim signoff/norvic.toml eye startup --corner <corner> -j 2 --out build/sim-vcii`, on the schematic:
 
 | Figure | typ | slow_cold |
 |---|---|---|
-| M1, y source (sat_m1_mv) | 243 mV | 140 mV |
-| M3, z copy (sat_m3_mv) | 404 mV | 429 mV |
-| M4, y1 copy (sat_m4_mv) | 281 mV | 261 mV |
-| M7, follower (sat_m7_mv) | 168 mV | 154 mV |
-| M8, follower bias unit (sat_m8_mv) | 188 mV | 109 mV |
-| M10, local reference unit (sat_m10_mv) | 225 mV | 136 mV |
-| Eye ratio | 0.985 | 0.979 |
-| Power | 5.64 mW | 3.81 mW |
+| M1, y source (sat_m1_mv) | 238 mV | 102 mV |
+| M3, z copy (sat_m3_mv) | 396 mV | 366 mV |
+| M4, y1 copy (sat_m4_mv) | 278 mV | 243 mV |
+| M7, follower (sat_m7_mv) | 152 mV | 77 mV |
+| M8, follower bias source (sat_m8_mv) | 138 mV | -32 mV |
+| M10, local reference (sat_m10_mv) | 119 mV | -1 mV |
+| Eye ratio | 0.984 | 0.979 |
+| Power | 5.86 mW | 4.50 mW |
 | Start-up and cancel_en toggle (settled) | 1 | 1 |
 
-The power at typical is 0.84 mW above the first cut's 4.80 mW. M10 copies the bias block's NMOS unit with its drain at pd, near 0.38 V at slow_cold against the unit's 0.59 V, so it delivers about 9 % less than the unit there, and the unit itself receives 40 uA instead of 50 uA from the bias block at slow_cold. The y branch then runs at 200 uA at slow_cold (277 uA at typical), still above the 173 uA of a full data edge.
+The power at typical is 1.06 mW above the first cut's 4.80 mW. M8 and M10 became long (0.8 um and 1.2 um) to cut the offset, and at slow_cold they no longer keep 50 mV. By the model's own Vdsat at the operating point, M10 keeps about 130 mV and M8 about 25 mV, so M10's printed figure is the estimate's pessimism and M8 is a real miss. A shorter M8 at the same area, or a lower follower gate level, is the next step.
 
 ## Conveyor at the corners
 
@@ -103,10 +103,14 @@ From `signoff sim signoff/norvic.toml ac cancel vcii --corner <corner> -j 2 --ou
 
 | Corner | Gain | Bandwidth | Peaking | Peaking, worst sample | Bandwidth, cancellation off | Ratio (worst, 20 MHz to 5 GHz) | Conveyor -3 dB |
 |---|---|---|---|---|---|---|---|
-| typ | 12.38 dB | 1.81 GHz | 0.32 dB | 0.59 dB | 0.91 GHz | 0.55 | 2.30 GHz |
-| slow_hot | 11.17 dB | 1.59 GHz | 0.50 dB | 0.76 dB | 0.83 GHz | 0.56 | 1.91 GHz |
-| slow_cold | 12.80 dB | 1.66 GHz | 0.81 dB | 1.36 dB | 0.83 GHz | 0.61 | 1.98 GHz |
-| fast_cold | 12.87 dB | 2.05 GHz | 0.08 dB | 0.32 dB | 1.04 GHz | 0.53 | 2.64 GHz |
-| fast_hot | 8.35 dB | 2.04 GHz | 0 dB | 0.07 dB | 1.25 GHz | 0.44 | 2.15 GHz |
+| typ | 12.33 dB | 1.83 GHz | 0.36 dB | 0.58 dB | 0.91 GHz | 0.56 | 2.36 GHz |
+| slow_hot | 11.17 dB | 1.59 GHz | 0.56 dB | 0.77 dB | 0.83 GHz | 0.57 | 1.92 GHz |
+| slow_cold | 12.45 dB | 1.79 GHz | 0.86 dB | 1.23 dB | 0.84 GHz | 0.62 | 2.29 GHz |
+| fast_cold | 12.75 dB | 2.10 GHz | 0.09 dB | 0.30 dB | 1.05 GHz | 0.53 | 2.77 GHz |
+| fast_hot | 8.64 dB | 1.99 GHz | 0 dB | 0.09 dB | 1.23 GHz | 0.43 | 2.06 GHz |
 
-The step settles at every corner and in every sample. The gain at fast_hot misses the specification's 11 dB, as it did in the first cut (9.21 dB in the same scratch setup), because the input pair leaves saturation there. The conveyor lowers it by a further 0.86 dB at a 0.55 vdd output common mode and by 0.54 dB at 0.65 vdd (plain ngspice runs of the same stage with the vcm divider changed). With cancellation off the output capacitance is 350 to 358 fF against 248 fF in the first cut, because the larger follower and y1 copy put more drain and overlap capacitance on the outputs, so the bandwidth with cancellation off fell from 1.14 to 0.91 GHz at typical.
+The step settles at every corner and in every sample. The gain row is judged without mismatch, but the 20 samples at slow_hot reach down to 10.93 dB. The gain at fast_hot misses the specification's 11 dB, as it did in the first cut (9.21 dB in the same scratch setup), because the input pair leaves saturation there. The conveyor lowers it by a further 0.57 dB. In plain ngspice runs of an earlier sizing of this cell, raising vcm to 0.65 vdd recovered about a third of that loss. With cancellation off the output capacitance is 351 to 363 fF against 248 fF in the first cut, because the larger follower and y1 copy put more drain and overlap capacitance on the outputs, so the bandwidth with cancellation off fell from 1.14 to 0.91 GHz at typical.
+
+## Offset sigma of 5.1 mV from the local references
+
+With M10 (2 um by 0.3 um) and M11 (3 um by 0.2 um) as short as the reference units, the offset testbench gave 5.06 mV of sigma over 30 samples against the 4 mV limit and the first cut's 3.18 mV. Unlike vbp, which both cells share, each cell's local reference has its own mismatch, and its error moves the follower's DC on one output and the y1 copy's DC on the other. M10 is now 4 um by 1.2 um, M11 9 um by 0.8 um and M8 18 um by 0.8 um, and the follower replica has two fingers. The sigma is 3.91 mV over 30 samples (`signoff sim signoff/norvic.toml offset --corner typ --samples 30 -j 2 --out build/sim-vcii`, schematic), which meets the limit with little room. Because the long M10 does not track the short unit it copies, the local reference carries 49 uA at typical, 51 uA at slow_cold and 64 uA at fast_cold, so the y branch runs from 239 uA (slow_cold) to 359 uA (fast_cold).
