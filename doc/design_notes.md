@@ -59,9 +59,9 @@ A scratch copy of the design with the reference step built at half size (ladder 
 
 At slow_hot the 8 dB check passes. The comparator samples outp alone, so it takes any common-mode move of the outputs between the two samples as gain. Eight test-clock cycles after the inputs switch to the ladder taps, and again eight cycles after tst_pol flips, the output common mode is still settling (the test inputs sit at 0.75 vdd against 0.9 V in data mode, and the polarity flip kicks it). In the 8 dB check outp moved by 53.6 mV and outn by -35.6 mV, so the common mode rose by 9.0 mV between the samples, and the comparator's input at the decision was +2.1 mV where it should have been negative. A scratch copy of the controller with SETTLE_CYCLES raised to 16 gave outputs that moved by 71.7 and -71.2 mV in the open check, comparator inputs of +4.0 mV in the 10 dB check and -3.3 mV in the 8 dB check, and errors = 0 at slow_hot (scratch ngspice run of the bench's deck, 3.5 us transient). The fix lies in the controller's settle time or in faster common-mode settling of the core. Neither is part of the test block, so the gain_check row still fails at slow_hot. A longer settle time also needs a longer transient than the bench's 2.3 us.
 
-## Threshold step 6% short
+## Threshold step short at the sampling instants
 
-The ladder's reference span (ref_hi minus ref_lo) is 53.1 mV at typ against the 56.4 mV meant, and 5 to 6% short at every corner (47.6 mV at slow_hot, 59.0 mV at fast_cold), while the input span is within 1.3% of vdd/60. The threshold therefore sits near 8.5 dB, not 9 dB. The ratio of R3 to R4 comes out at 1.66 against the 1.82 meant, so the short rppd pieces do not follow the head resistance assumed in the ladder's generator. The 10 dB and 8 dB checks still fall on the right sides at four corners, with the comparator's input at +3.9 and -3.5 mV at typ, because a systematic offset from the sampling instant of about 2 mV (against a pass) makes up much of it. The span is set in xschem/typed/ladder.py and has not been changed here. These figures come from scratch ngspice runs of the bench's deck with the inner nodes saved.
+In the gain-check bench the reference span (ref_hi minus ref_lo) read at the sampling instants is 53.1 mV at typ against the 56.4 mV meant, and 5 to 6% short at every corner (47.6 mV at slow_hot, 59.0 mV at fast_cold), which would put the threshold near 8.5 dB. The ladder itself is not the cause. An operating point of the ladder alone with tst_en high gives a reference span of 56.28 mV and an input span of 19.96 mV at typ (threshold 9.00 dB), and 50.25 mV and 17.77 mV at ss, 1.08 V, 95 C with slow passives (9.03 dB), from plain ngspice runs of build/xschem/norvic_ladder.spice with the kit's models. The shortfall is therefore in the taps' loading or settling inside the test block during the check, and its cause has not been found yet. The 10 dB and 8 dB checks still fall on the right sides at four corners, with the comparator's input at +3.9 and -3.5 mV at typ (scratch ngspice runs of the bench's deck with the inner nodes saved).
 
 ## Comparator offset sigma of 3.9 mV
 
