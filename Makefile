@@ -36,5 +36,6 @@ schematics:
 
 # crossings beyond the locked corners, run once outside CI
 CROSSINGS := ss_bcs,ff_wcs,tt_low_hot,ss_high_cold
+CROSSINGS_JOBS ?= 8
 crossings: all
-	signoff sim benches/crossings.toml ac cmfb cancel startup gaincheck --corner $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim benches/crossings.toml ac cmfb cancel startup gaincheck --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_JOBS) --out build/crossings
