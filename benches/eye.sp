@@ -34,6 +34,14 @@ xthp thp thp vref vref sg13_lv_pmos w=1u l=0.2u ng=1
 ithp thp 0 0.75u
 xthpl thpl thpl vref vref sg13_lv_pmos w=4u l=0.8u ng=1
 ithpl thpl 0 0.75u
+xthn3 thn3 thn3 0 0 sg13_lv_nmos w=2u l=0.3u ng=1
+ithn3 0 thn3 1u
+
+* pair threshold with the pair's source voltage under it, so that the body
+* effect is in the pair's vth
+xthpair thpair thpair thsrc 0 sg13_lv_nmos w=2u l=0.2u ng=1
+ithpair vref thpair 1.5u
+ethsrc thsrc 0 xdut.xcore.xgm.tail 0 1
 bkelvin kelvin 0 v=temper+273.15
 
 .option method=gear reltol=1e-4
@@ -42,7 +50,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-save outp outn vdd vdd#branch thn thnl thp thpl vref kelvin xdut.ibn
+save outp outn vdd vdd#branch thn thnl thp thpl thn3 thpair thsrc vref kelvin xdut.ibn
+save xdut.xcore.xgm.tail xdut.gp xdut.gn xdut.ibl xdut.xcore.vctl
 save xdut.xcore.xvciip.y xdut.xcore.xvciip.z xdut.xcore.xvciip.zs xdut.xcore.xvciip.x xdut.xcore.xvciip.g xdut.xcore.xvciip.gb xdut.xcore.xvciip.pd xdut.xcore.xvciin.y xdut.xcore.xvciin.z xdut.xcore.xvciin.zs xdut.xcore.xvciin.x xdut.xcore.xvciin.g xdut.xcore.xvciin.gb xdut.xcore.xvciin.pd
 tran 2p 58n
 let vod = v(outp)-v(outn)
@@ -89,6 +98,26 @@ let cellp = v(xdut.xcore.xvciip.pd) - (v(xdut.ibn) - vthnl + twophit)
 let celln = v(xdut.xcore.xvciin.pd) - (v(xdut.ibn) - vthnl + twophit)
 let margin = 1000*(cellp+celln-abs(cellp-celln))/2
 meas tran sat_m10_mv min margin from=5n to=58n
+
+* gain stage saturation margins, the worse side over the pattern, same estimate
+let vthpair = v(thpair)-v(thsrc)
+let sidep = (v(outn)-v(xdut.xcore.xgm.tail)) - (v(xdut.gp)-v(xdut.xcore.xgm.tail) - vthpair + twophit)
+let siden = (v(outp)-v(xdut.xcore.xgm.tail)) - (v(xdut.gn)-v(xdut.xcore.xgm.tail) - vthpair + twophit)
+let margin = 1000*(sidep+siden-abs(sidep-siden))/2
+meas tran sat_pair_mv min margin from=5n to=58n
+
+let sidep = (v(vdd)-v(outp)) - (v(vdd)-v(xdut.ibl) - vthp + twophit)
+let siden = (v(vdd)-v(outn)) - (v(vdd)-v(xdut.ibl) - vthp + twophit)
+let margin = 1000*(sidep+siden-abs(sidep-siden))/2
+meas tran sat_load_mv min margin from=5n to=58n
+
+let sidep = (v(vdd)-v(outp)) - (v(vdd)-v(xdut.xcore.vctl) - vthp + twophit)
+let siden = (v(vdd)-v(outn)) - (v(vdd)-v(xdut.xcore.vctl) - vthp + twophit)
+let margin = 1000*(sidep+siden-abs(sidep-siden))/2
+meas tran sat_ctl_load_mv min margin from=5n to=58n
+
+let margin = 1000*(v(xdut.xcore.xgm.tail) - (v(xdut.ibn) - v(thn3) + twophit))
+meas tran sat_tail_mv min margin from=5n to=58n
 
 let sat_min_mv = sat_m1_mv
 foreach margin_name sat_m3_mv sat_m4_mv sat_m7_mv sat_m8_mv sat_m10_mv

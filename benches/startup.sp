@@ -1,4 +1,4 @@
-norvic startup: supply ramp from 0, then cancel_en off and on
+norvic startup: supply ramp from 0, then cancel_en off and on, with the common mode held through each edge
 
 .include netlists.inc
 .include ../spice/norvic_top.spice
@@ -39,6 +39,20 @@ meas tran cm_back max cm_error from=4u to=4.5u
 meas tran dm_back max dm_error from=4u to=4.5u
 let cm_worst = max(cm_on, max(cm_off, cm_back))
 let dm_worst = max(dm_on, max(dm_off, dm_back))
+
+* output common mode right after each cancel_en edge, against its level before
+let cm = (v(outp)+v(outn))/2
+meas tran cm_before_off find cm at=1.49u
+meas tran cm_before_on find cm at=2.99u
+let cm_move = abs(cm - cm_before_off)
+meas tran cm_step_off max cm_move from=1.5u to=2.5u
+let cm_move = abs(cm - cm_before_on)
+meas tran cm_step_on max cm_move from=3u to=4u
+let cm_step_off_mv = 1000*cm_step_off
+let cm_step_on_mv = 1000*cm_step_on
+let cm_step_mv = max(cm_step_off_mv, cm_step_on_mv)
+print cm_step_off_mv cm_step_on_mv cm_step_mv
+
 let settled = (cm_worst lt 0.05) * (dm_worst lt 0.02)
 print cm_worst dm_worst settled
 .endc

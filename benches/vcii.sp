@@ -7,15 +7,18 @@ norvic vcii: one conveyor cell, y input, y-to-z transimpedance and follower
 .param vdd=1.2
 .param rout=560
 
-xbias vdd 0 ibias ibn ibp vcm norvic_bias
+xbias vdd 0 ibias ibn ibp ibl norvic_bias
 xdut vdd 0 nport nbport ibp ibn vcm cancel_en norvic_vcii
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 vcancel cancel_en 0 {vdd}
 
-* reference units as the gain stage holds them
-xrefn ibn ibn 0 0 sg13_lv_nmos w=2u l=0.3u ng=1
-xrefp ibp ibp vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1
+* the gain stage holds the reference units and makes vcm, as in the core
+* its outputs are held at vcm, so none of its current reaches the cell
+xgm vdd 0 gin gin stagep stagen ibn ibp ibl ibl vcm norvic_gm
+vgin gin 0 0.9
+estagep stagep 0 vcm 0 1
+estagen stagen 0 vcm 0 1
 
 * outputs: the stage's resistance per side, its own capacitance and the next stage
 * the inductors hold the outputs at vcm as the CMFB does and are open over the sweep
@@ -37,6 +40,21 @@ iy 0 xdut.y dc 0 ac 1
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+op
+print v(vcm)
+
+* branch currents in uA
+let y_ua = 1e6*@n.xdut.xm1.nsg13_lv_pmos[ids]
+let z_ua = 1e6*@n.xdut.xm3.nsg13_lv_nmos[ids]
+let y1_ua = 1e6*@n.xdut.xm4.nsg13_lv_nmos[ids]
+let follower_ua = 1e6*@n.xdut.xm7.nsg13_lv_nmos[ids]
+let follower_bias_ua = 1e6*@n.xdut.xm8.nsg13_lv_pmos[ids]
+let reference_ua = 1e6*@n.xdut.xm10.nsg13_lv_nmos[ids]
+let replica_ua = 1e6*@n.xdut.xm16.nsg13_lv_pmos[ids]
+let output_ua = y1_ua + follower_ua
+print y_ua z_ua y1_ua follower_ua follower_bias_ua reference_ua replica_ua output_ua
+let z_on = v(xdut.z)
+
 ac dec 50 10meg 50g
 
 let zt = mag(v(xdut.z))
@@ -70,6 +88,10 @@ let conveyor_ghz = conveyor_f/1e9
 print conveyor_ghz
 
 alter vcancel dc=0
+op
+let z_off_ua = 1e6*@n.xdut.xm12.nsg13_lv_nmos[ids]
+let z_step_mv = 1000*(v(xdut.z) - op1.z_on)
+print z_off_ua z_step_mv v(xdut.zs) v(xdut.zo) v(xdut.z) v(xdut.yr) v(xdut.y)
 ac dec 50 10meg 50g
 let conveyor = mag(i(vsense))
 meas ac conveyor_off_gain find conveyor at=100meg

@@ -26,18 +26,19 @@ C {lab_pin.sym} 380 -270 0 1 {name=l11 lab=ctail}
 C {lab_pin.sym} 380 -300 0 1 {name=l12 lab=vss}
 T {narrow: enough Vgs to keep ctail below vctl by a
 Vdsat at fast_hot, and a low gm for the loop} 140 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -500 0 0 {name=M3 l=0.2u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -500 0 0 {name=M3 l=0.2u w=0.95u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -530 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 140 -500 0 0 {name=l14 lab=mirror}
 C {lab_pin.sym} 180 -470 0 1 {name=l15 lab=mirror}
 C {lab_pin.sym} 180 -500 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -500 0 0 {name=M4 l=0.2u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -500 0 0 {name=M4 l=0.2u w=0.95u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -530 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 340 -500 0 0 {name=l18 lab=mirror}
 C {lab_pin.sym} 380 -470 0 1 {name=l19 lab=vctl}
 C {lab_pin.sym} 380 -500 0 1 {name=l20 lab=vdd}
-T {at the density of the controlled loads, so the
-two input drains sit within 40 mV of each other} 400 -560 0 0 0.2 0.2 {}
+T {13 uA/um, between the widths that null the
+output common-mode error at slow_cold and at
+fast_hot} 400 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 -100 0 0 {name=M5 l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -130 0 1 {name=l21 lab=ctail}
 C {lab_pin.sym} 240 -100 0 0 {name=l22 lab=vbt}

@@ -15,7 +15,7 @@ C {lab_pin.sym} 80 -530 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 40 -500 0 0 {name=l4 lab=pd}
 C {lab_pin.sym} 80 -470 0 1 {name=l5 lab=y}
 C {lab_pin.sym} 80 -500 0 1 {name=l6 lab=vdd}
-T {6 local units, 300 uA: 1.7 times the C1 current
+T {three times the local reference M11, 300 uA: 1.7 times the C1 current
 of a full data edge. More current here costs gain,
 because the y1 copy's drain sits on nb} 100 -560 0 0 0.2 0.2 {}
 T {y to z mirror and y1 copy} -260 -360 0 0 0.3 0.3 {}
@@ -42,8 +42,7 @@ C {lab_pin.sym} -20 -100 0 0 {name=l46 lab=cancel_en}
 C {lab_pin.sym} 20 -70 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 20 -100 0 1 {name=l48 lab=vss}
 T {cancellation off: the switch sits in the z copy's source,
-where its capacitance loads no signal node. z then rises
-to vdd, and the ac-coupled follower keeps its dc} 40 -90 0 0 0.2 0.2 {}
+where its capacitance loads no signal node} 40 -90 0 0 0.2 0.2 {}
 T {z} 400 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 460 -500 0 0 {name=R2 w=1e-6 l=6.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 -530 0 1 {name=l20 lab=vdd}
@@ -58,7 +57,7 @@ C {lab_pin.sym} 440 -200 0 0 {name=l31 lab=g}
 C {lab_pin.sym} 480 -170 0 1 {name=l32 lab=x}
 C {lab_pin.sym} 480 -200 0 1 {name=l33 lab=vss}
 T {drain on its own output: the x current
-returns there. 10 units of the replica, 500 uA} 500 -260 0 0 0.2 0.2 {}
+returns there. Ten fingers against the replica's eight, 480 uA} 500 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 660 -120 0 0 {name=R3 w=2e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 -150 0 1 {name=l34 lab=x}
 C {lab_pin.sym} 660 -90 0 1 {name=l35 lab=vss}
@@ -80,43 +79,78 @@ mismatch at z does not reach the outputs. Bottom plate on z, and
 a short R4: neither puts capacitance on g that would cut the
 coupling ratio (R4 adds about 3 fF against 384 fF)} 480 90 0 0 0.2 0.2 {}
 T {follower bias} -260 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 300 0 0 {name=M8 l=0.8u w=18u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 300 0 0 {name=M8 l=0.2u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 270 0 1 {name=l90 lab=vdd}
 C {lab_pin.sym} -220 300 0 0 {name=l91 lab=pd}
 C {lab_pin.sym} -180 330 0 1 {name=l92 lab=gb}
 C {lab_pin.sym} -180 300 0 1 {name=l93 lab=vdd}
-T {own 50 uA source, long for matching: the gate
-bias takes no current from z or the other cell} -150 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 420 0 0 {name=M9 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {own 100 uA source: the gate bias takes
+no current from z or the other cell} -150 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 420 0 0 {name=M9 l=0.13u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 390 0 1 {name=l94 lab=gb}
 C {lab_pin.sym} -220 420 0 0 {name=l95 lab=gb}
 C {lab_pin.sym} -180 450 0 1 {name=l96 lab=xr}
 C {lab_pin.sym} -180 420 0 1 {name=l97 lab=vss}
-T {replica of two follower fingers} -150 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 540 0 0 {name=R5 w=2e-6 l=9.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {eight follower fingers at a quarter of their density} -150 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 540 0 0 {name=R5 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 510 0 1 {name=l98 lab=xr}
 C {lab_pin.sym} 0 570 0 1 {name=l99 lab=vss}
-T {five times R3} 20 530 0 0 0.2 0.2 {}
+T {8.9 times R3: sets the follower near 480 uA} 20 530 0 0 0.2 0.2 {}
 T {local pmos reference} -260 660 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 900 0 0 {name=M10 l=1.2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 900 0 0 {name=M10 l=0.3u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 870 0 1 {name=l60 lab=pd}
 C {lab_pin.sym} -220 900 0 0 {name=l61 lab=vbn}
 C {lab_pin.sym} -180 930 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} -180 900 0 1 {name=l63 lab=vss}
-T {50 uA from the nmos unit's gate. Long, so its
-mismatch, which is the cell's own, stays small} -150 910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 780 0 0 {name=M11 l=0.8u w=9u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {two nmos units, 100 uA: equal length,
+so the ratio holds over the corners} -150 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 780 0 0 {name=M11 l=0.2u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 750 0 1 {name=l64 lab=vdd}
 C {lab_pin.sym} -220 780 0 0 {name=l65 lab=pd}
 C {lab_pin.sym} -180 810 0 1 {name=l66 lab=pd}
 C {lab_pin.sym} -180 780 0 1 {name=l67 lab=vdd}
-T {sets M1 below the vbp unit's density, so M1 keeps its
-margin with y near 0.7 V at slow_cold} -150 730 0 0 0.2 0.2 {}
+T {four fingers of M1, at two thirds of the vbp unit's
+density, so M1 keeps its margin with y near 0.7 V at
+slow_cold. M1, M8 and M16 share its length} -150 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 780 0 0 {name=C9 model=cap_cmim w=12.0e-6 l=12.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 750 0 1 {name=l68 lab=pd}
 C {lab_pin.sym} 200 810 0 1 {name=l69 lab=vdd}
 T {holds pd to vdd: without it y couples
 into pd through M1's gate-drain overlap} 220 790 0 0 0.2 0.2 {}
+T {z held with cancellation off} 400 660 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 780 0 0 {name=M13 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 750 0 1 {name=l70 lab=z}
+C {lab_pin.sym} 440 780 0 0 {name=l71 lab=cancel_en}
+C {lab_pin.sym} 480 810 0 1 {name=l72 lab=zs}
+C {lab_pin.sym} 480 780 0 1 {name=l73 lab=z}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 780 0 0 {name=M12 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 750 0 1 {name=l74 lab=z}
+C {lab_pin.sym} 740 780 0 0 {name=l75 lab=yr}
+C {lab_pin.sym} 780 810 0 1 {name=l76 lab=zo}
+C {lab_pin.sym} 780 780 0 1 {name=l77 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 900 0 0 {name=M18 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 870 0 1 {name=l86 lab=zo}
+C {lab_pin.sym} 740 900 0 0 {name=l87 lab=zs}
+C {lab_pin.sym} 780 930 0 1 {name=l88 lab=vss}
+C {lab_pin.sym} 780 900 0 1 {name=l89 lab=vss}
+T {M12 copies M3 with its gate at yr, and M18 stands for M6.
+With cancel_en low, M13 lifts zs to z, which cuts M3 off
+and turns M18 on, so M12 draws the z copy's dc from R2.
+z and the follower gate keep their level and the outputs
+do not move. zs itself hands the current over, so no
+inverter delay opens a gap} 800 820 0 0 0.2 0.2 {}
+T {dc level of y} -260 1060 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 1180 0 0 {name=M16 l=0.2u w=4.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 1150 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} -220 1180 0 0 {name=l105 lab=pd}
+C {lab_pin.sym} -180 1210 0 1 {name=l106 lab=yr}
+C {lab_pin.sym} -180 1180 0 1 {name=l107 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1300 0 0 {name=M17 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 1270 0 1 {name=l108 lab=yr}
+C {lab_pin.sym} -220 1300 0 0 {name=l109 lab=yr}
+C {lab_pin.sym} -180 1330 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} -180 1300 0 1 {name=l111 lab=vss}
+T {three fingers of M1 into one of M2, 75 uA} -150 1310 0 0 0.2 0.2 {}
 T {wire loads} 900 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 900 -220 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 900 -250 0 1 {name=l38 lab=y}

@@ -193,6 +193,69 @@ From `signoff sim signoff/norvic.toml ac cancel vcii --corner <corner> -j 2 --ou
 
 The step settles at every corner and in every sample. The gain row is judged without mismatch, but the 20 samples at slow_hot reach down to 10.93 dB. The gain at fast_hot misses the specification's 11 dB, as it did in the first cut (9.21 dB in the same scratch setup), because the input pair leaves saturation there. The conveyor lowers it by a further 0.57 dB. In plain ngspice runs of an earlier sizing of this cell, raising vcm to 0.65 vdd recovered about a third of that loss. With cancellation off the output capacitance is 351 to 363 fF against 248 fF in the first cut, because the larger follower and y1 copy put more drain and overlap capacitance on the outputs, so the bandwidth with cancellation off fell from 1.14 to 0.91 GHz at typical.
 
-## Offset sigma of 5.1 mV from the local references
+## Offset sigma of 5.1 mV from the local references (superseded)
 
-With M10 (2 um by 0.3 um) and M11 (3 um by 0.2 um) as short as the reference units, the offset testbench gave 5.06 mV of sigma over 30 samples against the 4 mV limit and the first cut's 3.18 mV. Unlike vbp, which both cells share, each cell's local reference has its own mismatch, and its error moves the follower's DC on one output and the y1 copy's DC on the other. M10 is now 4 um by 1.2 um, M11 9 um by 0.8 um and M8 18 um by 0.8 um, and the follower replica has two fingers. The sigma is 3.91 mV over 30 samples (`signoff sim signoff/norvic.toml offset --corner typ --samples 30 -j 2 --out build/sim-vcii`, schematic), which meets the limit with little room. Because the long M10 does not track the short unit it copies, the local reference carries 49 uA at typical, 51 uA at slow_cold and 64 uA at fast_cold, so the y branch runs from 239 uA (slow_cold) to 359 uA (fast_cold).
+With M10 (2 um by 0.3 um) and M11 (3 um by 0.2 um) as short as the reference units, the offset testbench gave 5.06 mV of sigma over 30 samples against the 4 mV limit and the first cut's 3.18 mV. Unlike vbp, which both cells share, each cell's local reference has its own mismatch, and its error moves the follower's DC on one output and the y1 copy's DC on the other. M10 is now 4 um by 1.2 um, M11 9 um by 0.8 um and M8 18 um by 0.8 um, and the follower replica has two fingers. The sigma is 3.91 mV over 30 samples (`signoff sim signoff/norvic.toml offset --corner typ --samples 30 -j 2 --out build/sim-vcii`, schematic), which meets the limit with little room. That sizing was replaced with the conveyor's off state (next sections), with M10 and M11 at the units' lengths again, and the sigma is now 3.93 mV. Because the long M10 does not track the short unit it copies, the local reference carries 49 uA at typical, 51 uA at slow_cold and 64 uA at fast_cold, so the y branch runs from 239 uA (slow_cold) to 359 uA (fast_cold).
+
+## Saturation margins of the gain stage at 1.08 V
+
+The eye testbench prints the margins of the input pair (sat_pair_mv), the fixed loads (sat_load_mv), the CMFB-controlled loads (sat_ctl_load_mv) and the tail (sat_tail_mv), each as the worse side over the whole pattern. They use the conveyors' estimate, Vds less (Vgs - Vth + 2kT/q), from the labelled nets tail, gp, gn, ibl and vctl. The pair's Vth comes from a reference device whose source is driven to the tail voltage, so the body effect is included. Against the model's own Vdsat at static peaks of 105 mV a side, the estimate is within 25 mV for the pair and 25 to 35 mV optimistic for the low-density loads, although the pattern's peaks are a little larger than the static ones. For the tail (L = 0.3 um, strong inversion) it is about 100 mV pessimistic, so the tail has no row. The rows pair_saturation, load_saturation and cmfb_load_saturation require 50 mV at every corner.
+
+The loads now run at half their first density. The load unit M12 is 4 um for its 50 uA, the fixed part is 17 units (68 um) and the controlled part 92 um, so the loads carry 12 to 13 uA/um. vcm takes 0.46 of vdd - vsrc instead of 0.42, which moves about 25 mV from the loads' margin to the pair's. The figures come from `signoff sim signoff/norvic.toml ac cancel cmfb startup eye --corner CORNER --samples 0 -j 2`, on the schematic. The first figure of each pair is the combined design before this change (its gain and bandwidth at slow_hot, slow_cold and fast_cold from the scratch runs below, which match `signoff sim` at typ and fast_hot).
+
+| Corner | Pair | Fixed load | Controlled load | Tail | Gain | Bandwidth |
+|---|---|---|---|---|---|---|
+| typ | -32 / 7 mV | -21 / 43 mV | 19 / 52 mV | 8 / 10 mV | 13.96 / 14.05 dB | 1.76 / 1.48 GHz |
+| slow_hot | -88 / -54 mV | -96 / -27 mV | -32 / 2 mV | -52 / -50 mV | 12.65 / 12.97 dB | 1.58 / 1.32 GHz |
+| slow_cold | -27 / 7 mV | 3 / 53 mV | 38 / 80 mV | 6 / 8 mV | not run / 14.55 dB | not run / 1.39 GHz |
+| fast_cold | 32 / 73 mV | 65 / 119 mV | 83 / 115 mV | 66 / 68 mV | not run / 14.58 dB | not run / 1.63 GHz |
+| fast_hot | not run / -79 mV | not run / -61 mV | not run / -54 mV | not run / 30 mV | 11.06 / 11.42 dB | 1.83 / 1.56 GHz |
+
+The second figure of each pair comes from the run with the new conveyor of the next sections as well (`signoff sim signoff/norvic.toml ac cmfb startup eye cancel --corner typ,fast_hot,slow_hot,slow_cold,fast_cold --samples 0 -j 8 --out build/sim-a`, schematic). The conveyor's lower bandwidth at typ is the price of its switched-off state (see "Cancellation switched off without a common-mode step").
+
+The margin of 50 mV cannot be had at slow_hot and fast_hot with a 0.9 V input common mode. Under the estimate, the pair's margin is Vd - Vg + Vth - 2kT/q and does not depend on the pair's width or current, and the load's is vdd - Vd - (Vsg - |Vthp|) - 2kT/q. Their sum at the opposite peaks of one output is
+
+vdd - (peak-to-peak swing of one output) - Vg + Vth - (Vsg - |Vthp|) - 4kT/q.
+
+At fast_hot, with vdd = 1.08 V, 173 mV of swing, Vg = 0.925 V at the peak, Vth = 0.284 V (at the tail's 0.39 V of source voltage) and 4kT/q = 127 mV, this is 139 mV less the loads' overdrive, and it must reach 100 mV. The loads would need less than 40 mV of overdrive above the threshold current of 0.75 uA/um, about 2 uA/um, which is about 1 mm of PMOS per output against 160 um now. That adds roughly 1 pF per output against the 420 fF that sets the present bandwidth. At slow_hot the same sum is 200 mV less the overdrive (Vth = 0.380 V, 206 mV of swing). Raising vcm moves margin from the loads to the pair at about one to one, and widening the pair lifts the tail by as much as it lowers the pair's overdrive. The remaining levers are less DC through the loads (the conveyors draw 0.8 to 1.1 mA from each output) or a lower input common mode at the gate of the pair.
+
+Scratch attempts, from plain ngspice operating points of the schematic netlists at a static differential output of 210 mV, with the model's own Vdsat (pair, fixed load and controlled load margins in mV):
+
+| Attempt | typ | slow_hot | fast_hot | Gain, typ and fast_hot | Bandwidth, typ |
+|---|---|---|---|---|---|
+| Combined design | -25, -5, 19 | -81, -79, -43 | -132, -127, -104 | 13.95, 11.06 dB | 1.76 GHz |
+| Pair 120 um | -41, -3, 18 | -97, -73, -40 | -144, -119, -98 | 15.05, 12.10 dB | 1.45 GHz |
+| Loads twice as wide, unit unchanged | -9, -24, 134 | -61, -106, 65 | -107, -162, -11 | 13.80, 10.66 dB | 1.53 GHz |
+| Loads and unit at two thirds of the density | -21, 26, 54 | -75, -50, -10 | -120, -101, -73 | 13.97, 11.41 dB | 1.62 GHz |
+| Loads and unit at half the density, vcm 0.42 | -19, 47, 75 | -72, -29, 10 | -114, -82, -52 | 13.96, 11.61 dB | 1.50 GHz |
+| The same, vcm 0.50 | 45, -17, 4 | -15, -86, -55 | -62, -135, -117 | 13.84, 11.22 dB | 1.53 GHz |
+| The same, vcm 0.55 | 92, -56, -40 | 27, -122, -98 | -31, -173, -169 | 13.55, 10.23 dB | 1.58 GHz |
+| Half density, fixed part 23 units, vcm 0.46 | 6, 21, 21 | -52, -50, -35 | -101, -95, -94 | 13.97, 11.50 dB | 1.59 GHz |
+
+With the loads twice as wide and the unit unchanged, the fixed part took 1.61 mA and the controlled part 0.22 mA, so the common-mode loop was left without range. The sum of the pair's and the fixed load's margins at fast_hot stays between -263 and -196 mV in every attempt.
+
+## Output common-mode error of 3 to 4.6 mV
+
+The cmfb testbench gave 3.1 to 4.6 mV of output common-mode error at every corner and 28.1 dB of loop gain at fast_hot for the combined design, against 2 mV and 30 dB. The design notes had assumed 43 to 50 % of the load current under CMFB control, but the conveyors' DC made it 51 to 58 %, and the controlled loads' density moved with the conveyors' current over the corners while the error amplifier's mirror stayed at 16.7 uA/um. The error amplifier's two input drains then sat apart by a different amount at each corner.
+
+After the loads were halved in density, a controlled share of about 40 % (23 fixed units) still gave 2.4 to 2.7 mV at slow_cold and fast_hot, because the controlled current then swings by 16 % over the corners while the mirror's stays at 12.5 uA. The fixed part is now 17 units, the controlled part carries 53 to 60 % of the load current, and the mirror devices are 0.95 um (13 uA/um). The error changes sign between slow_cold and fast_hot as the mirror's width changes (0.85 um gave 1.8 and 4.7 mV, 1.15 um gave 3.9 and 1.2 mV), so the width sits between. Mirror devices of 0.3 um and 0.4 um, inputs of 2 um, a 16 um tail and an error amplifier at 50 uA with a 2 um mirror did not narrow that spread, and the last cut the phase margin at fast_cold to 51.7 degrees.
+
+| Corner | CM error | Loop gain | Phase margin | Controlled share |
+|---|---|---|---|---|
+| typ | 0.28 mV | 40.8 dB | 70.4 deg | 55.7 % |
+| slow_hot | 0.15 mV | 36.8 dB | 76.9 deg | 52.2 % |
+| slow_cold | 0.75 mV | 42.0 dB | 70.5 deg | 51.1 % |
+| fast_cold | 0.23 mV | 43.6 dB | 64.4 deg | 58.2 % |
+| fast_hot | 1.15 mV | 33.0 dB | 78.0 deg | 56.0 % |
+
+## Load reference drop
+
+A review built from a written description found that R3 of the load unit set nothing at DC. In the schematic the bias block draws ibl from the vbl end of R3, away from M12's drain, so the 50 uA crosses R3. In a scratch operating point at typ of the combined design, M12 had 0.75 V of Vsg and 0.52 V of Vsd, a drop of 0.23 V across R3.
+
+## Cancellation switched off without a common-mode step
+
+A review of the new conveyor found that switching cancel_en moved the output common mode by -360 and +279 mV for about 25 ns. The switch then only opened the z copy's source, so z rose from 0.67 V to 1.2 V through R2 and the step crossed C5 onto the follower's gate. Now a PMOS switch M13 (12 um) ties zs to z when cancel_en is low. That cuts M3 off and turns on M18, whose gate is zs, and M12, biased from its own small diode M17 at yr, carries R2's DC in M3's place. z and the follower's gate keep their level without any inverter delay. M10, M11 and M8 are again at the units' lengths (0.3 um for M10, 0.2 um for M11 and M8), with M10 at two units, so that the local reference tracks the unit over the corners.
+
+In `signoff sim signoff/norvic.toml ac cmfb startup eye cancel --corner typ,fast_hot,slow_hot,slow_cold,fast_cold --samples 0 -j 8 --out build/sim-a` (schematic), the output common mode moves at most 20 to 45 mV after either edge at four corners and 50.1 mV at fast_cold, against a row of 50 mV of the project's own (cancel_toggle_cm_step), which stays pending. The offset testbench gives 3.93 mV of sigma over 30 samples at typ (`signoff sim signoff/norvic.toml offset --corner typ --samples 30 -j 8 --out build/sim-off`, schematic), against 4 mV. The conveyor's bench at typ gives the y-to-z transimpedance 3 dB down at 2.27 GHz, the y input at 3.71 GHz and the follower at 4.02 GHz (`signoff sim signoff/norvic.toml vcii --corner typ,fast_cold --samples 0 -j 2 --out build/sim-v`, schematic).
+
+The stage's bandwidth is 1.32 GHz at slow_hot and 1.48 GHz at typ. Cutting the conveyor's bias branches to save power (the follower's gate bias to 50 uA with its replica halved, the yr diode to 25 uA) saved 0.34 mW at fast_cold and changed the bandwidth by less than 0.01 GHz; doubling R2 with a half-size z copy saved more current but dropped the z pole from 2.27 to 1.52 GHz and the slow_hot bandwidth to 1.11 GHz. Neither was kept: the power row is judged at typ, where the stage draws 7.25 mW against 8.5 mW.
