@@ -66,4 +66,131 @@ The plan was reviewed once before any circuit existed, by reviewers who worked c
      - serious
      - fast and hot at 1.08 V: with z fixed and the outputs low, the follower enters triode at the bottom of each half-bit and cancellation collapses with the signal.
      - z referenced by a replica follower, vcm chosen for 50 mV of saturation margin at the signal peaks.
-     - The eye at the fast-and-hot 1.08 V crossing is not run yet. It is listed in signoff/pending for the corner work.
+     - ``eye`` bench at fast_hot, which is now a locked corner (eye ratio 0.989 on the schematic).
+
+Review of the first cut
+-----------------------
+
+The first cut was simulated at the five corners, at crossings and over 60 mismatch draws, and its netlists and benches were read. The findings and their fixes follow. Figures are from the schematic, in the run named in the last column: ``build/sim-a`` is ``signoff sim signoff/norvic.toml ac cmfb startup eye cancel --corner typ,fast_hot,slow_hot,slow_cold,fast_cold --samples 0 -j 8 --out build/sim-a``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - serious
+     - fast_hot (ff, 1.08 V, 95 C): gain 9.31 dB against 11 dB. vcm = 0.55 vdd leaves the outputs at 0.60 V while the 0.9 V input common mode lifts the tail to 0.38 V, so the pair leaves saturation, and the output resistance falls to 375 ohm.
+     - vcm follows a replica of the pair's source, vcm = vsrc + 0.46 (vdd - vsrc), and the loads run at half their first density. Gain is 11.42 dB at fast_hot and 12.97 to 14.58 dB elsewhere. The 50 mV saturation margin is not reached at fast_hot and slow_hot: the design notes show that the pair's and the load's margins cannot both hold with a 0.9 V input common mode at 1.08 V, and the three rows stand in signoff/pending with their figures.
+     - gain row at every corner; pair_saturation, load_saturation and cmfb_load_saturation rows on the eye (``build/sim-a``).
+   * - C2
+     - serious
+     - one VCII- cell alone at typ: y-to-z transimpedance 3 dB down near 0.7 GHz, follower gain 0.46, so cancellation moves the bandwidth only from 1.15 to 1.48 GHz.
+     - A low-resistance y input (335 ohm), z loaded only by R2, the mirror drain and a small coupling capacitor, and a follower with its own bias. The transimpedance corner is 2.27 GHz and the y input's 3.71 GHz at typ. The stretch bandwidth of 1.8 GHz is not reached (1.48 GHz at typ).
+     - ``vcii`` bench and its pole table in the design notes; bandwidth and peaking rows at every corner.
+   * - C3
+     - moderate
+     - the cancel ratio read at 100 MHz only misses a ratio that peaks inside the band.
+     - The ratio is the worst from 20 MHz to 5 GHz, with the 100 MHz value beside it.
+     - cancel_ratio and cancel_ratio_100mhz rows; a known-answer test of measure.py with a ratio that peaks in band.
+   * - C4
+     - serious
+     - a reference step built at half size passes channel 01 and fails channel 10 at every corner, so errors stays 0 while a 5 dB part would pass.
+     - The gaincheck bench adds checks with the gain lowered to about 10 dB (must pass) and 8 dB (must fail) by a bench resistor found from the bench's own gain measurement.
+     - gain_check row at every corner.
+   * - C5
+     - moderate
+     - comparator offset sigma 3.4 mV against its 3 mV share, and the false-fail rate not measured.
+     - The gaincheck_yield make target runs the check over 30 mismatch samples at typ and fast_hot and prints the comparator's offset sigma beside the count.
+     - ``make gaincheck_yield``, recorded in the design notes.
+   * - C6
+     - minor
+     - a 100 mV step from rest is 15 to 22 % short of the small-signal gain (compression).
+     - None needed.
+     - step100 figures of the ac bench.
+   * - C7
+     - moderate
+     - supply ripple reaches the output common mode at +8 dB at 100 MHz, because the CMFB capacitor holds the controlled loads' gates to vss.
+     - Both CMFB capacitors return to vdd.
+     - ``psrr`` bench figures (design notes, Supply ripple on the output common mode).
+   * - C8
+     - serious
+     - the CMFB steers only 7 to 14 % of each load, so at fast_cold its part reaches zero current in 2 of 60 draws.
+     - The controlled part carries 51 to 58 % of the load current (``build/sim-a``), 17 fixed units against 92 um controlled.
+     - cmfb_phase_margin_mismatch and cmfb_cm_error_mismatch rows over 30 samples at typ and fast_cold.
+   * - C9
+     - serious
+     - the followers' gate bias hangs on one shared node, so their current spreads by 13 % sigma and the z-node PMOS source enters triode on the slow_cold eye.
+     - Each follower has its own PMOS source, replica (M9, R5) and coupling capacitor, and z has no PMOS source.
+     - conveyor saturation margins printed on the eye (sat_m1_mv to sat_m10_mv).
+   * - C10
+     - serious
+     - the CMFB error amplifier is in triode at 1.08 V, with 8 to 9 mV of common-mode error and 25 to 29 dB of loop gain.
+     - Input devices and tail at 0.5 um with the tail at low density, and the mirror's width set between its two error signs. Common-mode error 0.15 to 1.15 mV and loop gain 33.0 to 43.6 dB (``build/sim-a``).
+     - cmfb_cm_error and cmfb_loop_gain rows at every corner.
+   * - C11
+     - serious
+     - the core's mirrors take gate voltages from single small diodes outside the core.
+     - Bias enters the core as currents (ibn, ibp, ibl). The tail reference with its pair replica, the load unit and the PMOS unit sit in the gain stage beside their mirrors, and each conveyor has its own local reference.
+     - the drawn core, whose layout puts the references beside their mirrors.
+   * - C12
+     - minor
+     - the CMFB capacitor is one 38 um square, the follower-gate resistor is 90 um long on a high-impedance node, and the conveyor's PMOS use odd finger counts.
+     - The capacitor is two 30 um squares, the gate resistor is 60 um with its capacitance on the bias side, and the matched PMOS use even finger counts (M16, which only sets a DC level, has three).
+     - the drawn core.
+
+Review of the change
+--------------------
+
+The new common-mode law and the new conveyor were reviewed separately, from the specification and the changed plan only, with the task of breaking them with concrete cases. Its findings, the fixes and the covering runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - serious
+     - fast_hot at 1.08 V: saturation margins of the pair -47 mV and of the loads -40 and -32 mV, gain 10.99 dB.
+     - Loads at half density and vcm at 0.46 of vdd less vsrc give 11.42 dB. The margins remain out of reach (see C1).
+     - pair_saturation, load_saturation, cmfb_load_saturation and gain rows (``build/sim-a``).
+   * - D2
+     - moderate
+     - the conveyors draw 0.78 to 1.12 mA DC from each output, so the loads carry more than the pair, and the mirrors are of unequal length.
+     - The CMFB-controlled share was raised so that the loop keeps range with this DC, and the local references are at the units' lengths.
+     - cmfb rows at every corner and in mismatch.
+   * - D3
+     - serious
+     - switching cancel_en steps z from 0.669 to 1.2 V, and the output common mode moves -360 and +279 mV for about 25 ns.
+     - With cancel_en low a PMOS ties zs to z, which cuts the z copy off and lets a replica sink carry R2's current, so z keeps its level. The step is 20 to 45 mV at four corners and 50.1 mV at fast_cold.
+     - cancel_toggle_cm_step row (pending at fast_cold).
+   * - D4
+     - moderate
+     - the CMFB amplifier's tail is in triode at the slow corners, with 4 to 11 mV of error and 25 to 29 dB of loop gain.
+     - As C10.
+     - cmfb_cm_error and cmfb_loop_gain rows.
+   * - D5
+     - moderate
+     - offset 3.6 to 3.7 mV, of which the conveyors add about 2.7 mV.
+     - Local references at two units with equal lengths. 3.93 mV sigma over 30 samples at typ against 4 mV.
+     - offset_sigma row.
+   * - D6
+     - wrong
+     - the load unit's rppd was said to drop nothing at DC.
+     - No change. The bias block draws ibl from the far end of R3, which drops 0.23 V.
+     - operating point at typ (design notes, Load reference drop).
+   * - D7
+     - minor
+     - the core draws 7.69 mW.
+     - No change needed. The stage draws 7.25 mW at typ against 8.5 mW.
+     - power row.
+
+That review found no fault in the CMFB phase margin (65 to 82 degrees) or the start-up (slowest 159 ns). R11 is covered by the eye at fast_hot, which is now a locked corner: eye ratio 0.989 (``build/sim-a``).

@@ -15,7 +15,7 @@ Every device is the kit's sg13_lv MOS, rppd, rsil or cap_cmim. Leaf cells are xs
                                                ^ vctl      |
                                             [CMFB] <-------+ rppd sense
                                                ^ vcm
-  ibias 50 uA -->[bias]--> tail, loads, conveyors, vcm, zr (replica follower)
+  ibias 50 uA -->[bias]--> ibn, ibp, ibl into the core's own reference devices; vcm from a pair replica
 
   mux channel (outp or gp) --> sampling capacitors --> [StrongARM] <-- ladder threshold step
                                                              |
@@ -23,7 +23,9 @@ Every device is the kit's sg13_lv MOS, rppd, rsil or cap_cmim. Leaf cells are xs
                                 --> cancel_en, tst_en, tst_pol, tst_hold, mux_sel[1:0], comp_clk
 ```
 
-Each VCII- cell couples its output n through C1 into the diode input y of an NMOS mirror. The mirror copies the y current to z, where R2 turns it into a voltage, and to a second output that sinks the same current from the other output nb. A source follower, AC-coupled from z, copies the voltage to x, where R3 sets its current, and its drain returns that current to n. For a differential signal each output then sees about -Af C1 R2/R3. A switch across R2 turns the cancellation off without changing any DC current.
+Each VCII- cell couples its output n through C1 into the diode input y of an NMOS mirror. The mirror copies the y current to z, where R2 turns it into a voltage, and to a second output that sinks the same current from the other output nb. A source follower, AC-coupled from z and biased by its own replica, copies the voltage to x, where R3 sets its current, and its drain returns that current to n. For a differential signal each output then sees about -Af C1 R2/R3. With cancel_en low, a PMOS switch ties the z copy's source to z, which cuts the copy off, and a replica sink takes over R2's current, so z and every DC current keep their values.
+
+The output common mode is held at vcm = vsrc + 0.46 (vdd - vsrc), where vsrc is the source voltage of a replica of the input pair. The outputs therefore sit between the pair's source and vdd, with the pair and its loads sharing the headroom at every corner. Bias enters the core as three currents (ibn, ibp, ibl), each into its reference device beside its mirrors, and each conveyor has its own local reference.
 
 ## Results
 

@@ -259,3 +259,25 @@ A review of the new conveyor found that switching cancel_en moved the output com
 In `signoff sim signoff/norvic.toml ac cmfb startup eye cancel --corner typ,fast_hot,slow_hot,slow_cold,fast_cold --samples 0 -j 8 --out build/sim-a` (schematic), the output common mode moves at most 20 to 45 mV after either edge at four corners and 50.1 mV at fast_cold, against a row of 50 mV of the project's own (cancel_toggle_cm_step), which stays pending. The offset testbench gives 3.93 mV of sigma over 30 samples at typ (`signoff sim signoff/norvic.toml offset --corner typ --samples 30 -j 8 --out build/sim-off`, schematic), against 4 mV. The conveyor's bench at typ gives the y-to-z transimpedance 3 dB down at 2.27 GHz, the y input at 3.71 GHz and the follower at 4.02 GHz (`signoff sim signoff/norvic.toml vcii --corner typ,fast_cold --samples 0 -j 2 --out build/sim-v`, schematic).
 
 The stage's bandwidth is 1.32 GHz at slow_hot and 1.48 GHz at typ. Cutting the conveyor's bias branches to save power (the follower's gate bias to 50 uA with its replica halved, the yr diode to 25 uA) saved 0.34 mW at fast_cold and changed the bandwidth by less than 0.01 GHz; doubling R2 with a half-size z copy saved more current but dropped the z pole from 2.27 to 1.52 GHz and the slow_hot bandwidth to 1.11 GHz. Neither was kept: the power row is judged at typ, where the stage draws 7.25 mW against 8.5 mW.
+
+## Crossings
+
+Each block's shortest testbench was run once, outside CI, at four crossings that the locked corners leave out: ss with the fast passives (ss_bcs, 1.08 V, 95 C), ff with the slow passives (ff_wcs, 1.32 V, -40 C), tt at 1.08 V and 95 C (tt_low_hot) and ss at 1.32 V and -40 C with the slow passives (ss_high_cold). The command was `make crossings CROSSINGS_JOBS=2`, which runs `signoff sim benches/crossings.toml ac cmfb cancel vcii startup gaincheck --corner ss_bcs,ff_wcs,tt_low_hot,ss_high_cold --samples 0 -j 2 --out build/crossings` on the schematic. It took 2 minutes.
+
+| Figure | ss_bcs | ff_wcs | tt_low_hot | ss_high_cold | Limit |
+|---|---|---|---|---|---|
+| Gain | 12.42 dB | 15.30 dB | 12.16 dB | 15.58 dB | at least 11 dB |
+| Bandwidth, cancellation on | 1.28 GHz | 1.69 GHz | 1.43 GHz | 1.53 GHz | at least 1.2 GHz |
+| Peaking | 0 dB | 0.21 dB | 0 dB | 0.20 dB | at most 1.5 dB |
+| Settled 20 mV step | 1 | 1 | 1 | 1 | 1 |
+| Cancellation ratio, worst in band | 0.34 | 0.53 | 0.39 | 0.54 | at most 0.99 |
+| CMFB phase margin | 75.9 deg | 64.5 deg | 77.4 deg | 65.7 deg | at least 55 deg |
+| CMFB loop gain | 36.8 dB | 43.7 dB | 35.0 dB | 44.6 dB | at least 30 dB |
+| Output common-mode error | 0.39 mV | 0.34 mV | 0.71 mV | 1.23 mV | at most 2 mV |
+| Start-up settled | 1 | 1 | 1 | 1 | 1 |
+| Common-mode step at a cancel_en edge | 33.3 mV | 41.6 mV | 32.3 mV | 53.3 mV | at most 50 mV |
+| Gain check errors | 0 | 0 | 0 | 0 | 0 |
+| Conveyor transimpedance corner | 2.08 GHz | 2.42 GHz | 2.07 GHz | 2.34 GHz | |
+| Conveyor follower gain | 0.38 | 0.51 | 0.41 | 0.50 | |
+
+Every locked row holds at the crossings. The bandwidth is lowest at ss_bcs, where the fast passives lower the conveyor's R2 and with it the negative capacitance. The common-mode step after a cancel_en edge misses the project's own 50 mV row at ss_high_cold as it does at fast_cold, and the row stays in signoff/pending. The eye at fast and hot at 1.08 V (review finding R11) is now run at fast_hot, one of the locked corners.
