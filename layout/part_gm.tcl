@@ -260,16 +260,18 @@ proc gm_draw {} {
     gm_track vbn [dict get $gates vbn] 0
     gm_sidepin vbn [dict get $gates vbn] 0 0.7
 
+    # pair inputs, level with each other at the two sides
+    set span [dict get [gm_stack y {inputs 0.6}] inputs]
+    gm_track gp $span 0
+    gm_track gn $span $W
+    gm_sidepin gp $span 0 0.7
+    gm_sidepin gn $span [expr {$W - 0.7}] $W
+
     # input pair, ABBA over BAAB, the tail track between the outputs
     set a [list $nmos 3 0.2 5 gp {tail outn tail outn tail outn}]
     set b [list $nmos 3 0.2 5 gn {tail outp tail outp tail outp}]
     set dummy [list $nmos 3 0.2 1 dummy]
-    lassign [gm_band y [list $dummy $a $b $b $a $dummy] {} $gap p \
-        {outp 0.9 tail 1.2 outn 0.9} {gp 0.6 gn 0.6}] tracks gates
-    gm_track gp [dict get $gates gp] 0
-    gm_track gn [dict get $gates gn] $W
-    gm_sidepin gp [dict get $gates gp] 0 0.7
-    gm_sidepin gn [dict get $gates gn] [expr {$W - 0.7}] $W
+    gm_band y [list $dummy $a $b $b $a $dummy] {} $gap p {outp 0.9 tail 1.2 outn 0.9} {gp 0.6 gn 0.6}
     gm_band y [list $dummy $b $a $a $b $dummy] {} $gap p {outn 0.9 tail 1.2 outp 0.9} {gn 0.6 gp 0.6}
 
     # replicas of the pair: vbn reference and source follower
