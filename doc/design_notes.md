@@ -69,16 +69,15 @@ The comparator's offset is measured by benches/gaincheck_comp.sp, which runs the
 
 `make gaincheck_yield` runs the four-check bench and the offset bench over 30 fixed-seed mismatch samples at typ and fast_hot (`signoff sim benches/gaincheck_yield.toml BENCH --corner CORNER --samples 30 -j 2`) and prints the counts. A false fail is a sample in which channel 01 fails or channel 10 passes, as a production test would reject that part.
 
-The result of `make gaincheck_yield` with the present sizes (seeds 1 to 30) follows.
+The result of `make gaincheck_yield YIELD_JOBS=2` (seeds 1 to 30, schematic, with the half-density loads and the new conveyor, before the gain stage's wire loads were dropped for its layout) follows. It took 17 minutes.
 
-| Corner | False fails | 10 dB check failed | 8 dB check passed | Open gain (dB) | Comparator offset sigma (mV) |
+| Corner | False fails | 10 dB check failed | 8 dB check passed | Open gain (dB) | Comparator offset |
 |---|---|---|---|---|---|
-| typ | 0 | 0 | 1 (seed 5) | 12.44 to 13.31 | 2.80 |
-| fast_hot | 0 | 0 | 5 (seeds 1, 18, 21, 25, 29) | 10.54 to 11.12 | 3.08 |
+| typ | 0 | 0 | 0 | 13.60 to 14.14 | -0.53 mV mean, 2.80 mV sigma |
+| fast_hot | 0 | 0 | 1 (seed 27) | 11.95 to 12.29 | -0.35 mV mean, 3.08 mV sigma |
 
-No sample failed a good part. The 8 dB parts that pass mark the check's resolution, because the 1 dB between 8 dB and the threshold is only about 2 sigma of the comparator's offset. At fast_hot the offset sigma is still above its 3 mV share.
+No sample failed a good part. The one 8 dB part that passes at fast_hot marks the check's resolution, because the 1 dB between 8 dB and the threshold is only about 2 sigma of the comparator's offset. At fast_hot the comparator's offset sigma is still above its 3 mV share.
 
-The comparator's offset sigma over 27 mismatch samples at tt is 3.4 mV, above the 3 mV that the gain-check budget allots to it. Larger latch and precharge devices are the likely fix and have not been tried.
 
 ## Gain of 9.2 dB at fast_hot
 
