@@ -84,7 +84,7 @@ let tolerance_db = 0.5
 * the co-simulator runs only in the first analysis, so every load change is
 * made at a stop inside the one transient, after a check has ended
 stop when ended0 > 0.5
-tran 1n 2.3u
+tran 1n 3.5u
 let half = 0.5 * v(vdd)[0]
 
 * open-load gain from the first check

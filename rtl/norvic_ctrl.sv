@@ -18,7 +18,7 @@ module norvic_ctrl (
   output logic       comp_clk
 );
 
-  localparam int SETTLE_CYCLES = 8;
+  localparam int SETTLE_CYCLES = 16;
   localparam int RESOLVE_CYCLES = 3;
 
   typedef enum logic [2:0] {

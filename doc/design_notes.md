@@ -57,7 +57,7 @@ A scratch copy of the design with the reference step built at half size (ladder 
 
 ## 8 dB part passing at slow_hot
 
-At slow_hot the 8 dB check passes. The comparator samples outp alone, so it takes any common-mode move of the outputs between the two samples as gain. Eight test-clock cycles after the inputs switch to the ladder taps, and again eight cycles after tst_pol flips, the output common mode is still settling (the test inputs sit at 0.75 vdd against 0.9 V in data mode, and the polarity flip kicks it). In the 8 dB check outp moved by 53.6 mV and outn by -35.6 mV, so the common mode rose by 9.0 mV between the samples, and the comparator's input at the decision was +2.1 mV where it should have been negative. A scratch copy of the controller with SETTLE_CYCLES raised to 16 gave outputs that moved by 71.7 and -71.2 mV in the open check, comparator inputs of +4.0 mV in the 10 dB check and -3.3 mV in the 8 dB check, and errors = 0 at slow_hot (scratch ngspice run of the bench's deck, 3.5 us transient). The fix lies in the controller's settle time or in faster common-mode settling of the core. Neither is part of the test block, so the gain_check row still fails at slow_hot. A longer settle time also needs a longer transient than the bench's 2.3 us.
+At slow_hot the 8 dB check passes. The comparator samples outp alone, so it takes any common-mode move of the outputs between the two samples as gain. Eight test-clock cycles after the inputs switch to the ladder taps, and again eight cycles after tst_pol flips, the output common mode is still settling (the test inputs sit at 0.75 vdd against 0.9 V in data mode, and the polarity flip kicks it). In the 8 dB check outp moved by 53.6 mV and outn by -35.6 mV, so the common mode rose by 9.0 mV between the samples, and the comparator's input at the decision was +2.1 mV where it should have been negative. A scratch copy of the controller with SETTLE_CYCLES raised to 16 gave outputs that moved by 71.7 and -71.2 mV in the open check, comparator inputs of +4.0 mV in the 10 dB check and -3.3 mV in the 8 dB check, and errors = 0 at slow_hot (scratch ngspice run of the bench's deck, 3.5 us transient). The fix lies in the controller's settle time or in faster common-mode settling of the core. With the half-density loads and the new conveyor the same fault showed as a failed 10 dB check at slow_hot and slow_cold (`signoff sim signoff/norvic.toml gaincheck --corner typ,fast_hot,slow_hot,slow_cold,fast_cold --samples 0 -j 2 --out build/sim-gc`, schematic). The controller now waits 16 test-clock cycles (160 ns at 100 MHz) before each sample, and the bench's transient is 3.5 us so that all four checks end inside it. Both slow corners then give errors = 0 (`signoff sim signoff/norvic.toml gaincheck --corner slow_hot,slow_cold --samples 0 -j 2`, schematic). The yield table below was made with the 8-cycle settle time.
 
 ## Threshold step short at the sampling instants
 
