@@ -3,7 +3,8 @@ proc gm_snap {v} {
 }
 
 proc gm_paint {layer x1 y1 x2 y2} {
-    box [gm_snap $x1] [gm_snap $y1] [gm_snap $x2] [gm_snap $y2]
+    box [gm_snap [expr {min($x1, $x2)}]] [gm_snap [expr {min($y1, $y2)}]] \
+        [gm_snap [expr {max($x1, $x2)}]] [gm_snap [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -73,7 +74,8 @@ proc gm_stub {x yfrom track} {
 
 # a row of units with their diffusions bottom-aligned at yb; each unit is
 # {kind w l nf gate strip-nets generator-options} or {kind w l nf dummy}. Strips on the rail net
-# drop to the metal1 rail, every other strip and gate goes to its metal3 track.
+# drop to the metal1 rail, every other strip and gate goes to its metal3 track,
+# or straight up to a track that runs over the devices.
 # Returns the x of every via per net, for the tracks.
 proc gm_row {x0 yb gap units rail tracks gates} {
     lassign $rail railnet railtop
@@ -98,29 +100,55 @@ proc gm_row {x0 yb gap units rail tracks gates} {
             gm_stub $gx [expr {$top + 0.15}] [dict get $gates $gate]
             dict lappend reach $gate $gx
         }
+        set own [expr {[dict exists $options viasrc] && [dict get $options viasrc] == 0}]
+        set reach1 [expr {0.01 * [dict get [concat diffcov 100 $options] diffcov] * ($w - 0.14) / 2.0 - 0.15}]
         for {set j 0} {$j <= $nf} {incr j} {
             set sx [expr {$first + $j * $pitch}]
             set net [lindex $nets $j]
             if {$net eq $railnet} {
                 gm_paint metal1 [expr {$sx - 0.13}] [expr {$railtop - 0.1}] \
-                    [expr {$sx + 0.13}] [expr {$yb + 0.15}]
-            } else {
-                gm_stub $sx [expr {$yb + 0.2}] [dict get $tracks $net]
-                dict lappend reach $net $sx
+                    [expr {$sx + 0.13}] [expr {$yb + $w / 2.0}]
+                continue
             }
+            set track [dict get $tracks $net]
+            set over [expr {[lindex $track 0] > $yb}]
+            set yv [expr {$yb + $w / 2.0 + ($over ? $reach1 : -$reach1)}]
+            if {$own} {gm_paint via1 [expr {$sx - 0.1}] [expr {$yv - 0.1}] [expr {$sx + 0.1}] [expr {$yv + 0.1}]}
+            if {$over} {
+                set yc [gm_center {*}$track]
+                gm_paint metal2 [expr {$sx - 0.1}] [expr {$yv - 0.25}] [expr {$sx + 0.1}] [expr {$yc + 0.15}]
+                gm_lift $sx $yc
+            } else {
+                gm_stub $sx [expr {$yv + 0.15}] $track
+            }
+            dict lappend reach $net $sx
         }
         set x [expr {$cx + $half + $gap}]
     }
     return $reach
 }
 
-# metal3 track reaching every via on it and the net's spines
+proc gm_layer {net span} {
+    global gm_high
+    if {[info exists gm_high($net)] && $span in $gm_high($net)} {return metal4}
+    return metal3
+}
+
+# via2 and via3 on a strip, with a metal3 pad big enough for the minimum area
+proc gm_lift {x y} {
+    gm_paint metal3 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
+    foreach layer {via2 via3} {
+        gm_paint $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# metal3 (or metal4, over the devices) track reaching every via on it and the net's spines
 proc gm_track {net span xs} {
     global gm_width gm_spine gm_tracks
     if {[info exists gm_spine($net)]} {lappend xs {*}$gm_spine($net)}
     set lo [expr {max([tcl::mathfunc::min {*}$xs] - 0.3, 0)}]
     set hi [expr {min([tcl::mathfunc::max {*}$xs] + 0.3, $gm_width)}]
-    gm_paint metal3 $lo [lindex $span 0] $hi [lindex $span 1]
+    gm_paint [gm_layer $net $span] $lo [lindex $span 0] $hi [lindex $span 1]
     if {![info exists gm_tracks($net)] || $span ni $gm_tracks($net)} {
         lappend gm_tracks($net) $span
     }
@@ -151,9 +179,11 @@ proc gm_tie {kind x1 y1 x2 y2} {
 
 # one row of devices: its rail with a tie strip (none for the row on the
 # block's vss rail), the source and drain tracks below it and the gate tracks
-# above; units are centred and extra ones follow on the right
-proc gm_band {yvar units extra gap tie below above} {
-    global gm_width
+# above; units are centred and extra ones follow on the right. A bar net gets a
+# metal1 bar just under the devices, which its strips drop onto instead of the rail.
+# Over nets run on metal4 across the top of the devices, fed from the top of their strips.
+proc gm_band {yvar units extra gap tie below above {bar {}} {over {}}} {
+    global gm_width gm_bars gm_high
     upvar $yvar y
     if {$tie eq ""} {
         set rail [list vss $y]
@@ -166,9 +196,21 @@ proc gm_band {yvar units extra gap tie below above} {
         set y [expr {$y + 1.2}]
     }
     set tracks [gm_stack y $below]
+    if {$bar ne ""} {
+        set span [list [gm_snap $y] [gm_snap [expr {$y + 0.5}]]]
+        lappend gm_bars($bar) $span
+        set rail [list $bar [lindex $span 1]]
+        set y [expr {$y + 0.8}]
+    }
     set yb [expr {$y + 0.15}]
     set w [tcl::mathfunc::max {*}[lmap unit $units {lindex $unit 1}]]
     set y [expr {$yb + $w + 0.6}]
+    foreach net $over {
+        set span [list [gm_snap [expr {$yb + $w - 0.55}]] [gm_snap [expr {$yb + $w - 0.15}]]]
+        dict set tracks $net $span
+        lappend gm_high($net) $span
+        set y [expr {$yb + $w + 1.0}]
+    }
     set gates [gm_stack y $above]
     set x0 [expr {($gm_width - [gm_rowwidth $units $gap]) / 2.0}]
     set reach [gm_row $x0 $yb $gap [concat $units $extra] $rail $tracks $gates]
@@ -178,17 +220,44 @@ proc gm_band {yvar units extra gap tie below above} {
     return [list $tracks $gates]
 }
 
-# metal4 spines with a via3 on each of the net's tracks, up to ytop if given
-proc gm_spines {net half {ytop {}}} {
+# metal1 bars out to the net's spines; each is lifted to metal3 just inside
+# its spine, clear of the spine's via3
+proc gm_bars {net half} {
+    global gm_bars gm_spine gm_tracks gm_width
+    set xs $gm_spine($net)
+    foreach span $gm_bars($net) {
+        lassign $span y1 y2
+        gm_paint metal1 [expr {[tcl::mathfunc::min {*}$xs] - $half}] $y1 \
+            [expr {[tcl::mathfunc::max {*}$xs] + $half}] $y2
+        foreach x $xs {
+            set s [expr {$x < $gm_width / 2.0 ? 1 : -1}]
+            set edge [expr {$x + $s * $half}]
+            gm_paint metal3 [expr {$x - $s * $half}] $y1 [expr {$edge + $s * 1.25}] $y2
+            gm_paint metal2 $edge $y1 [expr {$edge + $s * 1.25}] $y2
+            gm_paint via1 [expr {$edge + $s * 0.05}] $y1 [expr {$edge + $s * 0.55}] $y2
+            gm_paint via2 [expr {$edge + $s * 0.7}] $y1 [expr {$edge + $s * 1.2}] $y2
+        }
+        lappend gm_tracks($net) $span
+    }
+}
+
+# spines with a via on each of the net's tracks, up to ytop if given; those
+# on metal5 cross the tracks over the devices
+proc gm_spines {net half {ytop {}} {layer metal4}} {
     global gm_spine gm_tracks
     set spans $gm_tracks($net)
     set y1 [tcl::mathfunc::min {*}[lmap span $spans {lindex $span 0}]]
     set y2 [tcl::mathfunc::max {*}[lmap span $spans {lindex $span 1}]]
     if {$ytop ne ""} {set y2 $ytop}
     foreach x $gm_spine($net) {
-        gm_paint metal4 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+        gm_paint $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
         foreach span $spans {
-            gm_paint via3 [expr {$x - $half}] [lindex $span 0] [expr {$x + $half}] [lindex $span 1]
+            set vias [list via3 via4]
+            if {[gm_layer $net $span] eq "metal4"} {set vias [list via4]}
+            if {$layer eq "metal4"} {set vias [lrange $vias 0 end-1]}
+            foreach via $vias {
+                gm_paint $via [expr {$x - $half}] [lindex $span 0] [expr {$x + $half}] [lindex $span 1]
+            }
         }
     }
 }
@@ -224,22 +293,26 @@ proc gm_interleave {first second count} {
 }
 
 proc gm_draw {} {
-    global gm_width gm_cells gm_spine gm_tracks
+    global gm_width gm_cells gm_spine gm_tracks gm_bars gm_high
+    array unset gm_high
     array unset gm_cells
     array unset gm_spine
     array unset gm_tracks
+    array unset gm_bars
     load norvic_gm -silent
     set W 48.0
     set gm_width $W
     set c [expr {$W / 2.0}]
     set gap 0.3
 
-    # spines: outputs, tail and pair gates mirrored at the sides, the rest central
+    # spines: outputs in the middle, clear of the bias spines between them;
+    # tail and pair gates mirrored at the sides
     array set gm_spine [list \
-        outp 1.6 outn [expr {$W - 1.6}] tail [list 3.4 [expr {$W - 3.4}]] \
-        gp 4.9 gn [expr {$W - 4.9}] \
-        vbn [expr {$c - 5.6}] vctl [expr {$c - 4.2}] vbl [expr {$c - 2.8}] vsrc [expr {$c - 1.4}] \
-        tref $c vdd [expr {$c + 1.4}] vcm [expr {$c + 2.8}] lref [expr {$c + 5.6}] vbp [expr {$c + 7.0}]]
+        outp [expr {$c - 6.0}] outn [expr {$c + 6.0}] \
+        tail [list [expr {$c - 9.2}] [expr {$c + 9.2}]] gp 4.9 gn [expr {$W - 4.9}] \
+        vbn [expr {$c - 7.6}] vsrc [expr {$c - 6.2}] tref [expr {$c - 4.8}] \
+        vctl [expr {$c - 3.4}] vbl [expr {$c - 2.0}] vdd [expr {$c - 0.6}] \
+        vcm [expr {$c + 0.8}] vbp [expr {$c + 2.2}] lref [expr {$c + 3.6}]]
 
     # vss rail
     gm_paint metal1 0 0 $W 2.5
@@ -247,41 +320,8 @@ proc gm_draw {} {
     gm_tie p 0.3 0.2 [expr {$W - 0.3}] 1.0
     gm_paint via1 0.3 1.4 [expr {$W - 0.3}] 2.2
 
-    # tail, with the vbn unit in its centre and the follower's sinks at its ends
-    set nmos sg13_lv_nmos
-    set bare {viadrn 0}
-    set tail [list $nmos 2 0.3 6 vbn {vss tail vss tail vss tail vss} $bare]
-    set sink [list $nmos 2 0.3 1 vbn {vss vsrc} $bare]
-    set dummy [list $nmos 2 0.3 1 dummy {} $bare]
-    set units [concat [list $dummy $sink] [lrepeat 4 $tail] \
-        [list [list $nmos 2 0.3 1 vbn {vss tref} $bare]] [lrepeat 4 $tail] [list $sink $dummy]]
-    set y 2.5
-    lassign [gm_band y $units {} $gap "" {tref 0.5 vsrc 0.5 tail 1.5} {vbn 0.6}] tracks gates
-    gm_track vbn [dict get $gates vbn] 0
-    gm_sidepin vbn [dict get $gates vbn] 0 0.7
-
-    # pair inputs, level with each other at the two sides
-    set span [dict get [gm_stack y {inputs 0.6}] inputs]
-    gm_track gp $span 0
-    gm_track gn $span $W
-    gm_sidepin gp $span 0 0.7
-    gm_sidepin gn $span [expr {$W - 0.7}] $W
-
-    # input pair, ABBA over BAAB, the tail track between the outputs
-    set a [list $nmos 3 0.2 5 gp {tail outn tail outn tail outn}]
-    set b [list $nmos 3 0.2 5 gn {tail outp tail outp tail outp}]
-    set dummy [list $nmos 3 0.2 1 dummy]
-    gm_band y [list $dummy $a $b $b $a $dummy] {} $gap p {outp 0.9 tail 1.2 outn 0.9} {gp 0.6 gn 0.6}
-    gm_band y [list $dummy $b $a $a $b $dummy] {} $gap p {outn 0.9 tail 1.2 outp 0.9} {gn 0.6 gp 0.6}
-
-    # replicas of the pair: vbn reference and source follower
-    set units [list \
-        [list $nmos 2.3 0.2 1 gp {vsrc vdd}] [list $nmos 1.2 0.2 1 gp {tref vbn}] \
-        [list $nmos 1.2 0.2 1 gn {vbn tref}] [list $nmos 2.3 0.2 1 gn {vdd vsrc}]]
-    gm_band y $units {} 1.0 p {vdd 0.5 vsrc 0.5 vbn 0.5 tref 0.5} {gp 0.6 gn 0.6}
-
     # output common-mode divider and the load reference resistor
-    set y [expr {$y + 0.2}]
+    set y 2.7
     set below [gm_stack y {vsrc 0.5 vcm 0.5}]
     set yc [expr {$y + 8.0}]
     set x0 [expr {$c - 14.5}]
@@ -298,42 +338,95 @@ proc gm_draw {} {
         gm_track $net [dict get $above $net] $x
     }
 
-    # shunt, outp to mid to outn
+    # replicas of the pair: vbn reference and source follower
+    set nmos sg13_lv_nmos
+    set bare {viadrn 0}
+    set units [list \
+        [list $nmos 2.3 0.2 1 gp {vsrc vdd}] [list $nmos 1.2 0.2 1 gp {tref vbn}] \
+        [list $nmos 1.2 0.2 1 gn {vbn tref}] [list $nmos 2.3 0.2 1 gn {vdd vsrc}]]
+    gm_band y $units {} 1.0 p {vdd 0.5 vsrc 0.5 vbn 0.5 tref 0.5} {gp 0.6 gn 0.6}
+
+    # tail, with the vbn unit in its centre and the follower's sinks at its ends;
+    # its rail carries the whole 2.4 mA, so it gets metal2 as well
+    set tail [list $nmos 2 0.3 6 vbn {vss tail vss tail vss tail vss} $bare]
+    set sink [list $nmos 2 0.3 1 vbn {vss vsrc} $bare]
+    set dummy [list $nmos 2 0.3 1 dummy {} $bare]
+    set units [concat [list $dummy $sink] [lrepeat 4 $tail] \
+        [list [list $nmos 2 0.3 1 vbn {vss tref} $bare]] [lrepeat 4 $tail] [list $sink $dummy]]
+    set rail [expr {$y + 0.1}]
+    lassign [gm_band y $units {} $gap p {tref 0.5 vsrc 0.5 tail 1.0} {vbn 0.6}] tracks gates
+    gm_paint metal2 0.4 $rail [expr {$W - 0.4}] [expr {$rail + 0.8}]
+    gm_paint via1 2.2 [expr {$rail + 0.15}] [expr {$W - 2.2}] [expr {$rail + 0.65}]
+    gm_track vbn [dict get $gates vbn] 0
+    gm_sidepin vbn [dict get $gates vbn] 0 0.7
+
+    # shunt, outp to mid to outn, under the pair so that its ends reach the
+    # pair's first output tracks
     set yc [expr {$y + 8.05}]
     lassign [gm_chain rsil 0.5 13.5 [expr {$c - 19 * 1.4 / 2.0}] 1.4 20 $yc] xa ya xb yb
     set y [expr {$yc + 8.35}]
-    set span [dict get [gm_stack y {out 0.9}] out]
-    gm_stub $xa $ya $span
-    gm_stub $xb $yb $span
-    gm_track outp $span [list 0 $xa]
-    gm_track outn $span [list $xb $W]
-    gm_sidepin outp $span 0 0.7
-    gm_sidepin outn $span [expr {$W - 0.7}] $W
+
+    # pair inputs, level with each other at the two sides
+    set span [dict get [gm_stack y {inputs 0.6}] inputs]
+    gm_track gp $span 0
+    gm_track gn $span $W
+    gm_sidepin gp $span 0 0.7
+    gm_sidepin gn $span [expr {$W - 0.7}] $W
+
+    # input pair, ABBA over BAAB; the tail drops to a bar under each row and
+    # the output tracks run below it, 1.5 um apart
+    set lean {viadrn 0 viasrc 0 diffcov 50}
+    set a [list $nmos 3 0.2 5 gp {tail outn tail outn tail outn} $lean]
+    set b [list $nmos 3 0.2 5 gn {tail outp tail outp tail outp} $lean]
+    set dummy [list $nmos 3 0.2 1 dummy {} $bare]
+    set outputs {outp 0.6 - 0.8 outn 0.6}
+    lassign [gm_band y [list $dummy $a $b $b $a $dummy] {} $gap p $outputs {gp 0.6 gn 0.6} tail] tracks
+    foreach {net x ypad} [list outp $xa $ya outn $xb $yb] {
+        gm_stub $x $ypad [dict get $tracks $net]
+        gm_track $net [dict get $tracks $net] $x
+    }
+    gm_band y [list $dummy $b $a $a $b $dummy] {} $gap p $outputs {gn 0.6 gp 0.6} tail
 
     # vss straps at the sides
-    gm_paint metal1 0.4 0 1.8 [expr {$y - 0.35}]
-    gm_paint metal1 [expr {$W - 1.8}] 0 [expr {$W - 0.4}] [expr {$y - 0.35}]
+    set y [expr {$y + 0.9}]
+    gm_paint metal1 0.4 0 1.8 [expr {$y - 0.7}]
+    gm_paint metal1 [expr {$W - 1.8}] 0 [expr {$W - 0.4}] [expr {$y - 0.7}]
 
-    # loads, interdigitated, output tracks spread apart
+    # loads, interdigitated, right over the pair; in each row one output's track
+    # runs below the devices and the other's across their tops
     set pmos sg13_lv_pmos
     set dummy [list $pmos 2 0.2 1 dummy {} $bare]
-    foreach {name gate drain} {m4 vbl outp m5 vbl outn m6 vctl outp m7 vctl outn m12 vbl lref} {
-        set $name [list $pmos 2 0.2 2 $gate [list vdd $drain vdd] $bare]
+    set half {viadrn 0 viasrc 0 diffcov 50}
+    foreach {gate drain} {vbl outp vbl outn vctl outp vctl outn} {
+        set load($gate,$drain) [list $pmos 2 0.2 2 $gate [list vdd $drain vdd] $half]
     }
-    set m9 [list $pmos 2 0.2 1 vbp {vdd vbp} $bare]
-    set y [expr {$y + 0.9}]
+    set m12 [list $pmos 2 0.2 2 vbl {vdd lref vdd} $half]
+    set m9 [list $pmos 2 0.2 1 vbp {vdd vbp} $half]
     set wellbottom [expr {$y - 0.5}]
     set vddbottom [expr {$y + 0.1}]
-    foreach {first second count extra below above} [list \
-        $m4 $m5 17 [list $m12] {outp 0.6 - 0.6 outn 0.6 lref 0.5} {vbl 0.6} \
-        $m5 $m4 17 [list $m9] {outn 0.6 - 0.6 outp 0.6 vbp 0.5} {vbl 0.6 vbp 0.5} \
-        $m6 $m7 23 {} {outp 0.6 - 0.6 outn 0.6} {vctl 0.6} \
-        $m7 $m6 23 {} {outn 0.6 - 0.6 outp 0.6} {vctl 0.6}] {
-        set units [concat [list $dummy] [gm_interleave $first $second $count] [list $dummy]]
-        gm_band y $units $extra $gap n $below $above
+    foreach {gate first second count extra below above} [list \
+        vbl outp outn 17 [list $m12] {outp 0.4 lref 0.5} {vbl 0.6} \
+        vbl outn outp 17 [list $m9] {outn 0.4 vbp 0.5} {vbl 0.6 vbp 0.5} \
+        vctl outp outn 23 {} {outp 0.4} {vctl 0.6} \
+        vctl outn outp 23 {} {outn 0.4} {vctl 0.6}] {
+        set units [gm_interleave $load($gate,$first) $load($gate,$second) $count]
+        set units [concat [list $dummy] $units [list $dummy]]
+        lassign [gm_band y $units $extra $gap n $below $above {} $second] tracks
+        if {![info exists pins]} {set pins $tracks}
     }
     gm_paint nwell 0.4 $wellbottom [expr {$W - 0.4}] [expr {$y - 0.1}]
     set H [gm_snap [expr {$y + 2.7}]]
+
+    # outputs leave at the sides level with each other, on the first load
+    # row's lower track; outn comes down to it from its track over the devices
+    set span [dict get $pins outp]
+    set high [dict get $pins outn]
+    gm_track outp $span 0
+    gm_track outn $high $W
+    gm_sidepin outp $span 0 0.7
+    gm_sidepin outn $span [expr {$W - 0.7}] $W
+    gm_paint metal4 [expr {$W - 0.7}] [lindex $span 0] $W [lindex $high 1]
+    gm_paint via3 [expr {$W - 0.6}] [lindex $span 0] [expr {$W - 0.1}] [lindex $span 1]
 
     # vdd rail and straps
     gm_paint metal1 0 [expr {$H - 2.5}] $W $H
@@ -345,19 +438,25 @@ proc gm_draw {} {
         gm_paint via1 $x $vddbottom [expr {$x + 2.0}] [expr {$H - 2.6}]
     }
 
-    # spines; vdd drops onto the rail, four pins come out at the top edge
-    foreach net {outp outn tail} {gm_spines $net 0.7}
-    foreach net {gp gn vbn tref vsrc lref} {gm_spines $net 0.3}
+    # spines; those through the pair and the loads are on metal5, vdd drops
+    # onto the rail, four pins come out at the top edge
+    gm_bars tail 0.6
+    gm_spines tail 0.6
+    foreach net {outp outn} {gm_spines $net 0.6 {} metal5}
+    foreach net {gp gn vbn tref vsrc} {gm_spines $net 0.3}
+    gm_spines lref 0.3 {} metal5
     set x $gm_spine(vdd)
-    gm_spines vdd 0.3 [expr {$H - 0.6}]
+    gm_spines vdd 0.3 [expr {$H - 0.6}] metal5
     gm_paint metal3 [expr {$x - 0.4}] [expr {$H - 2.2}] [expr {$x + 0.4}] [expr {$H - 0.2}]
     gm_paint via3 [expr {$x - 0.3}] [expr {$H - 1.4}] [expr {$x + 0.3}] [expr {$H - 0.8}]
+    gm_paint via4 [expr {$x - 0.3}] [expr {$H - 1.4}] [expr {$x + 0.3}] [expr {$H - 0.8}]
     gm_paint via2 [expr {$x - 0.3}] [expr {$H - 2.1}] [expr {$x + 0.3}] [expr {$H - 1.6}]
     foreach net {vbl vcm vctl vbp} {
         set x $gm_spine($net)
-        gm_spines $net 0.3 [expr {$H - 0.5}]
+        gm_spines $net 0.3 [expr {$H - 0.5}] metal5
         gm_pin $net metal3 [expr {$x - 0.4}] [expr {$H - 1.6}] [expr {$x + 0.4}] $H
         gm_paint via3 [expr {$x - 0.2}] [expr {$H - 1.5}] [expr {$x + 0.2}] [expr {$H - 0.9}]
+        gm_paint via4 [expr {$x - 0.2}] [expr {$H - 1.5}] [expr {$x + 0.2}] [expr {$H - 0.9}]
     }
 
     box 0 [expr {$H - 2.5}] $W $H
