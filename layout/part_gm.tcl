@@ -379,13 +379,12 @@ proc gm_draw {} {
     set a [list $nmos 3 0.2 5 gp {tail outn tail outn tail outn} $lean]
     set b [list $nmos 3 0.2 5 gn {tail outp tail outp tail outp} $lean]
     set dummy [list $nmos 3 0.2 1 dummy {} $bare]
-    set outputs {outp 0.6 - 0.8 outn 0.6}
-    lassign [gm_band y [list $dummy $a $b $b $a $dummy] {} $gap p $outputs {gp 0.6 gn 0.6} tail] tracks
+    lassign [gm_band y [list $dummy $a $b $b $a $dummy] {} $gap p {outp 0.6 - 0.8 outn 0.6} {gp 0.6 gn 0.6} tail] tracks
     foreach {net x ypad} [list outp $xa $ya outn $xb $yb] {
         gm_stub $x $ypad [dict get $tracks $net]
         gm_track $net [dict get $tracks $net] $x
     }
-    gm_band y [list $dummy $b $a $a $b $dummy] {} $gap p $outputs {gn 0.6 gp 0.6} tail
+    gm_band y [list $dummy $b $a $a $b $dummy] {} $gap p {outn 0.6 - 0.8 outp 0.6} {gn 0.6 gp 0.6} tail
 
     # vss straps at the sides
     set y [expr {$y + 0.9}]
@@ -405,8 +404,8 @@ proc gm_draw {} {
     set wellbottom [expr {$y - 0.5}]
     set vddbottom [expr {$y + 0.1}]
     foreach {gate first second count extra below above} [list \
-        vbl outp outn 17 [list $m12] {outp 0.4 lref 0.5} {vbl 0.6} \
-        vbl outn outp 17 [list $m9] {outn 0.4 vbp 0.5} {vbl 0.6 vbp 0.5} \
+        vbl outp outn 17 [list $m12] {lref 0.5 - 0.6 outp 0.4} {vbl 0.6} \
+        vbl outn outp 17 [list $m9] {vbp 0.5 - 0.6 outn 0.4} {vbl 0.6 vbp 0.5} \
         vctl outp outn 23 {} {outp 0.4} {vctl 0.6} \
         vctl outn outp 23 {} {outn 0.4} {vctl 0.6}] {
         set units [gm_interleave $load($gate,$first) $load($gate,$second) $count]
