@@ -206,7 +206,7 @@ proc gm_band {yvar units extra gap tie below above {bar {}} {over {}}} {
     set w [tcl::mathfunc::max {*}[lmap unit $units {lindex $unit 1}]]
     set y [expr {$yb + $w + 0.6}]
     foreach net $over {
-        set span [list [gm_snap [expr {$yb + $w - 0.55}]] [gm_snap [expr {$yb + $w - 0.15}]]]
+        set span [list [gm_snap [expr {$yb + $w - 0.5}]] [gm_snap [expr {$yb + $w - 0.2}]]]
         dict set tracks $net $span
         lappend gm_high($net) $span
         set y [expr {$yb + $w + 1.0}]
@@ -404,13 +404,13 @@ proc gm_draw {} {
     set wellbottom [expr {$y - 0.5}]
     set vddbottom [expr {$y + 0.1}]
     foreach {gate first second count extra below above} [list \
-        vbl outp outn 17 [list $m12] {lref 0.5 - 0.6 outp 0.4} {vbl 0.6} \
-        vbl outn outp 17 [list $m9] {vbp 0.5 - 0.6 outn 0.4} {vbl 0.6 vbp 0.5} \
-        vctl outp outn 23 {} {outp 0.4} {vctl 0.6} \
-        vctl outn outp 23 {} {outn 0.4} {vctl 0.6}] {
+        vbl outp outn 17 [list $m12] {lref 0.5 - 0.6 outp 0.3} {vbl 0.6} \
+        vbl outn outp 17 [list $m9] {vbp 0.5 - 0.6 outn 0.3} {vbl 0.6 vbp 0.5} \
+        vctl outp outn 23 {} {outp 0.3} {vctl 0.6} \
+        vctl outn outp 23 {} {outn 0.3} {vctl 0.6}] {
         set units [gm_interleave $load($gate,$first) $load($gate,$second) $count]
         set units [concat [list $dummy] $units [list $dummy]]
-        lassign [gm_band y $units $extra $gap n $below $above {} $second] tracks
+        lassign [gm_band y $units $extra 0.25 n $below $above {} $second] tracks
         if {![info exists pins]} {set pins $tracks}
     }
     gm_paint nwell 0.4 $wellbottom [expr {$W - 0.4}] [expr {$y - 0.1}]
