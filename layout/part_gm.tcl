@@ -181,7 +181,7 @@ proc gm_tie {kind x1 y1 x2 y2} {
 # block's vss rail), the source and drain tracks below it and the gate tracks
 # above; units are centred and extra ones follow on the right. A bar net gets a
 # metal1 bar just under the devices, which its strips drop onto instead of the rail.
-# Over nets run on metal4 across the top of the devices, fed from the top of their strips.
+# Over nets, each with its width, run on metal4 across the top of the devices, fed from the top of their strips.
 proc gm_band {yvar units extra gap tie below above {bar {}} {over {}}} {
     global gm_width gm_bars gm_high
     upvar $yvar y
@@ -205,8 +205,8 @@ proc gm_band {yvar units extra gap tie below above {bar {}} {over {}}} {
     set yb [expr {$y + 0.15}]
     set w [tcl::mathfunc::max {*}[lmap unit $units {lindex $unit 1}]]
     set y [expr {$yb + $w + 0.6}]
-    foreach net $over {
-        set span [list [gm_snap [expr {$yb + $w - 0.5}]] [gm_snap [expr {$yb + $w - 0.2}]]]
+    foreach {net width} $over {
+        set span [list [gm_snap [expr {$yb + $w - 0.2 - $width}]] [gm_snap [expr {$yb + $w - 0.2}]]]
         dict set tracks $net $span
         lappend gm_high($net) $span
         set y [expr {$yb + $w + 1.0}]
@@ -360,10 +360,15 @@ proc gm_draw {} {
     gm_track vbn [dict get $gates vbn] 0
     gm_sidepin vbn [dict get $gates vbn] 0 0.7
 
-    # shunt, outp to mid to outn, under the pair so that its ends reach the
-    # pair's first output tracks
+    # shunt, outp to mid to outn, under the pair; short tracks take its ends
+    # to the output spines
     set yc [expr {$y + 8.05}]
     lassign [gm_chain rsil 0.5 13.5 [expr {$c - 19 * 1.4 / 2.0}] 1.4 20 $yc] xa ya xb yb
+    set span [list [gm_snap [expr {$yc + 7.45}]] [gm_snap [expr {$yc + 7.95}]]]
+    foreach {net x ypad} [list outp $xa $ya outn $xb $yb] {
+        gm_stub $x $ypad $span
+        gm_track $net $span $x
+    }
     set y [expr {$yc + 8.35}]
 
     # pair inputs, level with each other at the two sides
@@ -373,18 +378,14 @@ proc gm_draw {} {
     gm_sidepin gp $span 0 0.7
     gm_sidepin gn $span [expr {$W - 0.7}] $W
 
-    # input pair, ABBA over BAAB; the tail drops to a bar under each row and
-    # the output tracks run below it, 1.5 um apart
+    # input pair, ABBA over BAAB; the tail drops to a bar under each row, one
+    # output's track runs below the bar and the other's across the devices
     set lean {viadrn 0 viasrc 0 diffcov 50}
     set a [list $nmos 3 0.2 5 gp {tail outn tail outn tail outn} $lean]
     set b [list $nmos 3 0.2 5 gn {tail outp tail outp tail outp} $lean]
     set dummy [list $nmos 3 0.2 1 dummy {} $bare]
-    lassign [gm_band y [list $dummy $a $b $b $a $dummy] {} $gap p {outp 0.6 - 0.8 outn 0.6} {gp 0.6 gn 0.6} tail] tracks
-    foreach {net x ypad} [list outp $xa $ya outn $xb $yb] {
-        gm_stub $x $ypad [dict get $tracks $net]
-        gm_track $net [dict get $tracks $net] $x
-    }
-    gm_band y [list $dummy $b $a $a $b $dummy] {} $gap p {outn 0.6 - 0.8 outp 0.6} {gn 0.6 gp 0.6} tail
+    gm_band y [list $dummy $a $b $b $a $dummy] {} $gap p {outp 0.6} {gp 0.6 gn 0.6} tail {outn 0.6}
+    gm_band y [list $dummy $b $a $a $b $dummy] {} $gap p {outn 0.6} {gn 0.6 gp 0.6} tail {outp 0.6}
 
     # vss straps at the sides
     set y [expr {$y + 0.9}]
@@ -410,7 +411,7 @@ proc gm_draw {} {
         vctl outn outp 23 {} {outn 0.3} {vctl 0.6}] {
         set units [gm_interleave $load($gate,$first) $load($gate,$second) $count]
         set units [concat [list $dummy] $units [list $dummy]]
-        lassign [gm_band y $units $extra 0.25 n $below $above {} $second] tracks
+        lassign [gm_band y $units $extra 0.25 n $below $above {} [list $second 0.3]] tracks
         if {![info exists pins]} {set pins $tracks}
     }
     gm_paint nwell 0.4 $wellbottom [expr {$W - 0.4}] [expr {$y - 0.1}]
