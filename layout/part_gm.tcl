@@ -363,7 +363,7 @@ proc gm_draw {} {
     # shunt, outp to mid to outn, under the pair; short tracks take its ends
     # to the output spines
     set yc [expr {$y + 8.05}]
-    lassign [gm_chain rsil 0.5 13.5 [expr {$c - 19 * 1.4 / 2.0}] 1.4 20 $yc] xa ya xb yb
+    lassign [gm_chain rsil 0.5 13.5 [expr {$c - 19 * 1.0 / 2.0}] 1.0 20 $yc] xa ya xb yb
     set span [list [gm_snap [expr {$yc + 7.45}]] [gm_snap [expr {$yc + 7.95}]]]
     foreach {net x ypad} [list outp $xa $ya outn $xb $yb] {
         gm_stub $x $ypad $span
