@@ -385,7 +385,7 @@ proc gm_draw {} {
     set b [list $nmos 3 0.2 5 gn {tail outp tail outp tail outp} $lean]
     set dummy [list $nmos 3 0.2 1 dummy {} $bare]
     gm_band y [list $dummy $a $b $b $a $dummy] {} $gap p {outp 0.6} {gp 0.6 gn 0.6} tail {outn 0.6}
-    gm_band y [list $dummy $b $a $a $b $dummy] {} $gap p {outn 0.6} {gn 0.6 gp 0.6} tail {outp 0.6}
+    lassign [gm_band y [list $dummy $b $a $a $b $dummy] {} $gap p {outn 0.6} {gn 0.6 gp 0.6} tail {outp 0.6}] heavy
 
     # vss straps at the sides
     set y [expr {$y + 0.9}]
@@ -404,6 +404,7 @@ proc gm_draw {} {
     set m9 [list $pmos 2 0.2 1 vbp {vdd vbp} $half]
     set wellbottom [expr {$y - 0.5}]
     set vddbottom [expr {$y + 0.1}]
+    set row 0
     foreach {gate first second count extra below above} [list \
         vbl outp outn 17 [list $m12] {lref 0.5 - 0.6 outp 0.3} {vbl 0.6} \
         vbl outn outp 17 [list $m9] {vbp 0.5 - 0.6 outn 0.3} {vbl 0.6 vbp 0.5} \
@@ -412,7 +413,8 @@ proc gm_draw {} {
         set units [gm_interleave $load($gate,$first) $load($gate,$second) $count]
         set units [concat [list $dummy] $units [list $dummy]]
         lassign [gm_band y $units $extra 0.25 n $below $above {} [list $second 0.3]] tracks
-        if {![info exists pins]} {set pins $tracks}
+        if {[incr row] <= 2} {lappend heavy {*}$tracks}
+        if {$row == 1} {set pins $tracks}
     }
     gm_paint nwell 0.4 $wellbottom [expr {$W - 0.4}] [expr {$y - 0.1}]
     set H [gm_snap [expr {$y + 2.7}]]
@@ -442,7 +444,15 @@ proc gm_draw {} {
     # onto the rail, four pins come out at the top edge
     gm_bars tail 0.6
     gm_spines tail 0.6
-    foreach net {outp outn} {gm_spines $net 0.6 {} metal5}
+    # output spines at the width of their current: the full 1.2 mA only flows
+    # from the second load row down to the second pair row
+    foreach net {outp outn} {
+        gm_spines $net 0.3 {} metal5
+        set spans [lmap {name span} $heavy {expr {$name eq $net ? $span : [continue]}}]
+        set x $gm_spine($net)
+        gm_paint metal5 [expr {$x - 0.6}] [tcl::mathfunc::min {*}[lmap span $spans {lindex $span 0}]] \
+            [expr {$x + 0.6}] [tcl::mathfunc::max {*}[lmap span $spans {lindex $span 1}]]
+    }
     foreach net {gp gn vbn tref vsrc} {gm_spines $net 0.3}
     gm_spines lref 0.3 {} metal5
     set x $gm_spine(vdd)
