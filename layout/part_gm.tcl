@@ -197,10 +197,10 @@ proc gm_band {yvar units extra gap tie below above {bar {}} {over {}}} {
     }
     set tracks [gm_stack y $below]
     if {$bar ne ""} {
-        set span [list [gm_snap $y] [gm_snap [expr {$y + 0.5}]]]
+        set span [list [gm_snap $y] [gm_snap [expr {$y + 0.7}]]]
         lappend gm_bars($bar) $span
         set rail [list $bar [lindex $span 1]]
-        set y [expr {$y + 0.8}]
+        set y [expr {$y + 1.0}]
     }
     set yb [expr {$y + 0.15}]
     set w [tcl::mathfunc::max {*}[lmap unit $units {lindex $unit 1}]]
@@ -354,7 +354,7 @@ proc gm_draw {} {
     set units [concat [list $dummy $sink] [lrepeat 4 $tail] \
         [list [list $nmos 2 0.3 1 vbn {vss tref} $bare]] [lrepeat 4 $tail] [list $sink $dummy]]
     set rail [expr {$y + 0.1}]
-    lassign [gm_band y $units {} $gap p {tref 0.5 vsrc 0.5 tail 1.0} {vbn 0.6}] tracks gates
+    lassign [gm_band y $units {} $gap p {tref 0.5 vsrc 0.5 tail 1.5} {vbn 0.6}] tracks gates
     gm_paint metal2 0.4 $rail [expr {$W - 0.4}] [expr {$rail + 0.8}]
     gm_paint via1 2.2 [expr {$rail + 0.15}] [expr {$W - 2.2}] [expr {$rail + 0.65}]
     gm_track vbn [dict get $gates vbn] 0
