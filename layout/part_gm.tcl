@@ -440,8 +440,8 @@ proc gm_draw {} {
         gm_paint via1 $x $vddbottom [expr {$x + 2.0}] [expr {$H - 2.6}]
     }
 
-    # spines; those through the pair and the loads are on metal5, vdd drops
-    # onto the rail, four pins come out at the top edge
+    # spines; those through the pair and the loads are on metal5 and vdd
+    # drops onto the rail
     gm_bars tail 0.6
     gm_spines tail 0.6
     # output spines at the width of their current: the full 1.2 mA only flows
@@ -461,12 +461,19 @@ proc gm_draw {} {
     gm_paint via3 [expr {$x - 0.3}] [expr {$H - 1.4}] [expr {$x + 0.3}] [expr {$H - 0.8}]
     gm_paint via4 [expr {$x - 0.3}] [expr {$H - 1.4}] [expr {$x + 0.3}] [expr {$H - 0.8}]
     gm_paint via2 [expr {$x - 0.3}] [expr {$H - 2.1}] [expr {$x + 0.3}] [expr {$H - 1.6}]
-    foreach net {vbl vcm vctl vbp} {
+    # the pins keep their places; each spine jogs to its pin on metal3, the
+    # two lower jogs passing under the other two
+    foreach {net px low} [list vctl [expr {$c - 4.2}] 1 vbl [expr {$c - 2.8}] 0 \
+        vcm [expr {$c + 2.8}] 0 vbp [expr {$c + 7.0}] 1] {
         set x $gm_spine($net)
-        gm_spines $net 0.3 [expr {$H - 0.5}] metal5
-        gm_pin $net metal3 [expr {$x - 0.4}] [expr {$H - 1.6}] [expr {$x + 0.4}] $H
-        gm_paint via3 [expr {$x - 0.2}] [expr {$H - 1.5}] [expr {$x + 0.2}] [expr {$H - 0.9}]
-        gm_paint via4 [expr {$x - 0.2}] [expr {$H - 1.5}] [expr {$x + 0.2}] [expr {$H - 0.9}]
+        set jog [expr {$low ? [list [expr {$H - 2.5}] [expr {$H - 1.9}]] : [list [expr {$H - 1.6}] [expr {$H - 0.9}]]}]
+        gm_spines $net 0.3 [lindex $jog 1] metal5
+        gm_paint metal3 [expr {min($x, $px) - 0.3}] [lindex $jog 0] [expr {max($x, $px) + 0.3}] [lindex $jog 1]
+        gm_paint metal3 [expr {$px - 0.4}] [lindex $jog 0] [expr {$px + 0.4}] $H
+        foreach via {via3 via4} {
+            gm_paint $via [expr {$x - 0.2}] [lindex $jog 0] [expr {$x + 0.2}] [lindex $jog 1]
+        }
+        gm_pin $net metal3 [expr {$px - 0.4}] [expr {$H - 1.6}] [expr {$px + 0.4}] $H
     }
 
     box 0 [expr {$H - 2.5}] $W $H
