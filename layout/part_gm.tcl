@@ -75,7 +75,9 @@ proc gm_stub {x yfrom track} {
 # a row of units with their diffusions bottom-aligned at yb; each unit is
 # {kind w l nf gate strip-nets generator-options} or {kind w l nf dummy}. Strips on the rail net
 # drop to the metal1 rail, every other strip and gate goes to its metal3 track,
-# or straight up to a track that runs over the devices.
+# or straight up to a track that runs over the devices. A unit drawn with
+# viasrc 0 gets one via1 per strip from here, at the end of its contacts nearest
+# the strip's track, so that metal2 of nets on opposite sides never runs side by side.
 # Returns the x of every via per net, for the tracks.
 proc gm_row {x0 yb gap units rail tracks gates} {
     lassign $rail railnet railtop
@@ -100,8 +102,8 @@ proc gm_row {x0 yb gap units rail tracks gates} {
             gm_stub $gx [expr {$top + 0.15}] [dict get $gates $gate]
             dict lappend reach $gate $gx
         }
-        set own [expr {[dict exists $options viasrc] && [dict get $options viasrc] == 0}]
-        set reach1 [expr {0.01 * [dict get [concat diffcov 100 $options] diffcov] * ($w - 0.14) / 2.0 - 0.15}]
+        set ownvia [expr {[dict exists $options viasrc] && [dict get $options viasrc] == 0}]
+        set inset [expr {0.01 * [dict get [concat diffcov 100 $options] diffcov] * ($w - 0.14) / 2.0 - 0.15}]
         for {set j 0} {$j <= $nf} {incr j} {
             set sx [expr {$first + $j * $pitch}]
             set net [lindex $nets $j]
@@ -112,8 +114,8 @@ proc gm_row {x0 yb gap units rail tracks gates} {
             }
             set track [dict get $tracks $net]
             set over [expr {[lindex $track 0] > $yb}]
-            set yv [expr {$yb + $w / 2.0 + ($over ? $reach1 : -$reach1)}]
-            if {$own} {gm_paint via1 [expr {$sx - 0.1}] [expr {$yv - 0.1}] [expr {$sx + 0.1}] [expr {$yv + 0.1}]}
+            set yv [expr {$yb + $w / 2.0 + ($over ? $inset : -$inset)}]
+            if {$ownvia} {gm_paint via1 [expr {$sx - 0.1}] [expr {$yv - 0.1}] [expr {$sx + 0.1}] [expr {$yv + 0.1}]}
             if {$over} {
                 set yc [gm_center {*}$track]
                 gm_paint metal2 [expr {$sx - 0.1}] [expr {$yv - 0.25}] [expr {$sx + 0.1}] [expr {$yc + 0.15}]
@@ -142,7 +144,8 @@ proc gm_lift {x y} {
     }
 }
 
-# metal3 (or metal4, over the devices) track reaching every via on it and the net's spines
+# metal3 track, or metal4 over the devices, reaching every via on it and
+# the net's spines
 proc gm_track {net span xs} {
     global gm_width gm_spine gm_tracks
     if {[info exists gm_spine($net)]} {lappend xs {*}$gm_spine($net)}
@@ -179,9 +182,10 @@ proc gm_tie {kind x1 y1 x2 y2} {
 
 # one row of devices: its rail with a tie strip (none for the row on the
 # block's vss rail), the source and drain tracks below it and the gate tracks
-# above; units are centred and extra ones follow on the right. A bar net gets a
-# metal1 bar just under the devices, which its strips drop onto instead of the rail.
-# Over nets, each with its width, run on metal4 across the top of the devices, fed from the top of their strips.
+# above; units are centred and extra ones follow on the right. A bar net gets
+# a metal1 bar just under the devices, which its strips drop onto instead of
+# the rail. Over nets, each with its width, run on metal4 across the top of
+# the devices.
 proc gm_band {yvar units extra gap tie below above {bar {}} {over {}}} {
     global gm_width gm_bars gm_high
     upvar $yvar y
@@ -379,10 +383,12 @@ proc gm_draw {} {
     gm_sidepin gn $span [expr {$W - 0.7}] $W
 
     # input pair, ABBA over BAAB; the tail drops to a bar under each row, one
-    # output's track runs below the bar and the other's across the devices
-    set lean {viadrn 0 viasrc 0 diffcov 50}
-    set a [list $nmos 3 0.2 5 gp {tail outn tail outn tail outn} $lean]
-    set b [list $nmos 3 0.2 5 gn {tail outp tail outp tail outp} $lean]
+    # output's track runs below the bar and the other's across the devices.
+    # Contacts cover only half of each strip here and in the loads: the metal1
+    # beside the source strips was the largest part of the outputs' capacitance.
+    set sparse {viadrn 0 viasrc 0 diffcov 50}
+    set a [list $nmos 3 0.2 5 gp {tail outn tail outn tail outn} $sparse]
+    set b [list $nmos 3 0.2 5 gn {tail outp tail outp tail outp} $sparse]
     set dummy [list $nmos 3 0.2 1 dummy {} $bare]
     gm_band y [list $dummy $a $b $b $a $dummy] {} $gap p {outp 0.6} {gp 0.6 gn 0.6} tail {outn 0.6}
     lassign [gm_band y [list $dummy $b $a $a $b $dummy] {} $gap p {outn 0.6} {gn 0.6 gp 0.6} tail {outp 0.6}] heavy
@@ -396,12 +402,11 @@ proc gm_draw {} {
     # runs below the devices and the other's across their tops
     set pmos sg13_lv_pmos
     set dummy [list $pmos 2 0.2 1 dummy {} $bare]
-    set half {viadrn 0 viasrc 0 diffcov 50}
     foreach {gate drain} {vbl outp vbl outn vctl outp vctl outn} {
-        set load($gate,$drain) [list $pmos 2 0.2 2 $gate [list vdd $drain vdd] $half]
+        set load($gate,$drain) [list $pmos 2 0.2 2 $gate [list vdd $drain vdd] $sparse]
     }
-    set m12 [list $pmos 2 0.2 2 vbl {vdd lref vdd} $half]
-    set m9 [list $pmos 2 0.2 1 vbp {vdd vbp} $half]
+    set m12 [list $pmos 2 0.2 2 vbl {vdd lref vdd} $sparse]
+    set m9 [list $pmos 2 0.2 1 vbp {vdd vbp} $sparse]
     set wellbottom [expr {$y - 0.5}]
     set vddbottom [expr {$y + 0.1}]
     set row 0
@@ -440,19 +445,25 @@ proc gm_draw {} {
         gm_paint via1 $x $vddbottom [expr {$x + 2.0}] [expr {$H - 2.6}]
     }
 
-    # spines; those through the pair and the loads are on metal5 and vdd
-    # drops onto the rail
+    # tail
     gm_bars tail 0.6
     gm_spines tail 0.6
+
     # output spines at the width of their current: the full 1.2 mA only flows
     # from the second load row down to the second pair row
     foreach net {outp outn} {
         gm_spines $net 0.3 {} metal5
-        set spans [lmap {name span} $heavy {expr {$name eq $net ? $span : [continue]}}]
+        set ys {}
+        foreach {name span} $heavy {
+            if {$name eq $net} {lappend ys {*}$span}
+        }
         set x $gm_spine($net)
-        gm_paint metal5 [expr {$x - 0.6}] [tcl::mathfunc::min {*}[lmap span $spans {lindex $span 0}]] \
-            [expr {$x + 0.6}] [tcl::mathfunc::max {*}[lmap span $spans {lindex $span 1}]]
+        gm_paint metal5 [expr {$x - 0.6}] [tcl::mathfunc::min {*}$ys] \
+            [expr {$x + 0.6}] [tcl::mathfunc::max {*}$ys]
     }
+
+    # bias spines; those through the pair and the loads are on metal5, and
+    # vdd drops onto the rail
     foreach net {gp gn vbn tref vsrc} {gm_spines $net 0.3}
     gm_spines lref 0.3 {} metal5
     set x $gm_spine(vdd)
@@ -461,7 +472,8 @@ proc gm_draw {} {
     gm_paint via3 [expr {$x - 0.3}] [expr {$H - 1.4}] [expr {$x + 0.3}] [expr {$H - 0.8}]
     gm_paint via4 [expr {$x - 0.3}] [expr {$H - 1.4}] [expr {$x + 0.3}] [expr {$H - 0.8}]
     gm_paint via2 [expr {$x - 0.3}] [expr {$H - 2.1}] [expr {$x + 0.3}] [expr {$H - 1.6}]
-    # the pins keep their places; each spine jogs to its pin on metal3, the
+
+    # top-edge pins keep their places; each spine jogs to its pin on metal3, the
     # two lower jogs passing under the other two
     foreach {net px low} [list vctl [expr {$c - 4.2}] 1 vbl [expr {$c - 2.8}] 0 \
         vcm [expr {$c + 2.8}] 0 vbp [expr {$c + 7.0}] 1] {
