@@ -3,10 +3,12 @@ PDK ?= ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist signoff test clean schematics crossings
+.PHONY: all netlist signoff test clean schematics crossings layout-vcii
 
 all: netlist rtl
 
@@ -20,6 +22,11 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem -N $*.spice $*.sch >/dev/null
 	@test -s $@
+
+layout-vcii: build/xschem/norvic_vcii.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/part_vcii_main.tcl >build/layout/part_vcii.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py build/layout/norvic_vcii.gds
 
 signoff: all
 	signoff run signoff/norvic.toml
