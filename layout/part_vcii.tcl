@@ -21,12 +21,13 @@ proc vcii_place {name x y generator args} {
 }
 
 # stripe k of a transistor: x0 is stripe 0, the gate bars sit at yc +/- (w/2 + 0.22)
+# stripes are drawn without metal2, which halves their coupling to each other
 proc vcii_fet {name model w l nf x0 yb strap} {
     global vcii
     set p [expr {$l + 0.38}]
     set yc [expr {$yb + 0.3 + $w / 2.0}]
     vcii_place $name [expr {$x0 + $nf * $p / 2.0}] $yc $model \
-        w $w l $l nf $nf conn_gates 1 viagate 0
+        w $w l $l nf $nf conn_gates 1 viagate 0 viasrc 0 viadrn 0
     set vcii($name) [list $x0 $p $nf $yc $w]
     set top [expr {$yc + $w / 2.0}]
     set bottom [expr {$yc - $w / 2.0}]
@@ -85,11 +86,18 @@ proc vcii_stub {x y0 y1} {
     vcii_rect metal2 [expr {$x - 0.1}] [expr {min($y0, $y1)}] [expr {$x + 0.1}] [expr {max($y0, $y1)}]
 }
 
-# stripes of a transistor run on metal2 into a rail
+# metal2 from the end of a stripe nearest y out to y
+proc vcii_reach {name k y} {
+    global vcii
+    lassign $vcii($name) x0 p nf yc w
+    set x [vcii_sx $name $k]
+    set end [expr {$y > $yc ? $yc + $w / 2.0 - 0.325 : $yc - $w / 2.0 + 0.325}]
+    vcii_via via1 $x $end
+    vcii_stub $x $end $y
+}
+
 proc vcii_to_rail {name parity y} {
-    foreach k [vcii_stripes $name $parity] {
-        vcii_stub [vcii_sx $name $k] [vcii_yc $name] $y
-    }
+    foreach k [vcii_stripes $name $parity] {vcii_reach $name $k $y}
 }
 
 # pads run along the wires of their layer: metal3 and metal5 across, the others up
@@ -116,15 +124,19 @@ proc vcii_drops {y xs} {
     foreach x $xs {vcii_via via2 $x $y}
 }
 
-# stripes (or the gate strip, k = g) that a track at y picks up
+# stripes (or the gate strip, k = g) that a track at y picks up, over the device or at
+# the end of a stub
 proc vcii_pick {name ks y} {
+    global vcii
+    lassign $vcii($name) x0 p nf yc w
     set xs {}
     foreach k $ks {
         if {$k eq "g"} {
             lappend xs [vcii_gx $name]
-        } else {
-            lappend xs [vcii_sx $name $k]
+            continue
         }
+        lappend xs [vcii_sx $name $k]
+        if {abs($y - $yc) < $w / 2.0} {vcii_via via1 [lindex $xs end] $y}
     }
     vcii_drops $y $xs
     return $xs
@@ -224,7 +236,7 @@ proc vcii_body {} {
     set ya 6.0
     foreach unit {M2_0 M2_1} {
         set xd [vcii_sx $unit 1]
-        vcii_stub $xd [vcii_yc $unit] $ya
+        vcii_reach $unit 1 $ya
         vcii_rect metal1 [expr {$xd - 0.15}] [expr {$top + 0.14}] [expr {$xd + 0.15}] [expr {$top + 0.44}]
         vcii_rect via1 [expr {$xd - 0.1}] [expr {$top + 0.19}] [expr {$xd + 0.1}] [expr {$top + 0.39}]
     }
@@ -298,7 +310,8 @@ proc vcii_body {} {
 
     # y mirror tracks
     vcii_track 3.3 [list 25.48 {*}[vcii_pick M3_0 {0 2} 3.3] {*}[vcii_pick M3_1 {0 2} 3.3]]
-    vcii_drops 3.3 [list 25.48 {*}[vcii_sx M6 1] [vcii_sx M6 3]]
+    vcii_drops 3.3 25.48
+    vcii_pick M6 {1 3} 3.3
     vcii_track 3.95 [list {*}[vcii_pick M4_0 1 3.95] {*}[vcii_pick M4_1 1 3.95] [expr {$width - 0.15}]]
     vcii_rect metal3 43.7 3.65 $width 4.25
     vcii_track 4.6 [concat 33.2 [vcii_pick M3_0 1 4.6] [vcii_pick M3_1 1 4.6]]
@@ -308,8 +321,8 @@ proc vcii_body {} {
 
     # zo
     vcii_track 6.0 [list {*}[vcii_pick M18 [vcii_stripes M18 1] 6.0] 27.5]
-    vcii_riser 27.5 6.0 9.0
-    vcii_track 9.0 [list 27.5 {*}[vcii_pick M12 [vcii_stripes M12 0] 9.0]]
+    vcii_riser 27.5 6.0 9.1
+    vcii_track 9.1 [list 27.5 {*}[vcii_pick M12 [vcii_stripes M12 0] 9.1]]
 
     # yr
     vcii_track 4.5 [vcii_pick M17 {g 0} 4.5]
@@ -317,7 +330,7 @@ proc vcii_body {} {
     vcii_track 13.95 {15.1 28.25}
     vcii_riser 28.25 11.6 13.95
     vcii_via via2 28.25 11.6
-    foreach k [vcii_stripes M16 1] {vcii_stub [vcii_sx M16 $k] 18.55 16.9}
+    foreach k [vcii_stripes M16 1] {vcii_reach M16 $k 16.9}
     vcii_track 16.9 [vcii_pick M16 [vcii_stripes M16 1] 16.9]
     vcii_riser 22.0 13.95 16.9
 
@@ -325,15 +338,15 @@ proc vcii_body {} {
     vcii_pick M10 1 3.7
     vcii_riser 13.43 3.7 16.9
     vcii_rect metal4 13.28 16.9 13.58 20.9
-    foreach k [vcii_stripes M11 1] {vcii_stub [vcii_sx M11 $k] 18.55 16.9}
+    foreach k [vcii_stripes M11 1] {vcii_reach M11 $k 16.9}
     vcii_stub [vcii_gx M11] 18.55 16.9
     vcii_track 16.9 [list 13.43 {*}[vcii_pick M11 [list g {*}[vcii_stripes M11 1]] 16.9]]
 
     # gb
-    vcii_track 10.3 [list 27.0 {*}[vcii_pick M9 [list g {*}[vcii_stripes M9 1]] 10.3]]
-    vcii_riser 27.0 10.3 14.6
+    vcii_track 10.0 [list 27.0 {*}[vcii_pick M9 [list g {*}[vcii_stripes M9 1]] 10.0]]
+    vcii_riser 27.0 10.0 14.6
     vcii_track 14.6 {6.8 27.0}
-    foreach k [vcii_stripes M8 1] {vcii_stub [vcii_sx M8 $k] 18.55 16.9}
+    foreach k [vcii_stripes M8 1] {vcii_reach M8 $k 16.9}
     vcii_track 16.9 [vcii_pick M8 [vcii_stripes M8 1] 16.9]
     vcii_riser 18.9 14.6 16.9
     lassign [vcii_rt R4_0] x y
@@ -350,8 +363,8 @@ proc vcii_body {} {
     vcii_via via2 36.8 11.0
 
     # x
-    vcii_track 9.0 [vcii_pick M7 [vcii_stripes M7 0] 9.0]
-    vcii_riser 42.5 0.6 9.0
+    vcii_track 9.1 [vcii_pick M7 [vcii_stripes M7 0] 9.1]
+    vcii_riser 42.5 0.6 9.1
     vcii_track 0.6 {3.7 42.5}
     vcii_via via3 3.7 1.2
     vcii_rect metal3 3.55 0.6 3.85 1.2
@@ -360,8 +373,8 @@ proc vcii_body {} {
     vcii_via via2 $x $y
 
     # xr
-    vcii_track 9.0 [vcii_pick M9 [vcii_stripes M9 0] 9.0]
-    vcii_riser 35.7 9.0 15.25
+    vcii_track 9.1 [vcii_pick M9 [vcii_stripes M9 0] 9.1]
+    vcii_riser 35.7 9.1 15.25
     vcii_track 15.25 {1.8 35.7}
     lassign [vcii_rt R5] x y
     vcii_riser $x 15.25 $y
@@ -369,9 +382,9 @@ proc vcii_body {} {
 
     # z
     vcii_riser 33.2 4.6 15.9
-    vcii_track 11.0 [vcii_pick M12 [vcii_stripes M12 1] 11.0]
-    vcii_riser 29.87 11.0 15.9
-    foreach k [vcii_stripes M13 0] {vcii_stub [vcii_sx M13 $k] 18.3 15.9}
+    vcii_track 10.8 [vcii_pick M12 [vcii_stripes M12 1] 10.8]
+    vcii_riser 29.87 10.8 15.9
+    foreach k [vcii_stripes M13 0] {vcii_reach M13 $k 15.9}
     vcii_stub 39.8 17.9 15.9
     vcii_track 15.9 [list 29.87 {*}[vcii_pick M13 [vcii_stripes M13 0] 15.9] 39.8 44.2]
     vcii_drops 15.9 39.8
@@ -381,12 +394,12 @@ proc vcii_body {} {
     vcii_rect metal4 [expr {$x - 0.15}] 15.9 [expr {$x + 0.15}] 20.5
 
     # zs to the switch
-    foreach k [vcii_stripes M13 1] {vcii_stub [vcii_sx M13 $k] 18.3 16.9}
+    foreach k [vcii_stripes M13 1] {vcii_reach M13 $k 16.9}
     vcii_track 16.9 [list {*}[vcii_pick M13 [vcii_stripes M13 1] 16.9] 38.6]
     vcii_riser 38.6 3.3 16.9
 
     # y to M1
-    foreach k [vcii_stripes M1 1] {vcii_stub [vcii_sx M1 $k] 18.55 16.9}
+    foreach k [vcii_stripes M1 1] {vcii_reach M1 $k 16.9}
     vcii_track 16.9 [list {*}[vcii_pick M1 [vcii_stripes M1 1] 16.9] 31.0]
     vcii_riser 31.0 $ya 16.9
 
