@@ -165,17 +165,18 @@ proc vcii_rb {name} {
     list [lindex $vcii($name) 0] [lindex $vcii($name) 2]
 }
 
-# metal6 strap from a MIM top plate to a TopVia1 at xv, yv, then a Metal5 landing to a Via4 at x4, yv
-proc vcii_top_plate {xv yv ys x4} {
-    vcii_rect metal6 [expr {$xv - 0.82}] [expr {min($ys, $yv - 0.82)}] [expr {$xv + 0.82}] [expr {max($ys, $yv + 0.82)}]
-    vcii_rect metal5 [expr {min($xv, $x4) - 0.31}] [expr {$yv - 0.31}] [expr {max($xv, $x4) + 0.31}] [expr {$yv + 0.31}]
+# metal6 strap from a MIM top plate (at xs, ys) to a TopVia1 at xv, yv, then a Metal5 landing to
+# a Via4 at x4, y4
+proc vcii_top_plate {xs ys xv yv x4 y4} {
+    vcii_rect metal6 [expr {min($xs, $xv) - 0.82}] [expr {min($ys, $yv) - 0.82}] [expr {max($xs, $xv) + 0.82}] [expr {max($ys, $yv) + 0.82}]
+    vcii_rect metal5 [expr {min($xv, $x4) - 0.31}] [expr {min($yv, $y4) - 0.31}] [expr {max($xv, $x4) + 0.31}] [expr {max($yv, $y4) + 0.31}]
     vcii_rect via5 [expr {$xv - 0.31}] [expr {$yv - 0.31}] [expr {$xv + 0.31}] [expr {$yv + 0.31}]
-    vcii_via via4 $x4 $yv
+    vcii_via via4 $x4 $y4
 }
 
-# metal5 tab from a MIM bottom plate edge at ye to a Via4 at x, y
-proc vcii_bottom_plate {x y ye} {
-    vcii_rect metal5 [expr {$x - 0.3}] [expr {min($y - 0.3, $ye)}] [expr {$x + 0.3}] [expr {max($y + 0.3, $ye)}]
+# metal5 tab from a MIM bottom plate edge at xe, ye to a Via4 at x, y
+proc vcii_bottom_plate {x y xe ye} {
+    vcii_rect metal5 [expr {min($x - 0.3, $xe)}] [expr {min($y - 0.3, $ye)}] [expr {max($x + 0.3, $xe)}] [expr {max($y + 0.3, $ye)}]
     vcii_via via4 $x $y
 }
 
@@ -198,7 +199,7 @@ proc vcii_pin {name x y0 y1} {
 
 proc vcii_body {} {
     global vcii
-    set width 47.0
+    set width 65.4
     set height 22.0
     vcii_rails 0 $width $height
 
@@ -275,7 +276,7 @@ proc vcii_body {} {
     vcii_via via1 39.8 17.9
 
     # resistors
-    vcii_res R2 1 6.4 44.2 16.0
+    vcii_res R2 1 6.4 50.0 16.0
     vcii_res R3 2 1.8 4.6 3.8
     vcii_res R5 2 16 1.8 11.0
     foreach segment {0 1 2 3} {
@@ -293,31 +294,40 @@ proc vcii_body {} {
         vcii_rect metal2 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
     }
 
-    # capacitors on metal5 over the devices
+    # bias and follower capacitors on metal5 over the devices
     vcii_place C7 7.1 9.0 cap_cmim w 12 l 12
     vcii_place C9 21.3 13.0 cap_cmim w 12 l 12
-    vcii_place C5 37.5 11.0 cap_cmim w 16 l 16
-    vcii_top_plate 2.52 1.2 4.0 3.7
-    vcii_bottom_plate 10.0 1.4 2.4
+    vcii_top_plate 2.52 4.0 2.52 1.2 3.7 1.2
+    vcii_bottom_plate 10.0 1.4 10.0 2.4
     vcii_via via3 10.0 1.4
     vcii_via via2 10.0 1.4
-    vcii_top_plate 16.0 20.9 17.0 13.43
-    vcii_bottom_plate 26.8 21.0 19.6
+    vcii_top_plate 16.0 17.0 16.0 20.9 13.43 20.9
+    vcii_bottom_plate 26.8 21.0 26.8 19.6
     vcii_via via3 26.8 21.0
     vcii_via via2 26.8 21.0
-    vcii_top_plate 36.0 1.2 4.0 36.8
-    vcii_bottom_plate 44.2 20.5 19.6
+
+    # C5 in a column of its own: its bottom plate is z, so only z, R2 and the
+    # output pins run under it, the pins on metal2
+    vcii_place C5 56.2 11.0 cap_cmim w 16 l 16
+    vcii_top_plate 49.0 12.65 46.6 12.65 45.8 12.65
+    vcii_via via3 45.8 12.65
+    vcii_bottom_plate 46.6 15.9 47.6 15.9
+    vcii_via via3 46.6 15.9
+    foreach {y w} {3.95 0.3 6.0 0.3 11.3 0.6} {
+        vcii_via via2 46.9 $y
+        vcii_via via2 65.0 $y
+        vcii_rect metal2 46.9 [expr {$y - $w / 2.0}] $width [expr {$y + $w / 2.0}]
+        vcii_rect metal3 64.8 [expr {$y - 0.3}] $width [expr {$y + 0.3}]
+    }
 
     # y mirror tracks
     vcii_track 3.3 [list 25.48 {*}[vcii_pick M3_0 {0 2} 3.3] {*}[vcii_pick M3_1 {0 2} 3.3]]
     vcii_drops 3.3 25.48
     vcii_pick M6 {1 3} 3.3
-    vcii_track 3.95 [list {*}[vcii_pick M4_0 1 3.95] {*}[vcii_pick M4_1 1 3.95] [expr {$width - 0.15}]]
-    vcii_rect metal3 43.7 3.65 $width 4.25
+    vcii_track 3.95 [list {*}[vcii_pick M4_0 1 3.95] {*}[vcii_pick M4_1 1 3.95] 46.9]
     vcii_track 4.6 [concat 33.2 [vcii_pick M3_0 1 4.6] [vcii_pick M3_1 1 4.6]]
-    vcii_track $ya [list 31.0 [vcii_sx M2_0 1] [expr {$width - 0.15}]]
+    vcii_track $ya [list 31.0 [vcii_sx M2_0 1] 46.9]
     vcii_drops $ya [list [vcii_sx M2_0 1] [vcii_sx M2_1 1]]
-    vcii_rect metal3 43.7 5.7 $width 6.3
 
     # zo
     vcii_track 6.0 [list {*}[vcii_pick M18 [vcii_stripes M18 1] 6.0] 27.5]
@@ -357,9 +367,8 @@ proc vcii_body {} {
     lassign [vcii_rt R4_3] x y
     vcii_riser $x 12.65 $y
     vcii_via via2 $x $y
-    vcii_track 12.65 [list $x 36.8]
-    vcii_riser 36.8 1.2 12.65
-    vcii_via via3 36.8 11.0
+    vcii_track 12.65 [list $x 36.8 45.8]
+    vcii_riser 36.8 11.0 12.65
     vcii_via via2 36.8 11.0
 
     # x
@@ -386,12 +395,11 @@ proc vcii_body {} {
     vcii_riser 29.87 10.8 15.9
     foreach k [vcii_stripes M13 0] {vcii_reach M13 $k 15.9}
     vcii_stub 39.8 17.9 15.9
-    vcii_track 15.9 [list 29.87 {*}[vcii_pick M13 [vcii_stripes M13 0] 15.9] 39.8 44.2]
+    vcii_track 15.9 [list 29.87 {*}[vcii_pick M13 [vcii_stripes M13 0] 15.9] 39.8 50.0]
     vcii_drops 15.9 39.8
     lassign [vcii_rb R2] x y
     vcii_riser $x $y 15.9
     vcii_via via2 $x $y
-    vcii_rect metal4 [expr {$x - 0.15}] 15.9 [expr {$x + 0.15}] 20.5
 
     # zs to the switch
     foreach k [vcii_stripes M13 1] {vcii_reach M13 $k 16.9}
@@ -404,7 +412,7 @@ proc vcii_body {} {
     vcii_riser 31.0 $ya 16.9
 
     # n
-    vcii_track 11.3 [list {*}[vcii_pick M7 [vcii_stripes M7 1] 11.3] [expr {$width - 0.15}]] 0.6
+    vcii_track 11.3 [list {*}[vcii_pick M7 [vcii_stripes M7 1] 11.3] 46.9] 0.6
 
     # cancel_en
     vcii_via via2 26.08 4.6
@@ -440,22 +448,25 @@ proc vcii_draw {} {
     box 0 0 0 0
     select cell [getcell norvic_vcii_body child 0 0 parent 0 0]
     identify body
-    set width 57.4
-    vcii_rails 47.0 $width 22.0
-    vcii_place C1 52.2 8.0 cap_cmim w 8 l 8
-    vcii_top_plate 52.2 13.6 10.0 53.2
-    vcii_riser 53.2 11.3 13.6
-    vcii_bottom_plate 50.0 2.6 3.4
-    vcii_rect metal4 49.85 2.6 50.15 6.0
-    vcii_via via3 50.0 6.0
-    vcii_rect metal3 47.0 5.85 50.15 6.15
-    vcii_rect metal3 47.0 11.0 $width 11.6
-    vcii_rect metal3 47.0 3.65 $width 4.25
+    set body 65.4
+    set width [expr {$body + 10.4}]
+    vcii_rails $body $width 22.0
+    set xc [expr {$body + 5.2}]
+    vcii_place C1 $xc 8.0 cap_cmim w 8 l 8
+    vcii_top_plate $xc 10.0 $xc 13.6 [expr {$xc + 1.0}] 13.6
+    vcii_riser [expr {$xc + 1.0}] 11.3 13.6
+    set xb [expr {$xc - 2.2}]
+    vcii_bottom_plate $xb 2.6 $xb 3.4
+    vcii_rect metal4 [expr {$xb - 0.15}] 2.6 [expr {$xb + 0.15}] 6.0
+    vcii_via via3 $xb 6.0
+    vcii_rect metal3 $body 5.85 [expr {$xb + 0.15}] 6.15
+    vcii_rect metal3 $body 11.0 $width 11.6
+    vcii_rect metal3 $body 3.65 $width 4.25
 
     # ports
     foreach {name x} {vbn 12.15 cancel_en 34.9 vbp 3.5 vcm 5.5} {vcii_pin $name $x 20.4 22.0}
     vcii_label nb metal3 [expr {$width - 0.6}] 3.65 $width 4.25
     vcii_label n metal3 [expr {$width - 0.6}] 11.0 $width 11.6
-    vcii_label vss metal2 47.0 0 $width 2.0
-    vcii_label vdd metal2 47.0 20.0 $width 22.0
+    vcii_label vss metal2 $body 0 $width 2.0
+    vcii_label vdd metal2 $body 20.0 $width 22.0
 }
