@@ -451,22 +451,24 @@ proc vcii_draw {} {
     set body 65.4
     set width [expr {$body + 10.4}]
     vcii_rails $body $width 22.0
+    # C1 between the nb and n pins, which pass beside its plate rather than under it
     set xc [expr {$body + 5.2}]
-    vcii_place C1 $xc 8.0 cap_cmim w 8 l 8
-    vcii_top_plate $xc 10.0 $xc 13.6 [expr {$xc + 1.0}] 13.6
-    vcii_riser [expr {$xc + 1.0}] 11.3 13.6
+    vcii_place C1 $xc 9.2 cap_cmim w 8 l 8
+    vcii_top_plate $xc 11.0 $xc 14.6 [expr {$xc + 1.0}] 14.6
+    vcii_via via3 [expr {$xc + 1.0}] 14.6
     set xb [expr {$xc - 2.2}]
-    vcii_bottom_plate $xb 2.6 $xb 3.4
-    vcii_rect metal4 [expr {$xb - 0.15}] 2.6 [expr {$xb + 0.15}] 6.0
+    vcii_bottom_plate $xb 3.3 $xb 4.6
+    vcii_rect metal4 [expr {$xb - 0.15}] 3.3 [expr {$xb + 0.15}] 6.0
     vcii_via via3 $xb 6.0
     vcii_rect metal3 $body 5.85 [expr {$xb + 0.15}] 6.15
-    vcii_rect metal3 $body 11.0 $width 11.6
+    vcii_rect metal3 $body 11.0 [expr {$body + 0.6}] 14.9
+    vcii_rect metal3 $body 14.3 $width 14.9
     vcii_rect metal3 $body 3.65 $width 4.25
 
     # ports
     foreach {name x} {vbn 12.15 cancel_en 34.9 vbp 3.5 vcm 5.5} {vcii_pin $name $x 20.4 22.0}
     vcii_label nb metal3 [expr {$width - 0.6}] 3.65 $width 4.25
-    vcii_label n metal3 [expr {$width - 0.6}] 11.0 $width 11.6
+    vcii_label n metal3 [expr {$width - 0.6}] 14.3 $width 14.9
     vcii_label vss metal2 $body 0 $width 2.0
     vcii_label vdd metal2 $body 20.0 $width 22.0
 }
