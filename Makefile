@@ -23,7 +23,7 @@ build/xschem/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem -N $*.spice $*.sch >/dev/null
 	@test -s $@
 
-layout-vcii: build/xschem/norvic_vcii.spice
+layout-vcii:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/part_vcii_main.tcl >build/layout/part_vcii.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py build/layout/norvic_vcii.gds

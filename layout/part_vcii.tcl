@@ -113,7 +113,7 @@ proc vcii_via {via x y} {
     vcii_rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# horizontal metal3 track at y with via2 drops at the listed x
+# horizontal metal3 track at y spanning the listed x
 proc vcii_track {y xs {width 0.3}} {
     set xs [lsort -real $xs]
     set h [expr {$width / 2.0}]
@@ -224,7 +224,7 @@ proc vcii_body {} {
         set x [expr {$x + 1.82}]
     }
     set top [expr {[vcii_yc M2_0] + 1.25}]
-    foreach y [list [expr {$top + 0.14}] [expr {2.4}]] {
+    foreach y [list [expr {$top + 0.14}] 2.4] {
         vcii_rect metal1 31.33 $y 41.45 [expr {$y + 0.16}]
     }
     foreach dummy {dummy_nl dummy_nr} {
@@ -443,7 +443,6 @@ proc vcii_draw {} {
     load norvic_vcii_body
     vcii_body
 
-    # C1 beside the body, top plate on n, bottom plate on y
     load norvic_vcii
     box 0 0 0 0
     select cell [getcell norvic_vcii_body child 0 0 parent 0 0]
@@ -451,7 +450,8 @@ proc vcii_draw {} {
     set body 65.4
     set width [expr {$body + 10.4}]
     vcii_rails $body $width 22.0
-    # C1 between the nb and n pins, which pass beside its plate rather than under it
+
+    # C1, top plate on n, between the nb and n pins so that they pass beside its plate
     set xc [expr {$body + 5.2}]
     vcii_place C1 $xc 9.2 cap_cmim w 8 l 8
     vcii_top_plate $xc 11.0 $xc 14.6 [expr {$xc + 1.0}] 14.6

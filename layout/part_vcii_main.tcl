@@ -1,6 +1,4 @@
 source [file join [file dirname [info script]] part_vcii.tcl]
-file mkdir build/layout
-cd build/layout
 vcii_draw
-gds write norvic_vcii
+gds write build/layout/norvic_vcii
 quit -noprompt
