@@ -21,8 +21,8 @@ C {ipin.sym} -300 620 0 0 {name=p14 lab=mux_sel1}
 C {ipin.sym} -300 660 0 0 {name=p15 lab=mux_sel0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=M1
 l=0.13u
-w=56u
-ng=8
+w=112u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -31,11 +31,11 @@ C {lab_pin.sym} 120 70 2 0 {name=l1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 80 100 0 0 {name=l2 sig_type=std_logic lab=tst_en}
 C {lab_pin.sym} 120 130 2 0 {name=l3 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 120 100 2 0 {name=l4 sig_type=std_logic lab=vdd}
-T {about 60 ohm against the 50 ohm source} 40 150 0 0 0.2 0.2 {}
+T {about 30 ohm, small against the 50 ohm source} 40 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=M2
 l=0.13u
-w=56u
-ng=8
+w=112u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -44,7 +44,7 @@ C {lab_pin.sym} 420 70 2 0 {name=l5 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 380 100 0 0 {name=l6 sig_type=std_logic lab=tst_en}
 C {lab_pin.sym} 420 130 2 0 {name=l7 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 420 100 2 0 {name=l8 sig_type=std_logic lab=vdd}
-T {about 60 ohm against the 50 ohm source} 340 150 0 0 0.2 0.2 {}
+T {about 30 ohm, small against the 50 ohm source} 340 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 360 0 0 {name=M3
 l=0.13u
 w=2u

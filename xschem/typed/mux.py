@@ -8,8 +8,8 @@ for kind, net in [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"), ("ipin", 
                   ("ipin", "tst_en"), ("ipin", "tst_pol"), ("ipin", "mux_sel1"), ("ipin", "mux_sel0")]:
     s.port(kind, net)
 
-s.mos("p", "M1", "gp", "tst_en", "inp", "vdd", "56u", "0.13u", ng=8, why="about 60 ohm against the 50 ohm source")
-s.mos("p", "M2", "gn", "tst_en", "inn", "vdd", "56u", "0.13u", ng=8, why="about 60 ohm against the 50 ohm source")
+s.mos("p", "M1", "gp", "tst_en", "inp", "vdd", "112u", "0.13u", ng=16, why="about 30 ohm, small against the 50 ohm source")
+s.mos("p", "M2", "gn", "tst_en", "inn", "vdd", "112u", "0.13u", ng=16, why="about 30 ohm, small against the 50 ohm source")
 s.newrow()
 
 s.mos("p", "M3", "gp", "neg_b", "in_lo", "vdd", "2u", "0.13u", why="test switch, small beside the ladder")
