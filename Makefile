@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist signoff test clean schematics crossings
+.PHONY: all netlist signoff test clean schematics crossings layout-cmfb
 
 all: netlist rtl
 
@@ -39,3 +39,12 @@ CROSSINGS := ss_bcs,ff_wcs,tt_low_hot,ss_high_cold
 CROSSINGS_JOBS ?= 8
 crossings: all
 	signoff sim benches/crossings.toml ac cmfb cancel startup gaincheck --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_JOBS) --out build/crossings
+
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout-cmfb: build/xschem/norvic_cmfb.spice
+	@mkdir -p build/layout
+	$(MAGIC) layout/part_cmfb_main.tcl </dev/null >build/layout/norvic_cmfb.log 2>&1 || (tail -20 build/layout/norvic_cmfb.log; exit 1)
+	$(PYTHON_EXE) layout/extblock.py build/layout/norvic_cmfb.gds
+	@grep '^norvic_cmfb:' build/layout/norvic_cmfb.log
