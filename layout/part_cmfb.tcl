@@ -214,10 +214,10 @@ proc cmfb_draw {} {
         [list [dict get $nsd mirror] [dict get $pgate mirror] [dict get $psd mirror]]
     cmfb_riser [expr {$axis + 3.2}] [expr {[dict get $nsd vbt] - 0.2}] [expr {[dict get $psd vbt] + 0.2}] 0.4 \
         [list [dict get $nsd vbt] [dict get $ngate vbt] [dict get $psd vbt]]
-    cmfb_riser [expr {$axis + 1.6}] [expr {[dict get $nsd vctl] - 0.3}] $height 0.6 \
-        [list [dict get $nsd vctl] [dict get $psd vctl]]
-    cmfb_riser $axis [expr {[dict get $ngate vcm] - 0.3}] $height 0.6 [list [dict get $ngate vcm]]
-    cmfb_riser [expr {$axis - 3.2}] [expr {[dict get $pgate vbp] - 0.3}] $height 0.6 [list [dict get $pgate vbp]]
+    # the pins run the full height, so the core can take them at either edge
+    cmfb_riser [expr {$axis + 1.6}] 0 $height 0.6 [list [dict get $nsd vctl] [dict get $psd vctl]]
+    cmfb_riser $axis 0 $height 0.6 [list [dict get $ngate vcm]]
+    cmfb_riser [expr {$axis - 3.2}] 0 $height 0.6 [list [dict get $pgate vbp]]
     cmfb_tracks
 
     # vctl capacitors to vdd, mirrored about the axis

@@ -61,13 +61,6 @@ C {lab_pin.sym} 800 -410 0 1 {name=l31 lab=mid}
 C {lab_pin.sym} 800 -350 0 1 {name=l32 lab=outn}
 T {two halves, 3.8 kohm across: +3100 ppm/K
 tracks the fall of gm with temperature} 820 -450 0 0 0.2 0.2 {}
-T {wire load} 760 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 800 -180 0 0 {name=C1 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 800 -210 0 1 {name=l33 lab=outp}
-C {lab_pin.sym} 800 -150 0 1 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 -180 0 0 {name=C2 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 900 -210 0 1 {name=l35 lab=outn}
-C {lab_pin.sym} 900 -150 0 1 {name=l36 lab=vss}
 T {references} -260 140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 360 0 0 {name=M8 l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 330 0 1 {name=l37 lab=tref}

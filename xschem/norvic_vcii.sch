@@ -151,16 +151,6 @@ C {lab_pin.sym} -220 1300 0 0 {name=l109 lab=yr}
 C {lab_pin.sym} -180 1330 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} -180 1300 0 1 {name=l111 lab=vss}
 T {three fingers of M1 into one of M2, 75 uA} -150 1310 0 0 0.2 0.2 {}
-T {wire loads} 900 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -220 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 900 -250 0 1 {name=l38 lab=y}
-C {lab_pin.sym} 900 -190 0 1 {name=l39 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 -220 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 -250 0 1 {name=l40 lab=z}
-C {lab_pin.sym} 1000 -190 0 1 {name=l41 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 -220 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1100 -250 0 1 {name=l49 lab=x}
-C {lab_pin.sym} 1100 -190 0 1 {name=l50 lab=vss}
 C {iopin.sym} -600 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -570 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -540 0 0 {name=p3 lab=n}
