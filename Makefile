@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist signoff test clean schematics crossings layout-gm layout-cmfb layout
+.PHONY: all netlist signoff test clean schematics crossings layout-gm layout-cmfb layout-vcii layout
 
 all: netlist rtl
 
@@ -54,6 +54,11 @@ layout-cmfb:
 	$(MAGIC) layout/part_cmfb_main.tcl </dev/null >build/layout/norvic_cmfb.log 2>&1 || (tail -20 build/layout/norvic_cmfb.log; exit 1)
 	$(PYTHON_EXE) layout/extblock.py build/layout/norvic_cmfb.gds
 	@grep '^norvic_cmfb:' build/layout/norvic_cmfb.log
+
+layout-vcii:
+	@mkdir -p build/layout
+	$(MAGIC) layout/part_vcii_main.tcl </dev/null >build/layout/norvic_vcii.log 2>&1 || (tail -20 build/layout/norvic_vcii.log; exit 1)
+	$(PYTHON_EXE) layout/extblock.py build/layout/norvic_vcii.gds
 
 layout: netlist
 	@mkdir -p build/layout
