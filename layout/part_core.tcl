@@ -187,10 +187,12 @@ proc core_draw {} {
             lappend span($net) $x
         }
     }
-    lappend span(vbl) 0
-    lappend span(vbp) 0
-    lappend span(cancel_en) $width
-    lappend span(vcm) $width
+    set rimleft 0.3
+    set rimright [expr {$width - 0.3}]
+    lappend span(vbl) $rimleft
+    lappend span(vbp) $rimleft
+    lappend span(cancel_en) $rimright
+    lappend span(vcm) $rimright
     foreach net {vbn cancel_en vbl vctl vcm vbp} {
         set xs [lsort -real $span($net)]
         core_rect metal4 [expr {[lindex $xs 0] - 0.3}] [expr {$track($net) - 0.3}] \
@@ -203,11 +205,11 @@ proc core_draw {} {
     core_rect metal3 0 [expr {$vbny - 0.3}] $gmleft [expr {$vbny + 0.3}]
     core_stack $lane $vbny 3 4
     core_rect metal4 [expr {$lane - 0.3}] $vbny [expr {$lane + 0.3}] $track(vbn)
-    foreach net {gp gn} rim [list 0 $width] {
+    foreach net {gp gn} rim [list 0 $width] edge [list $gmleft [expr {$gmleft + $gmwidth}]] {
         set y [core_centre $gmpin($net) y]
-        set x [expr {$net eq "gp" ? $gmleft : $gmleft + $gmwidth}]
-        core_rect metal3 $rim [expr {$y - 0.3}] $x [expr {$y + 0.3}]
-        core_pin $net metal3 [expr {min($rim, $x)}] [expr {$y - 0.3}] [expr {min($rim, $x) + 0.6}] [expr {$y + 0.3}]
+        core_rect metal3 $rim [expr {$y - 0.3}] $edge [expr {$y + 0.3}]
+        set x [expr {$rim == 0 ? 0.3 : $width - 0.3}]
+        core_pin $net metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     }
 
     # ports
