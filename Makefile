@@ -3,12 +3,11 @@ PDK ?= ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist signoff test clean schematics crossings layout-gm layout-vcii
+.PHONY: all netlist signoff test clean schematics crossings layout-gm layout-cmfb layout-vcii layout
 
 all: netlist rtl
 
@@ -22,11 +21,6 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem -N $*.spice $*.sch >/dev/null
 	@test -s $@
-
-layout-vcii:
-	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/part_vcii_main.tcl >build/layout/part_vcii.log 2>&1
-	$(PYTHON_EXE) layout/extblock.py build/layout/norvic_vcii.gds
 
 signoff: all
 	signoff run signoff/norvic.toml
@@ -47,7 +41,6 @@ CROSSINGS_JOBS ?= 8
 crossings: all
 	signoff sim benches/crossings.toml ac cmfb cancel vcii startup gaincheck --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_JOBS) --out build/crossings
 
-PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout-gm:
@@ -55,3 +48,20 @@ layout-gm:
 	$(MAGIC) layout/part_gm_main.tcl </dev/null >build/layout/norvic_gm.log 2>&1 || (tail -20 build/layout/norvic_gm.log; exit 1)
 	$(PYTHON_EXE) layout/extblock.py build/layout/norvic_gm.gds
 	@grep '^norvic_gm:' build/layout/norvic_gm.log
+
+layout-cmfb:
+	@mkdir -p build/layout
+	$(MAGIC) layout/part_cmfb_main.tcl </dev/null >build/layout/norvic_cmfb.log 2>&1 || (tail -20 build/layout/norvic_cmfb.log; exit 1)
+	$(PYTHON_EXE) layout/extblock.py build/layout/norvic_cmfb.gds
+	@grep '^norvic_cmfb:' build/layout/norvic_cmfb.log
+
+layout-vcii:
+	@mkdir -p build/layout
+	$(MAGIC) layout/part_vcii_main.tcl </dev/null >build/layout/norvic_vcii.log 2>&1 || (tail -20 build/layout/norvic_vcii.log; exit 1)
+	$(PYTHON_EXE) layout/extblock.py build/layout/norvic_vcii.gds
+
+layout: netlist
+	@mkdir -p build/layout
+	$(MAGIC) layout/part_core_main.tcl </dev/null >build/layout/norvic_core.log 2>&1 || (tail -20 build/layout/norvic_core.log; exit 1)
+	$(PYTHON_EXE) layout/extblock.py build/layout/norvic_core.gds
+	@grep '^norvic_core:' build/layout/norvic_core.log
