@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {y input} -260 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} -200 -500 0 0 {name=C1 model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 -500 0 0 {name=C1 model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -530 0 1 {name=l1 lab=n}
 C {lab_pin.sym} -200 -470 0 1 {name=l2 lab=y}
-T {96 fF: small enough for a y pole near
-3.5 GHz against the diode's 1/gm} -180 -460 0 0 0.2 0.2 {}
+T {150 fF: sized with the drawn core's wiring
+on the outputs, y pole near 3 GHz} -180 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -500 0 0 {name=M1 l=0.2u w=18u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -530 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 40 -500 0 0 {name=l4 lab=pd}
@@ -44,10 +44,11 @@ C {lab_pin.sym} 20 -100 0 1 {name=l48 lab=vss}
 T {cancellation off: the switch sits in the z copy's source,
 where its capacitance loads no signal node} 40 -90 0 0 0.2 0.2 {}
 T {z} 400 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 460 -500 0 0 {name=R2 w=1e-6 l=6.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 -500 0 0 {name=R2 w=1e-6 l=4.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 -530 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 460 -470 0 1 {name=l22 lab=z}
-T {R2, 1.7 kohm to vdd: it carries the z copy's dc,
+T {R2, 1.2 kohm to vdd: low enough for a z pole
+above 2 GHz with the drawn wiring. It carries the z copy's dc,
 so no pmos source loads z and the follower's ac
 coupling keeps the drop off the outputs} 480 -560 0 0 0.2 0.2 {}
 T {x follower} 400 -300 0 0 0.3 0.3 {}
