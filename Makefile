@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist signoff test clean schematics crossings layout-gm layout-cmfb layout-vcii layout
 
-all: netlist rtl
+all: netlist rtl layout
 
 include rtl/rtl.mk
 include benches/gaincheck.mk
