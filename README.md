@@ -73,7 +73,7 @@ Run the project's own tests (measurement scripts, known-answer decks):
 
 Every check of the sign-off is made by `signoff` and none is repeated by the project. The project's own tests cover only what it measures itself: the post scripts of the benches (benches/measure.py) and the known-answer decks in tests/cases.
 
-The layout rules that matter most for this stage, the 20 um limit from any N+ area to a substrate tie (LU.b) and the wider spacing beside wide lines on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), are held in the kit's KLayout DRC deck, which signoff's drc check runs on a drawn block. LU.b is in the deck's latch-up table, and the wide-line rules are in its metal tables, TM2.bR among the deck's recommended rules. The project therefore writes no rule measurement of its own, since it would only repeat a check that signoff makes. The core is to be drawn so that these rules hold by construction, with substrate ties beside every NMOS row and no TopMetal2. It is not drawn yet, so none of these rules has been judged on it.
+The layout rules that matter most for this stage, the 20 um limit from any N+ area to a substrate tie (LU.b) and the wider spacing beside wide lines on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), are held in the kit's KLayout DRC deck, which signoff's drc check runs on the drawn core. LU.b is in the deck's latch-up table, and the wide-line rules are in its metal tables, TM2.bR among the deck's recommended rules. The project therefore writes no rule measurement of its own, because it would only repeat a check that signoff makes. The core is drawn so that these rules hold by construction: every NMOS row has its own substrate-tie rail, every n-well its tie strip, no metal is wider than 2.5 um, and TopMetal2 is not used.
 
 ## Files
 

@@ -280,3 +280,18 @@ Each block's shortest testbench was run once, outside CI, at four crossings that
 | Conveyor follower gain | 0.38 | 0.51 | 0.41 | 0.50 | |
 
 Every locked row holds at the crossings. The bandwidth is lowest at ss_bcs, where the fast passives lower the conveyor's R2 and with it the negative capacitance. The common-mode step after a cancel_en edge misses the project's own 50 mV row at ss_high_cold as it does at fast_cold, and the row stays in signoff/pending. The eye at fast and hot at 1.08 V (review finding R11) is now run at fast_hot, one of the locked corners.
+
+## Bandwidth lost to the drawn wiring
+
+The schematic carried 8 fF of wire load per output and 2 fF on each conveyor node. The first drawn gain stage put 104 fF on each output (35.5 fF to vdd, 29.3 fF to the tail, 13.4 fF to the other output), and with it alone extracted the bandwidth at slow_hot fell from 1.32 to 0.97 GHz. The first drawn conveyor put 19.4 fF on y, 22.2 fF on z and 14.6 fF on g, where the schematic had 2 fF each. The attempts so far, each at slow_hot from `signoff sim` of the ac bench with the named cells extracted (scratch configurations that list the drawn leaf cells with their layouts):
+
+| Attempt | Bandwidth at slow_hot | Bandwidth with cancellation off | Worst peaking |
+|---|---|---|---|
+| First gain stage drawn, conveyor on the schematic | 0.97 GHz | 0.60 GHz | 0 dB |
+| Gain stage redrawn (41 fF per output, loads over the pair, output spines on Metal5), first conveyor drawn | 0.97 GHz | 0.67 GHz | 0 dB |
+| The same, C1 10 um square | 1.04 GHz | 0.66 GHz | 1.11 dB at slow_cold |
+| The same, C1 10 um square and R2 4.5 um long | 1.04 GHz | 0.66 GHz | 0.32 dB at slow_cold |
+| The same, C1 11 um square and R2 4.5 um long | 1.06 GHz | 0.65 GHz | 0.97 dB at slow_cold |
+| C1 12 um square, R2 6.4 um, first gain stage | 1.15 GHz | 0.58 GHz | 3.28 dB at slow_cold |
+
+The redrawn gain stage lifted the bandwidth with cancellation off by 11 %, but the drawn conveyor took all of it back with cancellation on, because its z pole (R2 against z's capacitance) moved from 2.3 GHz towards 1.5 GHz and the negative capacitance fades with it. A larger C1 raises the low-frequency cancellation, but the conveyor's delay then turns the extra cancellation into peaking. A lower R2 moves the z pole up and takes back most of that peaking. The design now has C1 10 um square and R2 4.5 um long. Widening the data path's series switches from 56 to 112 um raised the schematic's bandwidth at slow_hot from 1.36 to 1.40 GHz.
