@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist signoff test clean schematics crossings layout-gm layout-cmfb layout-vcii layout
+.PHONY: all netlist signoff test clean schematics crossings layout-gm layout-cmfb layout-vcii layout plot
 
 all: netlist rtl layout
 
@@ -65,3 +65,7 @@ layout: netlist
 	$(MAGIC) layout/part_core_main.tcl </dev/null >build/layout/norvic_core.log 2>&1 || (tail -20 build/layout/norvic_core.log; exit 1)
 	$(PYTHON_EXE) layout/extblock.py build/layout/norvic_core.gds
 	@grep '^norvic_core:' build/layout/norvic_core.log
+
+# committed picture of the drawn core, remade by hand after a layout change
+plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/norvic_core.gds doc/norvic_core_layout.png
