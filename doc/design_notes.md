@@ -57,7 +57,7 @@ A scratch copy of the design with the reference step built at half size (ladder 
 
 ## 8 dB part passing at slow_hot
 
-At slow_hot the 8 dB check passes. The comparator samples outp alone, so it takes any common-mode move of the outputs between the two samples as gain. Eight test-clock cycles after the inputs switch to the ladder taps, and again eight cycles after tst_pol flips, the output common mode is still settling (the test inputs sit at 0.75 vdd against 0.9 V in data mode, and the polarity flip kicks it). In the 8 dB check outp moved by 53.6 mV and outn by -35.6 mV, so the common mode rose by 9.0 mV between the samples, and the comparator's input at the decision was +2.1 mV where it should have been negative. A scratch copy of the controller with SETTLE_CYCLES raised to 16 gave outputs that moved by 71.7 and -71.2 mV in the open check, comparator inputs of +4.0 mV in the 10 dB check and -3.3 mV in the 8 dB check, and errors = 0 at slow_hot (scratch ngspice run of the bench's deck, 3.5 us transient). The fix lies in the controller's settle time or in faster common-mode settling of the core. With the half-density loads and the new conveyor the same fault showed as a failed 10 dB check at slow_hot and slow_cold (`signoff sim signoff/norvic.toml gaincheck --corner typ,fast_hot,slow_hot,slow_cold,fast_cold --samples 0 -j 2 --out build/sim-gc`, schematic). The controller now waits 16 test-clock cycles (160 ns at 100 MHz) before each sample, and the bench's transient is 3.5 us so that all four checks end inside it. Both slow corners then give errors = 0 (`signoff sim signoff/norvic.toml gaincheck --corner slow_hot,slow_cold --samples 0 -j 2`, schematic). The yield table below was made with the 8-cycle settle time.
+At slow_hot the 8 dB check passes. The comparator samples outp alone, so it takes any common-mode move of the outputs between the two samples as gain. Eight test-clock cycles after the inputs switch to the ladder taps, and again eight cycles after tst_pol flips, the output common mode is still settling (the test inputs sit at 0.75 vdd against 0.9 V in data mode, and the polarity flip kicks it). In the 8 dB check outp moved by 53.6 mV and outn by -35.6 mV, so the common mode rose by 9.0 mV between the samples, and the comparator's input at the decision was +2.1 mV where it should have been negative. A scratch copy of the controller with SETTLE_CYCLES raised to 16 gave outputs that moved by 71.7 and -71.2 mV in the open check, comparator inputs of +4.0 mV in the 10 dB check and -3.3 mV in the 8 dB check, and errors = 0 at slow_hot (scratch ngspice run of the bench's deck, 3.5 us transient). The fix lies in the controller's settle time or in faster common-mode settling of the core. With the half-density loads and the new conveyor the same fault showed as a failed 10 dB check at slow_hot and slow_cold (`signoff sim signoff/norvic.toml gaincheck --corner typ,fast_hot,slow_hot,slow_cold,fast_cold --samples 0 -j 2 --out build/sim-gc`, schematic). The controller now waits 16 test-clock cycles (160 ns at 100 MHz) before each sample, and the bench's transient is 3.5 us so that all four checks end inside it. Both slow corners then give errors = 0 (`signoff sim signoff/norvic.toml gaincheck --corner slow_hot,slow_cold --samples 0 -j 2`, schematic).
 
 ## Threshold step short at the sampling instants
 
@@ -69,14 +69,14 @@ The comparator's offset is measured by benches/gaincheck_comp.sp, which runs the
 
 `make gaincheck_yield` runs the four-check bench and the offset bench over 30 fixed-seed mismatch samples at typ and fast_hot (`signoff sim benches/gaincheck_yield.toml BENCH --corner CORNER --samples 30 -j 2`) and prints the counts. A false fail is a sample in which channel 01 fails or channel 10 passes, as a production test would reject that part.
 
-The result of `make gaincheck_yield YIELD_JOBS=2` (seeds 1 to 30, schematic, with the half-density loads and the new conveyor, before the gain stage's wire loads were dropped for its layout) follows. It took 17 minutes.
+The result of `make gaincheck_yield YIELD_JOBS=3` (seeds 1 to 30, on the schematic of the core, with the 16-cycle settle time, C1 at 10 um and the 112 um series switches) follows. It took 13 minutes.
 
 | Corner | False fails | 10 dB check failed | 8 dB check passed | Open gain (dB) | Comparator offset |
 |---|---|---|---|---|---|
-| typ | 0 | 0 | 0 | 13.60 to 14.14 | -0.53 mV mean, 2.80 mV sigma |
-| fast_hot | 0 | 0 | 1 (seed 27) | 11.95 to 12.29 | -0.35 mV mean, 3.08 mV sigma |
+| typ | 0 | 0 | 0 | 13.60 to 14.15 | -0.53 mV mean, 2.80 mV sigma |
+| fast_hot | 0 | 0 | 2 (seeds 5 and 27) | 11.95 to 12.29 | -0.35 mV mean, 3.08 mV sigma |
 
-No sample failed a good part. The one 8 dB part that passes at fast_hot marks the check's resolution, because the 1 dB between 8 dB and the threshold is only about 2 sigma of the comparator's offset. At fast_hot the comparator's offset sigma is still above its 3 mV share.
+No sample failed a good part. The two 8 dB parts that pass at fast_hot mark the check's resolution, because the 1 dB between 8 dB and the threshold is only about 2 sigma of the comparator's offset. At fast_hot the comparator's offset sigma is still above its 3 mV share.
 
 
 ## Gain of 9.2 dB at fast_hot
