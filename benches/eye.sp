@@ -41,7 +41,7 @@ ithn3 0 thn3 1u
 * effect is in the pair's vth
 xthpair thpair thpair thsrc 0 sg13_lv_nmos w=2u l=0.2u ng=1
 ithpair vref thpair 1.5u
-ethsrc thsrc 0 xdut.xcore.xgm.tail 0 1
+ethsrc thsrc 0 xdut.xcore.xgm_tail 0 1
 bkelvin kelvin 0 v=temper+273.15
 
 .option method=gear reltol=1e-4
@@ -51,8 +51,8 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save outp outn vdd vdd#branch thn thnl thp thpl thn3 thpair thsrc vref kelvin xdut.ibn
-save xdut.xcore.xgm.tail xdut.gp xdut.gn xdut.ibl xdut.xcore.vctl
-save xdut.xcore.xvciip.y xdut.xcore.xvciip.z xdut.xcore.xvciip.zs xdut.xcore.xvciip.x xdut.xcore.xvciip.g xdut.xcore.xvciip.gb xdut.xcore.xvciip.pd xdut.xcore.xvciin.y xdut.xcore.xvciin.z xdut.xcore.xvciin.zs xdut.xcore.xvciin.x xdut.xcore.xvciin.g xdut.xcore.xvciin.gb xdut.xcore.xvciin.pd
+save xdut.xcore.xgm_tail xdut.gp xdut.gn xdut.ibl xdut.xcore.vctl
+save xdut.xcore.xvciip_y xdut.xcore.xvciip_z xdut.xcore.xvciip_zs xdut.xcore.xvciip_x xdut.xcore.xvciip_g xdut.xcore.xvciip_gb xdut.xcore.xvciip_pd xdut.xcore.xvciin_y xdut.xcore.xvciin_z xdut.xcore.xvciin_zs xdut.xcore.xvciin_x xdut.xcore.xvciin_g xdut.xcore.xvciin_gb xdut.xcore.xvciin_pd
 tran 2p 58n
 let vod = v(outp)-v(outn)
 wrdata eye.dat vod
@@ -61,6 +61,7 @@ let power_mw = -1000 * supply_current * v(vdd)[0]
 print power_mw
 
 * conveyor saturation margins, the worse of the two cells over the pattern
+* inner nets carry the extracted core's flat names (xvciip_y for xvciip/y)
 * vdsat is taken as vgs - vth + 2 kT/q from labelled node voltages, and the body
 * effect is left out, which overstates vdsat. diodes are saturated by construction
 * and M6 is a switch, so they are not listed
@@ -69,40 +70,40 @@ let vthn = v(thn)
 let vthnl = v(thnl)
 let vthp = v(vref)-v(thp)
 let vthpl = v(vref)-v(thpl)
-let cellp = (v(vdd)-v(xdut.xcore.xvciip.y)) - (v(vdd)-v(xdut.xcore.xvciip.pd) - vthp + twophit)
-let celln = (v(vdd)-v(xdut.xcore.xvciin.y)) - (v(vdd)-v(xdut.xcore.xvciin.pd) - vthp + twophit)
+let cellp = (v(vdd)-v(xdut.xcore.xvciip_y)) - (v(vdd)-v(xdut.xcore.xvciip_pd) - vthp + twophit)
+let celln = (v(vdd)-v(xdut.xcore.xvciin_y)) - (v(vdd)-v(xdut.xcore.xvciin_pd) - vthp + twophit)
 let margin = 1000*(cellp+celln-abs(cellp-celln))/2
 meas tran sat_m1_mv min margin from=5n to=58n
 
-let cellp = (v(xdut.xcore.xvciip.z)-v(xdut.xcore.xvciip.zs)) - (v(xdut.xcore.xvciip.y)-v(xdut.xcore.xvciip.zs) - vthn + twophit)
-let celln = (v(xdut.xcore.xvciin.z)-v(xdut.xcore.xvciin.zs)) - (v(xdut.xcore.xvciin.y)-v(xdut.xcore.xvciin.zs) - vthn + twophit)
+let cellp = (v(xdut.xcore.xvciip_z)-v(xdut.xcore.xvciip_zs)) - (v(xdut.xcore.xvciip_y)-v(xdut.xcore.xvciip_zs) - vthn + twophit)
+let celln = (v(xdut.xcore.xvciin_z)-v(xdut.xcore.xvciin_zs)) - (v(xdut.xcore.xvciin_y)-v(xdut.xcore.xvciin_zs) - vthn + twophit)
 let margin = 1000*(cellp+celln-abs(cellp-celln))/2
 meas tran sat_m3_mv min margin from=5n to=58n
 
-let cellp = v(outn) - (v(xdut.xcore.xvciip.y) - vthn + twophit)
-let celln = v(outp) - (v(xdut.xcore.xvciin.y) - vthn + twophit)
+let cellp = v(outn) - (v(xdut.xcore.xvciip_y) - vthn + twophit)
+let celln = v(outp) - (v(xdut.xcore.xvciin_y) - vthn + twophit)
 let margin = 1000*(cellp+celln-abs(cellp-celln))/2
 meas tran sat_m4_mv min margin from=5n to=58n
 
-let cellp = (v(outp)-v(xdut.xcore.xvciip.x)) - (v(xdut.xcore.xvciip.g)-v(xdut.xcore.xvciip.x) - vthn + twophit)
-let celln = (v(outn)-v(xdut.xcore.xvciin.x)) - (v(xdut.xcore.xvciin.g)-v(xdut.xcore.xvciin.x) - vthn + twophit)
+let cellp = (v(outp)-v(xdut.xcore.xvciip_x)) - (v(xdut.xcore.xvciip_g)-v(xdut.xcore.xvciip_x) - vthn + twophit)
+let celln = (v(outn)-v(xdut.xcore.xvciin_x)) - (v(xdut.xcore.xvciin_g)-v(xdut.xcore.xvciin_x) - vthn + twophit)
 let margin = 1000*(cellp+celln-abs(cellp-celln))/2
 meas tran sat_m7_mv min margin from=5n to=58n
 
-let cellp = (v(vdd)-v(xdut.xcore.xvciip.gb)) - (v(vdd)-v(xdut.xcore.xvciip.pd) - vthpl + twophit)
-let celln = (v(vdd)-v(xdut.xcore.xvciin.gb)) - (v(vdd)-v(xdut.xcore.xvciin.pd) - vthpl + twophit)
+let cellp = (v(vdd)-v(xdut.xcore.xvciip_gb)) - (v(vdd)-v(xdut.xcore.xvciip_pd) - vthpl + twophit)
+let celln = (v(vdd)-v(xdut.xcore.xvciin_gb)) - (v(vdd)-v(xdut.xcore.xvciin_pd) - vthpl + twophit)
 let margin = 1000*(cellp+celln-abs(cellp-celln))/2
 meas tran sat_m8_mv min margin from=5n to=58n
 
-let cellp = v(xdut.xcore.xvciip.pd) - (v(xdut.ibn) - vthnl + twophit)
-let celln = v(xdut.xcore.xvciin.pd) - (v(xdut.ibn) - vthnl + twophit)
+let cellp = v(xdut.xcore.xvciip_pd) - (v(xdut.ibn) - vthnl + twophit)
+let celln = v(xdut.xcore.xvciin_pd) - (v(xdut.ibn) - vthnl + twophit)
 let margin = 1000*(cellp+celln-abs(cellp-celln))/2
 meas tran sat_m10_mv min margin from=5n to=58n
 
 * gain stage saturation margins, the worse side over the pattern, same estimate
 let vthpair = v(thpair)-v(thsrc)
-let sidep = (v(outn)-v(xdut.xcore.xgm.tail)) - (v(xdut.gp)-v(xdut.xcore.xgm.tail) - vthpair + twophit)
-let siden = (v(outp)-v(xdut.xcore.xgm.tail)) - (v(xdut.gn)-v(xdut.xcore.xgm.tail) - vthpair + twophit)
+let sidep = (v(outn)-v(xdut.xcore.xgm_tail)) - (v(xdut.gp)-v(xdut.xcore.xgm_tail) - vthpair + twophit)
+let siden = (v(outp)-v(xdut.xcore.xgm_tail)) - (v(xdut.gn)-v(xdut.xcore.xgm_tail) - vthpair + twophit)
 let margin = 1000*(sidep+siden-abs(sidep-siden))/2
 meas tran sat_pair_mv min margin from=5n to=58n
 
@@ -116,7 +117,7 @@ let siden = (v(vdd)-v(outn)) - (v(vdd)-v(xdut.xcore.vctl) - vthp + twophit)
 let margin = 1000*(sidep+siden-abs(sidep-siden))/2
 meas tran sat_ctl_load_mv min margin from=5n to=58n
 
-let margin = 1000*(v(xdut.xcore.xgm.tail) - (v(xdut.ibn) - v(thn3) + twophit))
+let margin = 1000*(v(xdut.xcore.xgm_tail) - (v(xdut.ibn) - v(thn3) + twophit))
 meas tran sat_tail_mv min margin from=5n to=58n
 
 let sat_min_mv = sat_m1_mv
