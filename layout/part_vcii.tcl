@@ -199,9 +199,15 @@ proc vcii_pin {name x y0 y1} {
 
 proc vcii_body {} {
     global vcii
-    set width 50.7
+    set width 53.3
     set height 22.0
+    set ceiling 42.8
     vcii_rails 0 $width $height
+    vcii_rails 0 $width $ceiling
+    foreach {x0 x1} {0 2.0 31.5 33.5} {
+        vcii_rect metal1 $x0 [expr {$height - 2.0}] $x1 $ceiling
+        vcii_rect metal2 $x0 [expr {$height - 2.0}] $x1 $ceiling
+    }
 
     # bottom row, sources on vss
     set nmos sg13_lv_nmos
@@ -306,19 +312,18 @@ proc vcii_body {} {
     vcii_via via3 26.8 21.0
     vcii_via via2 26.8 21.0
 
-    # C5 over the z cluster: its bottom plate is z, and only short stretches of
-    # other nets pass under it
-    vcii_place C5 41.5 11.0 cap_cmim w 16 l 16
-    vcii_top_plate 44.9 18.0 44.9 20.6 44.0 20.6
-    vcii_via via3 44.0 20.6
-    vcii_via via4 33.2 10.0
+    # C5 in a band of its own above the vdd rail: any wire under its bottom plate
+    # would add to z
+    vcii_place C5 44.1 31.4 cap_cmim w 16 l 16
+    vcii_top_plate 44.9 24.4 44.9 21.6 44.0 21.6
+    vcii_via via3 44.0 21.6
 
     # y mirror tracks
     vcii_track 3.3 [list 25.48 {*}[vcii_pick M3_0 {0 2} 3.3] {*}[vcii_pick M3_1 {0 2} 3.3]]
     vcii_drops 3.3 25.48
     vcii_pick M6 {1 3} 3.3
     vcii_track 3.95 [list {*}[vcii_pick M4_0 1 3.95] {*}[vcii_pick M4_1 1 3.95] [expr {$width - 0.15}]]
-    vcii_track 4.6 [concat 33.2 [vcii_pick M3_0 1 4.6] [vcii_pick M3_1 1 4.6]]
+    vcii_track 4.6 [concat [vcii_pick M3_0 1 4.6] [vcii_pick M3_1 1 4.6]]
     vcii_track $ya [list 31.0 [vcii_sx M2_0 1]]
     vcii_track $ya [list [vcii_sx M2_1 1] [expr {$width - 0.15}]]
     vcii_drops $ya [list [vcii_sx M2_0 1] [vcii_sx M2_1 1]]
@@ -369,7 +374,7 @@ proc vcii_body {} {
     vcii_rect metal2 [expr {$xg - 0.15}] 11.9 [expr {$xg + 0.15}] [expr {$y + 0.15}]
     vcii_rect metal2 [expr {$xg - 0.15}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
     vcii_via via2 $x $y
-    vcii_rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] 20.6
+    vcii_rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] 21.6
 
     # x
     vcii_track 9.1 [vcii_pick M7 [vcii_stripes M7 0] 9.1]
@@ -390,13 +395,16 @@ proc vcii_body {} {
     vcii_via via2 $x $y
 
     # z
-    vcii_riser 33.2 4.6 15.9
+    vcii_riser 34.2 4.6 15.9
     vcii_track 10.8 [vcii_pick M12 [vcii_stripes M12 1] 10.8]
     vcii_riser 29.87 10.8 15.9
     foreach k [vcii_stripes M13 0] {vcii_reach M13 $k 15.9}
     vcii_stub 39.8 17.9 15.9
     vcii_track 15.9 [list 29.87 {*}[vcii_pick M13 [vcii_stripes M13 0] 15.9] 39.8 41.75]
     vcii_drops 15.9 39.8
+    vcii_via via3 39.8 15.9
+    vcii_rect metal4 39.65 15.9 39.95 23.1
+    vcii_via via4 39.8 23.1
     lassign [vcii_rb R2] x y
     vcii_riser $x $y 15.9
     vcii_via via2 $x $y
@@ -417,25 +425,28 @@ proc vcii_body {} {
     vcii_via via2 26.08 4.6
     vcii_riser 26.08 4.6 20.2
     vcii_rect metal4 25.93 20.05 35.05 20.35
-    vcii_riser 34.9 17.55 21.2
+    vcii_riser 34.9 17.55 20.2
+    vcii_rect metal4 32.85 20.05 33.15 [expr {$ceiling - 0.65}]
+    vcii_rect metal4 32.85 [expr {$ceiling - 0.95}] 35.05 [expr {$ceiling - 0.65}]
+    vcii_via via3 34.9 [expr {$ceiling - 0.8}]
     vcii_via via2 34.9 17.55
 
     # vbn
     vcii_via via2 12.15 3.7
-    vcii_riser 12.15 3.7 21.2
+    vcii_riser 12.15 3.7 [expr {$ceiling - 0.8}]
 
     # pins
-    set pin0 [expr {$height - 1.6}]
-    vcii_pin vbn 12.15 $pin0 $height
-    vcii_pin cancel_en 34.9 $pin0 $height
-    vcii_pin vbp 3.5 $pin0 $height
-    vcii_pin vcm 5.5 $pin0 $height
+    set pin0 [expr {$ceiling - 1.6}]
+    vcii_pin vbn 12.15 $pin0 $ceiling
+    vcii_pin cancel_en 34.9 $pin0 $ceiling
+    vcii_pin vbp 3.5 $pin0 $ceiling
+    vcii_pin vcm 5.5 $pin0 $ceiling
     foreach y {3.95 6.0} {vcii_rect metal3 [expr {$width - 0.6}] [expr {$y - 0.3}] $width [expr {$y + 0.3}]}
     vcii_label nb metal3 [expr {$width - 0.6}] 3.65 $width 4.25
     vcii_label y metal3 [expr {$width - 0.6}] 5.7 $width 6.3
     vcii_label n metal3 [expr {$width - 0.6}] 11.0 $width 11.6
     vcii_label vss metal2 0 0 $width 2.0
-    vcii_label vdd metal2 0 [expr {$height - 2.0}] $width $height
+    vcii_label vdd metal2 0 [expr {$ceiling - 2.0}] $width $ceiling
 }
 
 proc vcii_draw {} {
@@ -446,9 +457,10 @@ proc vcii_draw {} {
     box 0 0 0 0
     select cell [getcell norvic_vcii_body child 0 0 parent 0 0]
     identify body
-    set body 50.7
+    set body 53.3
+    set ceiling 42.8
     set width [expr {$body + 10.4}]
-    vcii_rails $body $width 22.0
+    vcii_rails $body $width $ceiling
 
     # C1, top plate on n, between the nb and n pins so that they pass beside its plate
     set xc [expr {$body + 5.2}]
@@ -464,9 +476,9 @@ proc vcii_draw {} {
     vcii_rect metal3 $body 3.65 $width 4.25
 
     # ports
-    foreach {name x} {vbn 12.15 cancel_en 34.9 vbp 3.5 vcm 5.5} {vcii_pin $name $x 20.4 22.0}
+    foreach {name x} {vbn 12.15 cancel_en 34.9 vbp 3.5 vcm 5.5} {vcii_pin $name $x [expr {$ceiling - 1.6}] $ceiling}
     vcii_label nb metal3 [expr {$width - 0.6}] 3.65 $width 4.25
     vcii_label n metal3 [expr {$width - 0.6}] 14.3 $width 14.9
     vcii_label vss metal2 $body 0 $width 2.0
-    vcii_label vdd metal2 $body 20.0 $width 22.0
+    vcii_label vdd metal2 $body [expr {$ceiling - 2.0}] $width $ceiling
 }
