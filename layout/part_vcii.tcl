@@ -199,15 +199,13 @@ proc vcii_pin {name x y0 y1} {
 
 proc vcii_body {} {
     global vcii
-    set width 53.3
+    set width 49.3
     set height 22.0
     set ceiling 42.8
     vcii_rails 0 $width $height
     vcii_rails 0 $width $ceiling
-    foreach {x0 x1} {0 2.0 31.5 33.5} {
-        vcii_rect metal1 $x0 [expr {$height - 2.0}] $x1 $ceiling
-        vcii_rect metal2 $x0 [expr {$height - 2.0}] $x1 $ceiling
-    }
+    vcii_rect metal1 0 [expr {$height - 2.0}] 2.0 $ceiling
+    vcii_rect metal2 0 [expr {$height - 2.0}] 2.0 $ceiling
 
     # bottom row, sources on vss
     set nmos sg13_lv_nmos
@@ -302,19 +300,19 @@ proc vcii_body {} {
 
     # bias and follower capacitors on metal5 over the devices
     vcii_place C7 7.1 9.0 cap_cmim w 12 l 12
-    vcii_place C9 21.3 13.0 cap_cmim w 12 l 12
+    vcii_place C9 21.3 31.4 cap_cmim w 12 l 12
     vcii_top_plate 2.52 4.0 2.52 1.2 3.7 1.2
     vcii_bottom_plate 10.0 1.4 10.0 2.4
     vcii_via via3 10.0 1.4
     vcii_via via2 10.0 1.4
-    vcii_top_plate 16.0 17.0 16.0 20.9 13.43 20.9
-    vcii_bottom_plate 26.8 21.0 26.8 19.6
+    vcii_top_plate 16.0 26.0 16.0 20.9 13.43 20.9
+    vcii_bottom_plate 26.8 21.0 26.8 24.8
     vcii_via via3 26.8 21.0
     vcii_via via2 26.8 21.0
 
     # C5 in a band of its own above the vdd rail: any wire under its bottom plate
     # would add to z
-    vcii_place C5 44.1 31.4 cap_cmim w 16 l 16
+    vcii_place C5 40.1 31.4 cap_cmim w 16 l 16
     vcii_top_plate 44.9 24.4 44.9 21.6 44.0 21.6
     vcii_via via3 44.0 21.6
 
@@ -395,7 +393,7 @@ proc vcii_body {} {
     vcii_via via2 $x $y
 
     # z
-    vcii_riser 34.2 4.6 15.9
+    vcii_riser 36.8 4.6 15.9
     vcii_track 10.8 [vcii_pick M12 [vcii_stripes M12 1] 10.8]
     vcii_riser 29.87 10.8 15.9
     foreach k [vcii_stripes M13 0] {vcii_reach M13 $k 15.9}
@@ -426,8 +424,8 @@ proc vcii_body {} {
     vcii_riser 26.08 4.6 20.2
     vcii_rect metal4 25.93 20.05 35.05 20.35
     vcii_riser 34.9 17.55 20.2
-    vcii_rect metal4 32.85 20.05 33.15 [expr {$ceiling - 0.65}]
-    vcii_rect metal4 32.85 [expr {$ceiling - 0.95}] 35.05 [expr {$ceiling - 0.65}]
+    vcii_rect metal4 28.45 20.05 28.75 [expr {$ceiling - 0.65}]
+    vcii_rect metal4 28.45 [expr {$ceiling - 0.95}] 35.05 [expr {$ceiling - 0.65}]
     vcii_via via3 34.9 [expr {$ceiling - 0.8}]
     vcii_via via2 34.9 17.55
 
@@ -457,7 +455,7 @@ proc vcii_draw {} {
     box 0 0 0 0
     select cell [getcell norvic_vcii_body child 0 0 parent 0 0]
     identify body
-    set body 53.3
+    set body 49.3
     set ceiling 42.8
     set width [expr {$body + 10.4}]
     vcii_rails $body $width $ceiling
