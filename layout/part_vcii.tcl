@@ -204,6 +204,8 @@ proc vcii_body {} {
     set ceiling 42.8
     vcii_rails 0 $width $height
     vcii_rails 0 $width $ceiling
+
+    # vdd strap from the device rail to the top rail
     vcii_rect metal1 0 [expr {$height - 2.0}] 2.0 $ceiling
     vcii_rect metal2 0 [expr {$height - 2.0}] 2.0 $ceiling
 
@@ -228,9 +230,7 @@ proc vcii_body {} {
         set x [expr {$x + 1.82}]
     }
     set top [expr {[vcii_yc M2_0] + 1.25}]
-    foreach y [list [expr {$top + 0.14}]] {
-        vcii_rect metal1 31.33 $y 41.45 [expr {$y + 0.16}]
-    }
+    vcii_rect metal1 31.33 [expr {$top + 0.14}] 41.45 [expr {$top + 0.3}]
     foreach dummy {dummy_nl dummy_nr} {
         vcii_to_rail $dummy all 1.0
         set xg [vcii_gx $dummy]
@@ -298,7 +298,7 @@ proc vcii_body {} {
         vcii_rect metal2 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
     }
 
-    # bias and follower capacitors on metal5 over the devices
+    # bias capacitors, C7 over the resistors and C9 in the capacitor band
     vcii_place C7 7.1 9.0 cap_cmim w 12 l 12
     vcii_place C9 21.3 31.4 cap_cmim w 12 l 12
     vcii_top_plate 2.52 4.0 2.52 1.2 3.7 1.2
@@ -424,10 +424,12 @@ proc vcii_body {} {
     vcii_riser 26.08 4.6 20.2
     vcii_rect metal4 25.93 20.05 35.05 20.35
     vcii_riser 34.9 17.55 20.2
+    vcii_via via2 34.9 17.55
+
+    # the climb to the pin passes left of C5, clear of the z plate
     vcii_rect metal4 28.45 20.05 28.75 [expr {$ceiling - 0.65}]
     vcii_rect metal4 28.45 [expr {$ceiling - 0.95}] 35.05 [expr {$ceiling - 0.65}]
     vcii_via via3 34.9 [expr {$ceiling - 0.8}]
-    vcii_via via2 34.9 17.55
 
     # vbn
     vcii_via via2 12.15 3.7
