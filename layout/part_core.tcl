@@ -57,7 +57,29 @@ proc core_drop {x y1 y2} {
     core_stack $x $y2 3 4
 }
 
+# x extent of a layer's paint in a cell, within a horizontal strip
+proc core_extent {cell layer x1 y1 x2 y2} {
+    load $cell
+    box values [core_um $x1] [core_um $y1] [core_um $x2] [core_um $y2]
+    select area $layer
+    lassign [select bbox] left bottom right top
+    select clear
+    return [list $left $right]
+}
+
+# a conveyor pin on metal3 across to a column, up or down it on metal4, and
+# along a gain stage track to where that track ends
+proc core_join {xpin ypin xcolumn track xend} {
+    lassign $track y1 y2
+    set ytrack [expr {($y1 + $y2) / 2.0}]
+    core_rect metal3 $xpin [expr {$ypin - 0.3}] $xcolumn [expr {$ypin + 0.3}]
+    core_stack $xcolumn $ypin 3 4
+    core_rect metal4 [expr {$xcolumn - 0.15}] $ypin [expr {$xcolumn + 0.15}] $ytrack
+    core_rect metal4 $xcolumn $y1 $xend $y2
+}
+
 proc core_draw {} {
+    global gm_high
     lassign [core_size norvic_gm] gmwidth gmheight
     lassign [core_size norvic_cmfb] cmfbwidth cmfbheight
     lassign [core_size norvic_vcii_body] bodywidth bodyheight
@@ -70,16 +92,34 @@ proc core_draw {} {
     foreach net {outp outn vcm vbp vctl} {
         set cmfbpin($net) [core_find norvic_cmfb $net]
     }
+
+    # the gain stage's output tracks over its loads, and where the CMFB's
+    # output wires turn down from its side pins
+    set gmout [core_centre $gmpin(outp) y]
+    foreach net {outp outn} {
+        foreach band $gm_high($net) {
+            if {[lindex $band 0] < $gmout} continue
+            lappend gmtrack($net) [list $band {*}[core_extent norvic_gm metal4 0 [lindex $band 0] \
+                $gmwidth [lindex $band 1]]]
+        }
+    }
+    set cmfbpiny [core_centre $cmfbpin(outp) y]
+    set cmfbaxis [expr {$cmfbwidth / 2.0}]
+    load norvic_cmfb
+    box values {*}[lmap v $cmfbpin(outp) {core_um $v}]
+    select chunk metal3
+    set cmfbturn [expr {$cmfbaxis - ([lindex [select bbox] 2] - 0.3)}]
+    select clear
     load norvic_core
 
-    set gap 14.0
+    set gap 1.0
     set margin 2.5
     set width [expr {2 * ($gmwidth / 2.0 + $gap + $bodywidth + $margin)}]
     set axis [expr {$width / 2.0}]
     set gmleft [expr {$axis - $gmwidth / 2.0}]
     set bodyy [expr {$gmheight - $bodyheight}]
     set pitch 1.2
-    set tracks {vbn cancel_en vbl vctl out vcm vbp}
+    set tracks {vbn cancel_en vbl vctl vcm vbp}
     set i 0
     foreach net $tracks {
         set track($net) [expr {$gmheight + 1.0 + $i * $pitch}]
@@ -89,63 +129,67 @@ proc core_draw {} {
     set height [expr {$cmfby + $cmfbheight}]
     set cmfbleft [expr {$axis - $cmfbwidth / 2.0}]
 
-    # gain stage on the axis, CMFB above, conveyors mirrored beside the gain stage
+    # gain stage on the axis, CMFB above, conveyors mirrored beside the gain
+    # stage with their tops on its top, so that the vdd rails meet
     core_place norvic_gm $gmleft 0
     core_place norvic_cmfb $cmfbleft $cmfby
     core_place norvic_vcii_body [expr {$margin}] $bodyy
     core_place norvic_vcii_body [expr {$width - $margin}] $bodyy h
 
     # per side: s = -1 on the left (n = outp), +1 on the right (n = outn)
-    set c1cell [magic::gencell_makecell sg13g2::cap_cmim w 8 l 8]
+    set c1cell [magic::gencell_makecell sg13g2::cap_cmim w 10 l 10]
     set ypin [expr {$bodyy + [core_centre $bodypin(y) y]}]
     set npin [expr {$bodyy + [core_centre $bodypin(n) y]}]
     set nbpin [expr {$bodyy + [core_centre $bodypin(nb) y]}]
-    foreach s {-1 1} own {outp outn} {
-        set gmout [core_centre $gmpin($own) y]
+    foreach s {-1 1} own {outp outn} other {outn outp} {
         set edge [expr {$axis + $s * $gmwidth / 2.0}]
         set inner [expr {$axis + $s * ($gmwidth / 2.0 + $gap)}]
-        set bus [expr {$edge + $s * 1.0}]
+        set pinx [expr {$inner + $s * 0.6}]
 
-        # output bus in the gap, from the gain stage's output to the channel
-        core_rect metal3 $edge [expr {$gmout - 0.3}] $bus [expr {$gmout + 0.3}]
-        core_rect metal3 [expr {$bus - 0.3}] [expr {$gmout - 0.3}] [expr {$bus + 0.3}] $track(out)
-        core_stack $bus $track(out) 3 4
-        core_rect metal3 $inner [expr {$npin - 0.3}] $bus [expr {$npin + 0.3}]
+        # n and nb to the nearest of their gain stage tracks, each jogging in
+        # its own column in the gain stage's margin
+        foreach pin [list $npin $nbpin] net [list $own $other] inset {1.0 3.0} {
+            set best {}
+            foreach entry $gmtrack($net) {
+                lassign $entry band lo hi
+                set distance [expr {abs(([lindex $band 0] + [lindex $band 1]) / 2.0 - $pin)}]
+                if {$best eq "" || $distance < [lindex $best 0]} {
+                    set best [list $distance $band [expr {$s < 0 ? $gmleft + $lo : $gmleft + $hi}]]
+                }
+            }
+            lassign $best distance band end
+            set column [expr {$edge - $s * $inset}]
+            core_join $pinx $pin $column $band $end
+            set reach($net) [list $band $column $end]
+        }
 
-        # C1, top plate to n through TopMetal1, bottom plate to y
-        set c1x [expr {$inner - $s * 6.1}]
-        set c1y [expr {$bodyy + 15.3}]
-        core_place $c1cell $c1x $c1y
-        core_rect metal6 $c1x [expr {$c1y - 0.82}] [expr {$bus - $s * 0.82}] [expr {$c1y + 0.82}]
-        core_rect metal5 [expr {$bus - 0.5}] [expr {$c1y - 0.5}] [expr {$bus + 0.5}] [expr {$c1y + 0.5}]
-        core_rect via5 [expr {$bus - 0.31}] [expr {$c1y - 0.31}] [expr {$bus + 0.31}] [expr {$c1y + 0.31}]
-        core_stack $bus $c1y 3 5
-        set ystack [expr {$inner - $s * 3.0}]
-        core_rect metal3 $inner [expr {$ypin - 0.3}] $ystack [expr {$ypin + 0.3}]
+        # to the CMFB: a metal5 riser from the own track up to where the
+        # CMFB's output wire turns down, clear of the channel's metal4
+        lassign $reach($own) band column end
+        set riser [expr {$axis + $s * $cmfbturn}]
+        set base [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}]
+        set top [expr {$cmfby + $cmfbpiny}]
+        core_stack $riser $base 4 5
+        core_rect metal5 [expr {$riser - 0.2}] $base [expr {$riser + 0.2}] $top
+        core_stack $riser $top 3 5
+        core_pin $own metal4 [expr {min($column, $end)}] [lindex $band 0] \
+            [expr {max($column, $end)}] [lindex $band 1]
+
+        # C1 under the conveyor's end, top plate on TopMetal1 to the gain
+        # stage's side pin, bottom plate up the gap to y
+        set plate 5.6
+        set c1x [expr {$inner + $s * ($plate - 0.8)}]
+        core_place $c1cell $c1x $gmout
+        set landing [expr {$edge - $s * 1.0}]
+        core_rect metal6 [expr {$c1x - $s * 4.0}] [expr {$gmout - 0.82}] \
+            [expr {$landing - $s * 0.82}] [expr {$gmout + 0.82}]
+        core_rect metal5 [expr {$landing - 0.5}] [expr {$gmout - 0.5}] [expr {$landing + 0.5}] [expr {$gmout + 0.5}]
+        core_rect via5 [expr {$landing - 0.31}] [expr {$gmout - 0.31}] [expr {$landing + 0.31}] [expr {$gmout + 0.31}]
+        core_stack $landing $gmout 3 5
+        set ystack [expr {$inner - $s * 0.5}]
+        core_rect metal3 $pinx [expr {$ypin - 0.3}] $ystack [expr {$ypin + 0.3}]
         core_stack $ystack $ypin 3 5
-        core_rect metal5 [expr {$ystack - 0.3}] $ypin [expr {$ystack + 0.3}] [expr {$c1y - 4.0}]
-
-        # crossover over the gain stage to the far conveyor's nb, one um off the
-        # pin on either side so that both outputs run the same length
-        set cross [expr {$nbpin - $s}]
-        set far [expr {$axis - $s * ($gmwidth / 2.0 + $gap - 1.0)}]
-        set farinner [expr {$axis - $s * ($gmwidth / 2.0 + $gap)}]
-        core_stack $bus $cross 3 5
-        core_rect metal5 $bus [expr {$cross - 0.3}] $far [expr {$cross + 0.3}]
-        core_stack $far $cross 4 5
-        core_rect metal4 [expr {$far - 0.3}] $cross [expr {$far + 0.3}] $nbpin
-        core_stack $far $nbpin 3 4
-        core_rect metal3 $farinner [expr {$nbpin - 0.3}] $far [expr {$nbpin + 0.3}]
-
-        # to the CMFB's side pin, outside the CMFB
-        set side [expr {$axis + $s * ($cmfbwidth / 2.0 + 1.5)}]
-        set cmfbout [expr {$cmfby + [core_centre $cmfbpin($own) y]}]
-        core_rect metal4 [expr {$bus - $s * 0.3}] [expr {$track(out) - 0.3}] \
-            [expr {$side + $s * 0.3}] [expr {$track(out) + 0.3}]
-        core_stack $side $track(out) 3 4
-        core_rect metal3 [expr {$side - 0.3}] $track(out) [expr {$side + 0.3}] $cmfbout
-        core_rect metal3 $side [expr {$cmfbout - 0.3}] [expr {$axis + $s * $cmfbwidth / 2.0}] [expr {$cmfbout + 0.3}]
-        core_pin $own metal3 [expr {$bus - 0.3}] [expr {$gmout - 0.3}] [expr {$bus + 0.3}] [expr {$gmout + 0.3}]
+        core_rect metal5 [expr {$ystack - 0.3}] [expr {$gmout + $plate}] [expr {$ystack + 0.3}] $ypin
 
         # rails: vdd joined across the gap, vss and vdd straps at the outer edge
         set outer [expr {$axis + $s * ($width / 2.0 - $margin)}]
@@ -189,6 +233,8 @@ proc core_draw {} {
     }
     set rimleft 0.3
     set rimright [expr {$width - 0.3}]
+    set lane 1.2
+    lappend span(vbn) $lane
     lappend span(vbl) $rimleft
     lappend span(vbp) $rimleft
     lappend span(cancel_en) $rimright
@@ -199,8 +245,8 @@ proc core_draw {} {
             [expr {[lindex $xs end] + 0.3}] [expr {$track($net) + 0.3}]
     }
 
-    # gain stage side pins: bias and inputs to the core's edges
-    set lane [expr {$gmleft - 2.2}]
+    # gain stage side pins: bias and inputs to the core's edges, vbn up the
+    # left edge to its track
     set vbny [core_centre $gmpin(vbn) y]
     core_rect metal3 0 [expr {$vbny - 0.3}] $gmleft [expr {$vbny + 0.3}]
     core_stack $lane $vbny 3 4

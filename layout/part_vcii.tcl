@@ -276,7 +276,7 @@ proc vcii_body {} {
     vcii_via via1 39.8 17.9
 
     # resistors
-    vcii_res R2 1 6.4 50.0 16.0
+    vcii_res R2 1 4.5 50.0 16.0
     vcii_res R3 2 1.8 4.6 3.8
     vcii_res R5 2 16 1.8 11.0
     foreach segment {0 1 2 3} {
@@ -448,27 +448,27 @@ proc vcii_draw {} {
     select cell [getcell norvic_vcii_body child 0 0 parent 0 0]
     identify body
     set body 65.4
-    set width [expr {$body + 10.4}]
+    set width [expr {$body + 12.4}]
     vcii_rails $body $width 22.0
 
     # C1, top plate on n, between the nb and n pins so that they pass beside its plate
-    set xc [expr {$body + 5.2}]
-    vcii_place C1 $xc 9.2 cap_cmim w 8 l 8
-    vcii_top_plate $xc 11.0 $xc 14.6 [expr {$xc + 1.0}] 14.6
-    vcii_via via3 [expr {$xc + 1.0}] 14.6
+    set xc [expr {$body + 6.4}]
+    vcii_place C1 $xc 10.2 cap_cmim w 10 l 10
+    vcii_top_plate $xc 11.0 $xc 16.6 [expr {$xc + 1.0}] 16.6
+    vcii_via via3 [expr {$xc + 1.0}] 16.6
     set xb [expr {$xc - 2.2}]
     vcii_bottom_plate $xb 3.3 $xb 4.6
     vcii_rect metal4 [expr {$xb - 0.15}] 3.3 [expr {$xb + 0.15}] 6.0
     vcii_via via3 $xb 6.0
     vcii_rect metal3 $body 5.85 [expr {$xb + 0.15}] 6.15
-    vcii_rect metal3 $body 11.0 [expr {$body + 0.6}] 14.9
-    vcii_rect metal3 $body 14.3 $width 14.9
+    vcii_rect metal3 $body 11.0 [expr {$body + 0.6}] 16.9
+    vcii_rect metal3 $body 16.3 $width 16.9
     vcii_rect metal3 $body 3.65 $width 4.25
 
     # ports
     foreach {name x} {vbn 12.15 cancel_en 34.9 vbp 3.5 vcm 5.5} {vcii_pin $name $x 20.4 22.0}
     vcii_label nb metal3 [expr {$width - 0.6}] 3.65 $width 4.25
-    vcii_label n metal3 [expr {$width - 0.6}] 14.3 $width 14.9
+    vcii_label n metal3 [expr {$width - 0.6}] 16.3 $width 16.9
     vcii_label vss metal2 $body 0 $width 2.0
     vcii_label vdd metal2 $body 20.0 $width 22.0
 }
