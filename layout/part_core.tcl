@@ -117,12 +117,15 @@ proc core_draw {} {
     set width [expr {2 * ($gmwidth / 2.0 + $gap + $bodywidth + $margin)}]
     set axis [expr {$width / 2.0}]
     set gmleft [expr {$axis - $gmwidth / 2.0}]
-    set bodyy [expr {$gmheight - $bodyheight}]
+    set rows 22.0
+    set bodyy [expr {$gmheight - $rows}]
+    set bodytop [expr {$bodyy + $bodyheight}]
+    set floor [expr {max($gmheight, $bodytop)}]
     set pitch 1.2
     set tracks {vbn cancel_en vbl vctl vcm vbp}
     set i 0
     foreach net $tracks {
-        set track($net) [expr {$gmheight + 1.0 + $i * $pitch}]
+        set track($net) [expr {$floor + 1.0 + $i * $pitch}]
         incr i
     }
     set cmfby [expr {$track(vbp) + 1.2}]
@@ -130,7 +133,8 @@ proc core_draw {} {
     set cmfbleft [expr {$axis - $cmfbwidth / 2.0}]
 
     # gain stage on the axis, CMFB above, conveyors mirrored beside the gain
-    # stage with their tops on its top, so that the vdd rails meet
+    # stage; the conveyors' device rows end in a vdd rail 22 um up, level with
+    # the gain stage's, and their capacitor band rises above it
     core_place norvic_gm $gmleft 0
     core_place norvic_cmfb $cmfbleft $cmfby
     core_place norvic_vcii_body [expr {$margin}] $bodyy
@@ -170,7 +174,7 @@ proc core_draw {} {
         set base [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}]
         set top [expr {$cmfby + $cmfbpiny}]
         core_stack $riser $base 4 5
-        core_rect metal5 [expr {$riser - 0.2}] $base [expr {$riser + 0.2}] $top
+        core_rect metal5 [expr {$riser - 0.1}] $base [expr {$riser + 0.1}] $top
         core_stack $riser $top 3 5
         core_pin $own metal4 [expr {min($column, $end)}] [lindex $band 0] \
             [expr {max($column, $end)}] [lindex $band 1]
@@ -213,10 +217,9 @@ proc core_draw {} {
     }
 
     # channel between the gain stage and the CMFB: M3 drops, M4 tracks
-    set top $gmheight
     foreach net {vbl vctl vcm vbp} {
         set x [expr {$gmleft + [core_centre $gmpin($net) x]}]
-        core_drop $x $top $track($net)
+        core_drop $x $gmheight $track($net)
         lappend span($net) $x
     }
     foreach net {vcm vbp vctl} {
@@ -227,7 +230,7 @@ proc core_draw {} {
     foreach net {vbn vbp vcm cancel_en} {
         set offset [core_centre $bodypin($net) x]
         foreach x [list [expr {$margin + $offset}] [expr {$width - $margin - $offset}]] {
-            core_drop $x $top $track($net)
+            core_drop $x $bodytop $track($net)
             lappend span($net) $x
         }
     }
