@@ -199,9 +199,15 @@ proc vcii_pin {name x y0 y1} {
 
 proc vcii_body {} {
     global vcii
-    set width 65.4
+    set width 49.3
     set height 22.0
+    set ceiling 42.8
     vcii_rails 0 $width $height
+    vcii_rails 0 $width $ceiling
+
+    # vdd strap from the device rail to the top rail
+    vcii_rect metal1 0 [expr {$height - 2.0}] 2.0 $ceiling
+    vcii_rect metal2 0 [expr {$height - 2.0}] 2.0 $ceiling
 
     # bottom row, sources on vss
     set nmos sg13_lv_nmos
@@ -224,9 +230,7 @@ proc vcii_body {} {
         set x [expr {$x + 1.82}]
     }
     set top [expr {[vcii_yc M2_0] + 1.25}]
-    foreach y [list [expr {$top + 0.14}] 2.4] {
-        vcii_rect metal1 31.33 $y 41.45 [expr {$y + 0.16}]
-    }
+    vcii_rect metal1 31.33 [expr {$top + 0.14}] 41.45 [expr {$top + 0.3}]
     foreach dummy {dummy_nl dummy_nr} {
         vcii_to_rail $dummy all 1.0
         set xg [vcii_gx $dummy]
@@ -245,7 +249,7 @@ proc vcii_body {} {
     # middle row
     vcii_fet M12 $nmos 2.5 0.13 4 28.85 8.4 left
     vcii_fet M9 $nmos 3 0.13 8 32.1 8.4 left
-    vcii_fet M7 $nmos 3 0.13 10 37.4 8.4 left
+    vcii_fet M7 $nmos 3 0.13 10 37.4 8.4 right
 
     # pmos mirror from pd, gates joined, one dummy at each end
     vcii_fet dummy_pl $pmos 1.5 0.2 1 12.75 17.5 left
@@ -269,18 +273,18 @@ proc vcii_body {} {
 
     # z holding switch in its own well, tied to z
     vcii_fet M13 $pmos 2 0.13 6 35.5 17.0 left
-    vcii_rect nwell 34.6 16.9 40.6 19.7
+    vcii_rect nwell 35.04 16.99 40.35 19.61
     vcii_rect ntapdiff 39.5 17.4 40.1 19.2
     vcii_rect ntapdiffcont 39.72 17.6 39.88 19.0
     vcii_rect metal1 39.65 17.5 39.95 19.1
     vcii_via via1 39.8 17.9
 
     # resistors
-    vcii_res R2 1 4.5 50.0 16.0
+    vcii_res R2 1 4.5 41.75 15.05
     vcii_res R3 2 1.8 4.6 3.8
     vcii_res R5 2 16 1.8 11.0
     foreach segment {0 1 2 3} {
-        vcii_res R4_$segment 0.5 15 [expr {6.8 + 1.3 * $segment}] 11.0
+        vcii_res R4_$segment 0.5 15 [expr {44.0 + 1.3 * $segment}] 11.0
     }
     lassign [vcii_rt R2] x y
     vcii_stub $x $y [expr {$height - 1.0}]
@@ -294,39 +298,32 @@ proc vcii_body {} {
         vcii_rect metal2 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
     }
 
-    # bias and follower capacitors on metal5 over the devices
+    # bias capacitors, C7 over the resistors and C9 in the capacitor band
     vcii_place C7 7.1 9.0 cap_cmim w 12 l 12
-    vcii_place C9 21.3 13.0 cap_cmim w 12 l 12
+    vcii_place C9 21.3 31.4 cap_cmim w 12 l 12
     vcii_top_plate 2.52 4.0 2.52 1.2 3.7 1.2
     vcii_bottom_plate 10.0 1.4 10.0 2.4
     vcii_via via3 10.0 1.4
     vcii_via via2 10.0 1.4
-    vcii_top_plate 16.0 17.0 16.0 20.9 13.43 20.9
-    vcii_bottom_plate 26.8 21.0 26.8 19.6
+    vcii_top_plate 16.0 26.0 16.0 20.9 13.43 20.9
+    vcii_bottom_plate 26.8 21.0 26.8 24.8
     vcii_via via3 26.8 21.0
     vcii_via via2 26.8 21.0
 
-    # C5 in a column of its own: its bottom plate is z, so only z, R2 and the
-    # output pins run under it, the pins on metal2
-    vcii_place C5 56.2 11.0 cap_cmim w 16 l 16
-    vcii_top_plate 49.0 12.65 46.6 12.65 45.8 12.65
-    vcii_via via3 45.8 12.65
-    vcii_bottom_plate 46.6 15.9 47.6 15.9
-    vcii_via via3 46.6 15.9
-    foreach {y w} {3.95 0.3 6.0 0.3 11.3 0.6} {
-        vcii_via via2 46.9 $y
-        vcii_via via2 65.0 $y
-        vcii_rect metal2 46.9 [expr {$y - $w / 2.0}] $width [expr {$y + $w / 2.0}]
-        vcii_rect metal3 64.8 [expr {$y - 0.3}] $width [expr {$y + 0.3}]
-    }
+    # C5 in a band of its own above the vdd rail: any wire under its bottom plate
+    # would add to z
+    vcii_place C5 40.1 31.4 cap_cmim w 16 l 16
+    vcii_top_plate 44.9 24.4 44.9 21.6 44.0 21.6
+    vcii_via via3 44.0 21.6
 
     # y mirror tracks
     vcii_track 3.3 [list 25.48 {*}[vcii_pick M3_0 {0 2} 3.3] {*}[vcii_pick M3_1 {0 2} 3.3]]
     vcii_drops 3.3 25.48
     vcii_pick M6 {1 3} 3.3
-    vcii_track 3.95 [list {*}[vcii_pick M4_0 1 3.95] {*}[vcii_pick M4_1 1 3.95] 46.9]
-    vcii_track 4.6 [concat 33.2 [vcii_pick M3_0 1 4.6] [vcii_pick M3_1 1 4.6]]
-    vcii_track $ya [list 31.0 [vcii_sx M2_0 1] 46.9]
+    vcii_track 3.95 [list {*}[vcii_pick M4_0 1 3.95] {*}[vcii_pick M4_1 1 3.95] [expr {$width - 0.15}]]
+    vcii_track 4.6 [concat [vcii_pick M3_0 1 4.6] [vcii_pick M3_1 1 4.6]]
+    vcii_track $ya [list 31.0 [vcii_sx M2_0 1]]
+    vcii_track $ya [list [vcii_sx M2_1 1] [expr {$width - 0.15}]]
     vcii_drops $ya [list [vcii_sx M2_0 1] [vcii_sx M2_1 1]]
 
     # zo
@@ -355,21 +352,27 @@ proc vcii_body {} {
     # gb
     vcii_track 10.0 [list 27.0 {*}[vcii_pick M9 [list g {*}[vcii_stripes M9 1]] 10.0]]
     vcii_riser 27.0 10.0 14.6
-    vcii_track 14.6 {6.8 27.0}
+    vcii_via via3 27.0 13.3
+    vcii_via via2 27.0 13.3
+    vcii_track 14.6 {18.9 27.0}
     foreach k [vcii_stripes M8 1] {vcii_reach M8 $k 16.9}
     vcii_track 16.9 [vcii_pick M8 [vcii_stripes M8 1] 16.9]
     vcii_riser 18.9 14.6 16.9
-    lassign [vcii_rt R4_0] x y
-    vcii_riser $x 14.6 $y
-    vcii_via via2 $x $y
+    lassign [vcii_rt R4_3] x y
+    vcii_rect metal2 27.0 13.15 42.6 13.45
+    vcii_via via2 42.45 13.3
+    vcii_track 13.3 {42.45 47.25}
+    vcii_rect metal3 47.1 13.3 47.4 $y
+    vcii_via via2 47.25 $y
+    vcii_rect metal2 47.1 [expr {$y - 0.15}] $x [expr {$y + 0.15}]
 
     # g
-    lassign [vcii_rt R4_3] x y
-    vcii_riser $x 12.65 $y
+    lassign [vcii_rt R4_0] x y
+    set xg [vcii_gx M7]
+    vcii_rect metal2 [expr {$xg - 0.15}] 11.9 [expr {$xg + 0.15}] [expr {$y + 0.15}]
+    vcii_rect metal2 [expr {$xg - 0.15}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
     vcii_via via2 $x $y
-    vcii_track 12.65 [list $x 36.8 45.8]
-    vcii_riser 36.8 11.0 12.65
-    vcii_via via2 36.8 11.0
+    vcii_rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] 21.6
 
     # x
     vcii_track 9.1 [vcii_pick M7 [vcii_stripes M7 0] 9.1]
@@ -383,28 +386,30 @@ proc vcii_body {} {
 
     # xr
     vcii_track 9.1 [vcii_pick M9 [vcii_stripes M9 0] 9.1]
-    vcii_riser 35.7 9.1 15.25
-    vcii_track 15.25 {1.8 35.7}
+    vcii_riser 32.1 9.1 15.25
+    vcii_track 15.25 {1.8 32.1}
     lassign [vcii_rt R5] x y
     vcii_riser $x 15.25 $y
     vcii_via via2 $x $y
 
     # z
-    vcii_riser 33.2 4.6 15.9
+    vcii_riser 36.8 4.6 15.9
     vcii_track 10.8 [vcii_pick M12 [vcii_stripes M12 1] 10.8]
     vcii_riser 29.87 10.8 15.9
     foreach k [vcii_stripes M13 0] {vcii_reach M13 $k 15.9}
     vcii_stub 39.8 17.9 15.9
-    vcii_track 15.9 [list 29.87 {*}[vcii_pick M13 [vcii_stripes M13 0] 15.9] 39.8 50.0]
+    vcii_track 15.9 [list 29.87 {*}[vcii_pick M13 [vcii_stripes M13 0] 15.9] 39.8 41.75]
     vcii_drops 15.9 39.8
+    vcii_via via3 39.8 15.9
+    vcii_rect metal4 39.65 15.9 39.95 23.1
+    vcii_via via4 39.8 23.1
     lassign [vcii_rb R2] x y
     vcii_riser $x $y 15.9
     vcii_via via2 $x $y
 
     # zs to the switch
-    foreach k [vcii_stripes M13 1] {vcii_reach M13 $k 16.9}
-    vcii_track 16.9 [list {*}[vcii_pick M13 [vcii_stripes M13 1] 16.9] 38.6]
-    vcii_riser 38.6 3.3 16.9
+    vcii_track 18.3 [list 28.8 {*}[vcii_pick M13 [vcii_stripes M13 1] 18.3]]
+    vcii_riser 28.8 3.3 18.3
 
     # y to M1
     foreach k [vcii_stripes M1 1] {vcii_reach M1 $k 16.9}
@@ -412,31 +417,36 @@ proc vcii_body {} {
     vcii_riser 31.0 $ya 16.9
 
     # n
-    vcii_track 11.3 [list {*}[vcii_pick M7 [vcii_stripes M7 1] 11.3] 46.9] 0.6
+    vcii_track 11.3 [list {*}[vcii_pick M7 [vcii_stripes M7 1] 11.3] [expr {$width - 0.15}]] 0.6
 
     # cancel_en
     vcii_via via2 26.08 4.6
-    vcii_riser 26.08 4.6 13.3
-    vcii_track 13.3 {26.08 34.9}
-    vcii_riser 34.9 13.3 21.2
-    vcii_via via3 34.9 18.3
-    vcii_via via2 34.9 18.3
+    vcii_riser 26.08 4.6 20.2
+    vcii_rect metal4 25.93 20.05 35.05 20.35
+    vcii_riser 34.9 17.55 20.2
+    vcii_via via2 34.9 17.55
+
+    # the climb to the pin passes left of C5, clear of the z plate
+    vcii_rect metal4 28.45 20.05 28.75 [expr {$ceiling - 0.65}]
+    vcii_rect metal4 28.45 [expr {$ceiling - 0.95}] 35.05 [expr {$ceiling - 0.65}]
+    vcii_via via3 34.9 [expr {$ceiling - 0.8}]
 
     # vbn
     vcii_via via2 12.15 3.7
-    vcii_riser 12.15 3.7 21.2
+    vcii_riser 12.15 3.7 [expr {$ceiling - 0.8}]
 
     # pins
-    set pin0 [expr {$height - 1.6}]
-    vcii_pin vbn 12.15 $pin0 $height
-    vcii_pin cancel_en 34.9 $pin0 $height
-    vcii_pin vbp 3.5 $pin0 $height
-    vcii_pin vcm 5.5 $pin0 $height
+    set pin0 [expr {$ceiling - 1.6}]
+    vcii_pin vbn 12.15 $pin0 $ceiling
+    vcii_pin cancel_en 34.9 $pin0 $ceiling
+    vcii_pin vbp 3.5 $pin0 $ceiling
+    vcii_pin vcm 5.5 $pin0 $ceiling
+    foreach y {3.95 6.0} {vcii_rect metal3 [expr {$width - 0.6}] [expr {$y - 0.3}] $width [expr {$y + 0.3}]}
     vcii_label nb metal3 [expr {$width - 0.6}] 3.65 $width 4.25
     vcii_label y metal3 [expr {$width - 0.6}] 5.7 $width 6.3
     vcii_label n metal3 [expr {$width - 0.6}] 11.0 $width 11.6
     vcii_label vss metal2 0 0 $width 2.0
-    vcii_label vdd metal2 0 [expr {$height - 2.0}] $width $height
+    vcii_label vdd metal2 0 [expr {$ceiling - 2.0}] $width $ceiling
 }
 
 proc vcii_draw {} {
@@ -447,18 +457,18 @@ proc vcii_draw {} {
     box 0 0 0 0
     select cell [getcell norvic_vcii_body child 0 0 parent 0 0]
     identify body
-    set body 65.4
+    set body 49.3
+    set ceiling 42.8
     set width [expr {$body + 12.4}]
-    vcii_rails $body $width 22.0
+    vcii_rails $body $width $ceiling
 
     # C1, top plate on n, between the nb and n pins so that they pass beside its plate
     set xc [expr {$body + 6.4}]
     vcii_place C1 $xc 10.2 cap_cmim w 10 l 10
     vcii_top_plate $xc 11.0 $xc 16.6 [expr {$xc + 1.0}] 16.6
     vcii_via via3 [expr {$xc + 1.0}] 16.6
-    set xb [expr {$xc - 2.2}]
-    vcii_bottom_plate $xb 3.3 $xb 4.6
-    vcii_rect metal4 [expr {$xb - 0.15}] 3.3 [expr {$xb + 0.15}] 6.0
+    set xb [expr {$xc - 4.3}]
+    vcii_via via4 $xb 6.0
     vcii_via via3 $xb 6.0
     vcii_rect metal3 $body 5.85 [expr {$xb + 0.15}] 6.15
     vcii_rect metal3 $body 11.0 [expr {$body + 0.6}] 16.9
@@ -466,9 +476,9 @@ proc vcii_draw {} {
     vcii_rect metal3 $body 3.65 $width 4.25
 
     # ports
-    foreach {name x} {vbn 12.15 cancel_en 34.9 vbp 3.5 vcm 5.5} {vcii_pin $name $x 20.4 22.0}
+    foreach {name x} {vbn 12.15 cancel_en 34.9 vbp 3.5 vcm 5.5} {vcii_pin $name $x [expr {$ceiling - 1.6}] $ceiling}
     vcii_label nb metal3 [expr {$width - 0.6}] 3.65 $width 4.25
     vcii_label n metal3 [expr {$width - 0.6}] 16.3 $width 16.9
     vcii_label vss metal2 $body 0 $width 2.0
-    vcii_label vdd metal2 $body 20.0 $width 22.0
+    vcii_label vdd metal2 $body [expr {$ceiling - 2.0}] $width $ceiling
 }
