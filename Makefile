@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist signoff test clean schematics crossings layout-gm layout-cmfb layout-vcii layout plot
+.PHONY: all netlist signoff test clean schematics crossings layout plot
 
 all: netlist rtl layout
 
@@ -43,26 +43,9 @@ crossings: all
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout-gm:
-	@mkdir -p build/layout
-	$(MAGIC) layout/part_gm_main.tcl </dev/null >build/layout/norvic_gm.log 2>&1 || (tail -20 build/layout/norvic_gm.log; exit 1)
-	$(PYTHON_EXE) layout/extblock.py build/layout/norvic_gm.gds
-	@grep '^norvic_gm:' build/layout/norvic_gm.log
-
-layout-cmfb:
-	@mkdir -p build/layout
-	$(MAGIC) layout/part_cmfb_main.tcl </dev/null >build/layout/norvic_cmfb.log 2>&1 || (tail -20 build/layout/norvic_cmfb.log; exit 1)
-	$(PYTHON_EXE) layout/extblock.py build/layout/norvic_cmfb.gds
-	@grep '^norvic_cmfb:' build/layout/norvic_cmfb.log
-
-layout-vcii:
-	@mkdir -p build/layout
-	$(MAGIC) layout/part_vcii_main.tcl </dev/null >build/layout/norvic_vcii.log 2>&1 || (tail -20 build/layout/norvic_vcii.log; exit 1)
-	$(PYTHON_EXE) layout/extblock.py build/layout/norvic_vcii.gds
-
 layout: netlist
 	@mkdir -p build/layout
-	$(MAGIC) layout/part_core_main.tcl </dev/null >build/layout/norvic_core.log 2>&1 || (tail -20 build/layout/norvic_core.log; exit 1)
+	$(MAGIC) layout/norvic_core.tcl </dev/null >build/layout/norvic_core.log 2>&1 || (tail -20 build/layout/norvic_core.log; exit 1)
 	$(PYTHON_EXE) layout/extblock.py build/layout/norvic_core.gds
 	@grep '^norvic_core:' build/layout/norvic_core.log
 

@@ -67,7 +67,7 @@ Run the project's own tests (measurement scripts, known-answer decks):
 
     make test
 
-`bash .ci/run` does both from a clean build, after installing the packages it uses, and prints signoff/pending. The tools it expects on the machine are ngspice 45, xschem, Icarus Verilog 13 and the IHP SG13G2 kit under $PDK_ROOT. On a clean clone with 8 cores the whole run took 4 minutes 27 seconds of wall time (30 minutes of CPU), of which the sign-off run was 4 minutes.
+`bash .ci/run` does both from a clean build, after installing the packages it uses, and prints signoff/pending. The tools it expects on the machine are ngspice 45, xschem, Magic 8.3, Icarus Verilog 13 and the IHP SG13G2 kit under $PDK_ROOT. On a clean clone with 8 cores the whole run took 4 minutes 27 seconds of wall time (30 minutes of CPU), of which the sign-off run was 4 minutes.
 
 ## Checks
 
@@ -81,8 +81,9 @@ The layout rules that matter most for this stage, the 20 um limit from any N+ ar
 |---|---|
 | xschem | leaf schematics and symbols (norvic_gm, norvic_cmfb, norvic_vcii, norvic_bias are hand-written; norvic_ladder, norvic_mux, norvic_comp are typed out by the scripts in xschem/typed, and the symbols by xschem/box_symbol.sh) |
 | spice | hand-written levels above the leaves: norvic_core, norvic_test, norvic_top |
+| layout | the core's Magic script (norvic_core.tcl), the step that adds EXTBlock over the rppd bodies (extblock.py) and the script that draws doc/norvic_core_layout.png (plot.py, `make plot`) |
 | rtl | test controller (norvic_ctrl.sv) and the rule that builds the co-simulation |
 | benches | ngspice decks, the co-simulation wrapper and tester, the PRBS7 generator with its generated patterns, and measure.py |
 | signoff | sign-off configuration, copies of the locked limits, pending list |
-| tests | tests of the measurement code and known-answer decks (tests/cases) |
-| doc | design review table and design notes |
+| tests | tests of the measurement code, known-answer decks (tests/cases) and planted faults (tests/faults) |
+| doc | design review table, design notes and the picture of the drawn core |
