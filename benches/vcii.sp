@@ -75,10 +75,6 @@ let follower = mag(v(xdut.x)/v(xdut.z))
 meas ac follower_gain find follower at=100meg
 let transconductance = mag(i(vsense)/v(xdut.z))
 meas ac gm_low find transconductance at=100meg
-let level = gm_low/sqrt(2)
-meas ac follower_f when transconductance=$&level fall=1
-let follower_ghz = follower_f/1e9
-print follower_ghz
 
 let conveyor = mag(i(vsense))
 meas ac conveyor_gain find conveyor at=100meg

@@ -85,12 +85,12 @@ The first cut was simulated at the five corners, at crossings and over 60 mismat
    * - C1
      - serious
      - fast_hot (ff, 1.08 V, 95 C): gain 9.31 dB against 11 dB. vcm = 0.55 vdd leaves the outputs at 0.60 V while the 0.9 V input common mode lifts the tail to 0.38 V, so the pair leaves saturation, and the output resistance falls to 375 ohm.
-     - vcm follows a replica of the pair's source, vcm = vsrc + 0.46 (vdd - vsrc), and the loads run at half their first density. Gain is 11.42 dB at fast_hot and 12.97 to 14.58 dB elsewhere. The 50 mV saturation margin is not reached at fast_hot and slow_hot: the design notes show that the pair's and the load's margins cannot both hold with a 0.9 V input common mode at 1.08 V, and the three rows stand in signoff/pending with their figures.
+     - vcm follows a replica of the pair's source, vcm = vsrc + 0.46 (vdd - vsrc), and the loads run at half their first density. Gain is 11.58 dB at fast_hot and 13.09 to 14.84 dB elsewhere on the extracted core (``signoff run signoff/norvic.toml``). The 50 mV saturation margin is not reached at fast_hot and slow_hot: the design notes show that the pair's and the load's margins cannot both hold with a 0.9 V input common mode at 1.08 V, and the three rows stand in signoff/pending with their figures.
      - gain row at every corner; pair_saturation, load_saturation and cmfb_load_saturation rows on the eye (``build/sim-a``).
    * - C2
      - serious
      - one VCII- cell alone at typ: y-to-z transimpedance 3 dB down near 0.7 GHz, follower gain 0.46, so cancellation moves the bandwidth only from 1.15 to 1.48 GHz.
-     - A low-resistance y input (335 ohm), z loaded only by R2, the mirror drain and a small coupling capacitor, and a follower with its own bias. The transimpedance corner is 2.27 GHz and the y input's 3.71 GHz at typ. The stretch bandwidth of 1.8 GHz is not reached (1.48 GHz at typ).
+     - A low-resistance y input (335 ohm), z loaded only by R2, the mirror drain and a small coupling capacitor, and a follower with its own bias. The transimpedance corner is 2.55 GHz and the y input's 3.39 GHz at typ on the schematic. On the extracted core the bandwidth is 1.29 GHz at typ and 1.13 GHz at slow_hot, so the bandwidth row stands in signoff/pending and the stretch row of 1.8 GHz is missed (attempts in the design notes, Bandwidth lost to the drawn wiring).
      - ``vcii`` bench and its pole table in the design notes; bandwidth and peaking rows at every corner.
    * - C3
      - moderate
@@ -170,8 +170,8 @@ The new common-mode law and the new conveyor were reviewed separately, from the 
    * - D3
      - serious
      - switching cancel_en steps z from 0.669 to 1.2 V, and the output common mode moves -360 and +279 mV for about 25 ns.
-     - With cancel_en low a PMOS ties zs to z, which cuts the z copy off and lets a replica sink carry R2's current, so z keeps its level. The step is 20 to 45 mV at four corners and 50.1 mV at fast_cold.
-     - cancel_toggle_cm_step row (pending at fast_cold).
+     - With cancel_en low a PMOS ties zs to z, which cuts the z copy off and lets a replica sink carry R2's current, so z keeps its level. On the schematic the largest move was 20 to 45 mV at four corners and 50.1 mV at fast_cold. On the extracted core it is 92 to 162 mV, a kick of under a nanosecond through the switches rather than a settled step. A slowed cancel_en inside each conveyor is the likely fix and is not built.
+     - cancel_toggle_cm_step row, in signoff/pending.
    * - D4
      - moderate
      - the CMFB amplifier's tail is in triode at the slow corners, with 4 to 11 mV of error and 25 to 29 dB of loop gain.

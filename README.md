@@ -29,29 +29,47 @@ The output common mode is held at vcm = vsrc + 0.46 (vdd - vsrc), where vsrc is 
 
 ## Results
 
-Sign-off run of `signoff run signoff/norvic.toml`, as .ci/run makes it on a clean clone, on the schematic (no layout is drawn yet), at the corners typ (tt, 1.2 V, 25 C), slow_hot (ss, 1.08 V, 95 C), slow_cold (ss, 1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C), with the mismatch samples the rows name. The verdict of that run is SIGNOFF OPEN. Rows marked extracted in the specification are met here on the schematic only.
+Sign-off run of `signoff run signoff/norvic.toml`, as .ci/run makes it on a clean clone, at the corners typ (tt, 1.2 V, 25 C), slow_hot (ss, 1.08 V, 95 C), slow_cold (ss, 1.08 V, -40 C), fast_cold (ff, 1.32 V, -40 C) and fast_hot (ff, 1.08 V, 95 C), with the mismatch samples the rows name. Every bench that instantiates the whole stage simulates the extracted core (capacitance only) with the bias and test blocks on the schematic. The cmfb bench, whose rows the specification judges on the schematic, opens the loop between the leaf cells and so simulates their schematics. The verdict of that run is SIGNOFF OPEN.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Differential gain | at least 11 dB | 12.07 dB | slow_hot | met on the schematic |
-| Bandwidth, cancellation on | at least 1.2 GHz | 1.34 GHz | slow_hot | met on the schematic |
-| Peaking | at most 1.5 dB | 0.64 dB | slow_cold | met on the schematic |
-| Settled 20 mV step | 1 | 1 | every corner | met on the schematic |
-| Peaking, 20 mismatch samples | at most 1.5 dB | 0.59 dB | typ | met on the schematic |
-| Settled step, 20 mismatch samples | 1 | 1 | typ | met on the schematic |
-| Cancellation ratio | at most 0.99 | 0.44 | slow_cold | met on the schematic |
-| CMFB phase margin, cancellation on and off | at least 55 deg | 57.5 deg | fast_cold | met on the schematic |
-| Start-up and cancel_en toggle | 1 | 1 | every corner | met on the schematic |
-| Input offset sigma, 30 samples | at most 4 mV | 3.18 mV | typ | met on the schematic |
-| Power at 1.2 V | at most 8.5 mW | 4.80 mW | typ | met on the schematic |
-| Eye at 2 Gb/s, typical | at least 0.70 | 0.985 | typ | met on the schematic |
-| Eye open at 2 Gb/s | at least 0.01 | 0.981 | fast_cold | met on the schematic |
-| Gain check decisions | 0 errors | 0 | every corner | met on the schematic |
+| Differential gain | at least 11 dB | 11.58 dB | fast_hot | met, extracted core |
+| Bandwidth, cancellation on | at least 1.2 GHz | 1.13 GHz | slow_hot | missed, extracted core (1.19 GHz at slow_cold, 1.29 GHz at typ), pending |
+| Peaking | at most 1.5 dB | 0.33 dB | slow_cold | met, extracted core |
+| Settled 20 mV step | 1 | 1 | every corner | met, extracted core |
+| Peaking, 20 mismatch samples | at most 1.5 dB | 0.17 dB | typ | met, extracted core |
+| Settled step, 20 mismatch samples | 1 | 1 | typ | met, extracted core |
+| Cancellation ratio, worst from 20 MHz to 5 GHz | at most 0.99 | 0.52 | slow_cold | met, extracted core |
+| CMFB phase margin, cancellation on and off | at least 55 deg | 63.5 deg | fast_cold | met, schematic |
+| Start-up and cancel_en toggle | 1 | 1 | every corner | met, extracted core |
+| Input offset sigma, 30 samples | at most 4 mV | 3.28 mV | typ | met, extracted core |
+| Power at 1.2 V | at most 8.5 mW | 7.28 mW | typ | met, extracted core |
+| Eye at 2 Gb/s, typical | at least 0.70 | 0.985 | typ | met, extracted core |
+| Eye open at 2 Gb/s | at least 0.01 | 0.982 | fast_cold | met, extracted core |
+| Gain check decisions | 0 errors | 0 | every corner | met, extracted core |
 | Model bandwidth against transistors | at most 10 % | | | not built, pending |
 | Controller bench, reset test, flow slack and routing | | | | not built, pending |
-| Bandwidth, cancellation off (reported) | | 1.08 GHz | slow_hot | |
-| Stretch: bandwidth at typical | at least 1.8 GHz | 1.48 GHz | typ | missed (stretch) |
-| Stretch: eye open at 3 Gb/s | at least 0.01 | 0.922 | slow_hot | met (stretch) |
+| Bandwidth, cancellation off (reported) | | 0.67 GHz | slow_hot | |
+| Stretch: bandwidth at typical | at least 1.8 GHz | 1.29 GHz | typ | missed (stretch) |
+| Stretch: eye open at 3 Gb/s | at least 0.01 | 0.735 | slow_hot | met (stretch) |
+
+The project's own rows in the same run:
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Cancellation ratio at 100 MHz | at most 0.99 | 0.52 | slow_cold | met |
+| CMFB loop gain | at least 30 dB | 33.0 dB | fast_hot | met, schematic |
+| Output common-mode error | at most 2 mV | 1.15 mV | fast_hot | met, schematic |
+| CMFB phase margin, 30 samples at typ and fast_cold | at least 55 deg | 61.5 deg | fast_cold | met, schematic |
+| Output common-mode error, 30 samples at typ and fast_cold | at most 20 mV | 16.2 mV | typ | met, schematic |
+| Common-mode move at a cancel_en edge | at most 50 mV | 162 mV | fast_cold | missed, pending |
+| Saturation margin of the input pair on the eye | at least 50 mV | -84 mV | fast_hot | missed, pending |
+| Saturation margin of the fixed loads | at least 50 mV | -65 mV | fast_hot | missed, pending |
+| Saturation margin of the controlled loads | at least 50 mV | -58 mV | fast_hot | missed, pending |
+| Supply to output common mode at 100 MHz (reported) | | -4.6 dB | slow_cold | |
+| Supply to differential output at 100 MHz, 20 samples (reported) | | -29.4 dB | typ | |
+
+signoff/norvic_core.toml judges the drawn core alone: the kit's DRC, LVS against spice/norvic_core.spice, the capacitance extraction, and one row, the core's gain into 150 fF with ideal bias currents (at least 11 dB at every corner). doc/norvic_core_layout.png shows the core (153.6 by 173.0 um).
 
 Everything not met or not built yet is listed in signoff/pending, with its reason.
 

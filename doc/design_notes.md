@@ -128,19 +128,19 @@ A common-gate y input was considered and not built. Its input resistance is 1/gm
 
 The poles of one cell come from the conveyor testbench (`signoff sim signoff/norvic.toml vcii --corner typ -j 2 --out build/sim-vcii`, and the same at slow_hot), on the schematic. The cell is driven from 560 ohm with 210 fF per output, as in the core, and a test current is injected into y. The follower's corner is taken on its output current per volt at z, because the capacitor across R3 makes the voltage at x fall early on purpose.
 
-| Figure (bench name) | typ | slow_hot | First cut, typ |
-|---|---|---|---|
-| y input resistance (rin_ohm) | 355 ohm | 451 ohm | 487 ohm |
-| y pole (y_ghz) | 3.71 GHz | 2.94 GHz | 2.0 GHz |
-| y-to-z transimpedance (zt_ohm) | 1103 ohm | 1183 ohm | |
-| y-to-z -3 dB, y and z together (zt_ghz) | 2.69 GHz | 2.24 GHz | 0.7 GHz |
-| Follower voltage gain, x over z (follower_gain) | 0.45 | 0.42 | 0.46 |
-| Follower -3 dB, output current per z volt (follower_ghz) | 5.01 GHz | 3.70 GHz | |
-| Current returned to n per y current (conveyor_gain) | 1.83 | 1.71 | |
-| Its -3 dB frequency (conveyor_ghz) | 2.36 GHz | 1.92 GHz | |
-| The same, cancellation off (conveyor_off_gain) | 0.017 | 0.024 | |
+| Figure (bench name) | typ | slow_hot | First cut, typ | Present cell, typ | Present cell, slow_hot |
+|---|---|---|---|---|---|
+| y input resistance (rin_ohm) | 355 ohm | 451 ohm | 487 ohm | 335 ohm | 413 ohm |
+| y pole (y_ghz) | 3.71 GHz | 2.94 GHz | 2.0 GHz | 3.39 GHz | 2.74 GHz |
+| y-to-z transimpedance (zt_ohm) | 1103 ohm | 1183 ohm | | 843 ohm | 886 ohm |
+| y-to-z -3 dB, y and z together (zt_ghz) | 2.69 GHz | 2.24 GHz | 0.7 GHz | 2.55 GHz | 2.13 GHz |
+| Follower voltage gain, x over z (follower_gain) | 0.45 | 0.42 | 0.46 | 0.45 | 0.43 |
+| Follower -3 dB, output current per z volt (follower_ghz) | 5.01 GHz | 3.70 GHz | | above 50 GHz | above 50 GHz |
+| Current returned to n per y current (conveyor_gain) | 1.83 | 1.71 | | 1.41 | 1.30 |
+| Its -3 dB frequency (conveyor_ghz) | 2.36 GHz | 1.92 GHz | | 1.98 GHz | 1.64 GHz |
+| The same, cancellation off (conveyor_off_gain) | 0.017 | 0.024 | | 0.021 | 0.031 |
 
-The poles are still below the plan's 5 GHz at typical and 4 GHz at slow_hot. The y pole is the lowest, and raising it further needs either a smaller C1 with more transimpedance behind it, which lowers the z pole, or more y current, which costs gain (see below). In the whole stage the bandwidth is 1.83 GHz at typical and 1.59 GHz at slow_hot, from `signoff sim signoff/norvic.toml ac cancel vcii --corner <corner> -j 2 --out build/sim-vcii` on the schematic. The figures of every corner are in the table under "Conveyor at the corners".
+The last two columns are the present cell, with C1 at 10 um, R2 at 4.5 um, the switched-off state of M13, M12 and M18, and no wire loads in the schematic (`signoff sim signoff/norvic.toml vcii --corner typ,slow_hot --samples 0 -j 2 --out build/sim-vcii3`, schematic). Without the wire load on x, the follower's output current per volt at z rises with frequency up to the end of the sweep, because of the zero across R3, so it has no corner below 50 GHz and the bench no longer prints one. The poles are still below the plan's 5 GHz at typical and 4 GHz at slow_hot. The y pole is the lowest, and raising it further needs either a smaller C1 with more transimpedance behind it, which lowers the z pole, or more y current, which costs gain (see below). In the whole stage the bandwidth is 1.83 GHz at typical and 1.59 GHz at slow_hot, from `signoff sim signoff/norvic.toml ac cancel vcii --corner <corner> -j 2 --out build/sim-vcii` on the schematic. The figures of every corner are in the table under "Conveyor at the corners".
 
 ## Gain lost to the conveyor's output conductance
 
