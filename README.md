@@ -85,7 +85,7 @@ Run the project's own tests (measurement scripts, known-answer decks):
 
     make test
 
-`bash .ci/run` does both from a clean build, after installing the packages it uses, and prints signoff/pending. The tools it expects on the machine are ngspice 45, xschem, Magic 8.3, Icarus Verilog 13 and the IHP SG13G2 kit under $PDK_ROOT. On a clean clone with 8 cores the whole run took 4 minutes 27 seconds of wall time (30 minutes of CPU), of which the sign-off run was 4 minutes.
+`bash .ci/run` does both from a clean build, after installing the packages it uses, and prints signoff/pending. The tools it expects on the machine are ngspice 45, xschem, Magic 8.3, Icarus Verilog 13 and the IHP SG13G2 kit under $PDK_ROOT. On a clean clone with 8 cores and an empty HOME the whole run took 19 minutes 23 seconds of wall time (116 minutes of CPU), most of it the sign-off of signoff/norvic.toml with its mismatch samples and its planted fault. The drawn core's own configuration takes seconds.
 
 ## Checks
 
