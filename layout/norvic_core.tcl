@@ -1,3 +1,24 @@
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+proc place_cell {cell x y {orient 0}} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell $orient child 0 0 parent [um $x] [um $y]
+}
+
 proc gm_snap {v} {
     return [format %.3f [expr {round($v * 200.0) / 200.0}]]
 }
@@ -497,33 +518,18 @@ proc gm_draw {} {
     return [list $W $H]
 }
 
-proc cmfb_um {value} {
-    return [format %.3fum $value]
-}
-
-proc cmfb_rect {layer x1 y1 x2 y2} {
-    box values [cmfb_um $x1] [cmfb_um $y1] [cmfb_um $x2] [cmfb_um $y2]
-    paint $layer
-}
-
 proc cmfb_via {lower x y} {
     set upper [expr {$lower + 1}]
-    cmfb_rect metal$lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    cmfb_rect metal$upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    cmfb_rect via$lower [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal$lower [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal$upper [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via$lower [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # tie strip: the contact sits 0.1 um inside its diffusion
 proc cmfb_tie {diffusion contact x1 y1 x2 y2} {
-    cmfb_rect metal1 $x1 $y1 $x2 $y2
-    cmfb_rect $diffusion $x1 $y1 $x2 $y2
-    cmfb_rect $contact [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-}
-
-proc cmfb_pin {name layer x1 y1 x2 y2} {
-    box values [cmfb_um $x1] [cmfb_um $y1] [cmfb_um $x2] [cmfb_um $y2]
-    label $name c $layer
-    port make
+    rect metal1 $x1 $y1 $x2 $y2
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
 # one generated cell per parameter set
@@ -536,11 +542,6 @@ proc cmfb_cell {device args} {
     return $cmfb_cells($key)
 }
 
-proc cmfb_place {cell x y {orient 0}} {
-    box values [cmfb_um $x] [cmfb_um $y] [cmfb_um $x] [cmfb_um $y]
-    getcell $cell $orient child 0 0 parent [cmfb_um $x] [cmfb_um $y]
-}
-
 # a point where a stub or riser meets the M2 track at height y
 proc cmfb_tap {y x} {
     global cmfb_track
@@ -551,7 +552,7 @@ proc cmfb_tracks {} {
     global cmfb_track
     foreach y [array names cmfb_track] {
         set xs [lsort -real $cmfb_track($y)]
-        cmfb_rect metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.15}] \
+        rect metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.15}] \
             [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.15}]
     }
     array unset cmfb_track
@@ -559,7 +560,7 @@ proc cmfb_tracks {} {
 
 # M1 stub from a terminal to a track (via to M2) or to a rail (plain M1)
 proc cmfb_stub {x y1 y2 {via 1}} {
-    cmfb_rect metal1 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+    rect metal1 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
     if {$via} {
         cmfb_via 1 $x $y2
         cmfb_tap $y2 $x
@@ -568,7 +569,7 @@ proc cmfb_stub {x y1 y2 {via 1}} {
 
 # M3 riser with a via to every track it names
 proc cmfb_riser {x y1 y2 width taps} {
-    cmfb_rect metal3 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+    rect metal3 [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
     foreach y $taps {
         cmfb_via 2 $x $y
         cmfb_tap $y $x
@@ -588,20 +589,20 @@ proc cmfb_row {device l pitch xcentre ybottom units gatetracks sdtracks rail rai
         incr i
         if {$nmos} {
             set cell [cmfb_cell $device w $w l $l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
-            cmfb_place $cell $x [expr {$ybottom + $w / 2.0 + 0.095}]
+            place_cell $cell $x [expr {$ybottom + $w / 2.0 + 0.095}]
             set pady [expr {$ybottom + $w + 0.22}]
             set sdy [expr {$ybottom + 0.2}]
             set edge [expr {$ybottom + $w}]
         } else {
             set cell [cmfb_cell $device w $w l $l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
-            cmfb_place $cell $x [expr {$ybottom + $w / 2.0 - 0.095}]
+            place_cell $cell $x [expr {$ybottom + $w / 2.0 - 0.095}]
             set pady [expr {$ybottom - 0.22}]
             set sdy [expr {$ybottom + $w - 0.2}]
             set edge $ybottom
         }
         set half [expr {$reach + 0.13}]
         if {$drain eq $rail && $gate eq $rail && $source eq $rail} {
-            cmfb_rect metal1 [expr {$x - $half}] [expr {min($pady, $edge) - 0.3}] \
+            rect metal1 [expr {$x - $half}] [expr {min($pady, $edge) - 0.3}] \
                 [expr {$x + $half}] [expr {max($pady, $edge) + 0.3}]
             cmfb_stub [expr {$x + $reach}] $sdy $raily 0
             continue
@@ -632,12 +633,12 @@ proc cmfb_draw {} {
 
     # rails, with substrate ties under vss and well ties under vdd
     foreach layer {metal1 metal2} {
-        cmfb_rect $layer 0 0 $width 2.0
-        cmfb_rect $layer 0 [expr {$height - 2.0}] $width $height
+        rect $layer 0 0 $width 2.0
+        rect $layer 0 [expr {$height - 2.0}] $width $height
     }
     cmfb_tie psubdiff psubdiffcont 0.5 0.6 [expr {$width - 0.5}] 1.4
-    cmfb_rect via1 0.3 1.5 [expr {$width - 0.3}] 1.8
-    cmfb_rect via1 0.3 [expr {$height - 0.5}] [expr {$width - 0.3}] [expr {$height - 0.2}]
+    rect via1 0.3 1.5 [expr {$width - 0.3}] 1.8
+    rect via1 0.3 [expr {$height - 0.5}] [expr {$width - 0.3}] [expr {$height - 0.2}]
 
     # nmos row: tail and reference interleaved about the axis, pair in the middle
     set tail {2 vss vss vss}
@@ -659,7 +660,7 @@ proc cmfb_draw {} {
     set tieright [expr {$axis + 21.5}]
     cmfb_tie psubdiff psubdiffcont $tieleft [expr {$tiey - 0.3}] $tieright [expr {$tiey + 0.3}]
     foreach x [list $tieleft [expr {$tieright - 1.0}]] {
-        cmfb_rect metal1 $x 1.0 [expr {$x + 1.0}] [expr {$tiey + 0.3}]
+        rect metal1 $x 1.0 [expr {$x + 1.0}] [expr {$tiey + 0.3}]
     }
 
     # pmos row: mirror load in ABBA, tail reference split over the ends.
@@ -676,26 +677,26 @@ proc cmfb_draw {} {
                  vbt [expr {$ptop + 2.2}]]
     set pgate [dict create mirror [expr {$pad - 0.6}] vbp [expr {$pad - 1.4}]]
     cmfb_row sg13_lv_pmos 0.2 1.3 $axis $pbottom $punits $pgate $psd vdd [expr {$height - 1.0}]
-    cmfb_rect nwell [expr {$axis - 6.0}] [expr {$pad - 0.6}] [expr {$axis + 6.0}] [expr {$height - 0.3}]
+    rect nwell [expr {$axis - 6.0}] [expr {$pad - 0.6}] [expr {$axis + 6.0}] [expr {$height - 0.3}]
     cmfb_tie nsubdiff nsubdiffcont [expr {$axis - 5.5}] [expr {$height - 1.5}] [expr {$axis + 5.5}] [expr {$height - 0.7}]
 
     # sense resistors side by side between dummies, dummies tied to vss
     set rcell [cmfb_cell rppd w 0.5 l 38 bar 0 guard 0]
     set rend 19.28
     foreach y {3.5 5.0 6.5 8.0} {
-        cmfb_place $rcell $axis $y 90
+        place_cell $rcell $axis $y 90
     }
     foreach x [list [expr {$axis - $rend}] [expr {$axis + $rend}]] {
-        cmfb_rect metal1 [expr {$x - 0.15}] 1.5 [expr {$x + 0.15}] 3.5
-        cmfb_rect metal1 [expr {$x - 0.15}] 8.0 [expr {$x + 0.15}] $tiey
+        rect metal1 [expr {$x - 0.15}] 1.5 [expr {$x + 0.15}] 3.5
+        rect metal1 [expr {$x - 0.15}] 8.0 [expr {$x + 0.15}] $tiey
         foreach y {3.5 8.0} {
-            cmfb_rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         }
     }
     set senseleft [expr {$axis - 18.1}]
     set senseright [expr {$axis + 18.1}]
-    cmfb_rect metal2 [expr {$axis - $rend - 0.2}] 4.8 [expr {$senseleft + 0.2}] 5.2
-    cmfb_rect metal2 [expr {$senseright - 0.2}] 6.3 [expr {$axis + $rend + 0.2}] 6.7
+    rect metal2 [expr {$axis - $rend - 0.2}] 4.8 [expr {$senseleft + 0.2}] 5.2
+    rect metal2 [expr {$senseright - 0.2}] 6.3 [expr {$axis + $rend + 0.2}] 6.7
     cmfb_riser $senseleft 4.8 [dict get $ngate sense] 0.4 [list 5.0 [dict get $ngate sense]]
     cmfb_riser $senseright 6.3 [dict get $ngate sense] 0.4 [list 6.5 [dict get $ngate sense]]
     set piny 5.75
@@ -703,9 +704,9 @@ proc cmfb_draw {} {
         set x [expr {$axis + $end * $rend}]
         set jog [expr {$axis + $end * 20.0}]
         cmfb_via 2 $x $y
-        cmfb_rect metal3 $x [expr {$y - 0.3}] $jog [expr {$y + 0.3}]
-        cmfb_rect metal3 [expr {$jog - 0.3}] [expr {min($y, $piny) - 0.3}] [expr {$jog + 0.3}] [expr {max($y, $piny) + 0.3}]
-        cmfb_rect metal3 $jog [expr {$piny - 0.3}] $edge [expr {$piny + 0.3}]
+        rect metal3 $x [expr {$y - 0.3}] $jog [expr {$y + 0.3}]
+        rect metal3 [expr {$jog - 0.3}] [expr {min($y, $piny) - 0.3}] [expr {$jog + 0.3}] [expr {max($y, $piny) + 0.3}]
+        rect metal3 $jog [expr {$piny - 0.3}] $edge [expr {$piny + 0.3}]
     }
 
     # risers between the rows
@@ -724,44 +725,33 @@ proc cmfb_draw {} {
     set strapy [expr {$height - 1.2}]
     set linky 22.5
     foreach x [list $capx [expr {$width - $capx}]] inner {1 -1} {
-        cmfb_place $ccell $x $capy
-        cmfb_rect metal6 [expr {$x - 1.8}] [expr {$capy + 13.0}] [expr {$x + 1.8}] [expr {$height - 0.2}]
+        place_cell $ccell $x $capy
+        rect metal6 [expr {$x - 1.8}] [expr {$capy + 13.0}] [expr {$x + 1.8}] [expr {$height - 0.2}]
         foreach level {1 2 3 4 5} {
-            cmfb_rect metal$level [expr {$x - 1.4}] [expr {$strapy - 0.6}] [expr {$x + 1.4}] [expr {$strapy + 0.6}]
+            rect metal$level [expr {$x - 1.4}] [expr {$strapy - 0.6}] [expr {$x + 1.4}] [expr {$strapy + 0.6}]
         }
         foreach level {1 2 3 4 5} {
-            cmfb_rect via$level [expr {$x - 1.2}] [expr {$strapy - 0.4}] [expr {$x + 1.2}] [expr {$strapy + 0.4}]
+            rect via$level [expr {$x - 1.2}] [expr {$strapy - 0.4}] [expr {$x + 1.2}] [expr {$strapy + 0.4}]
         }
         set plate [expr {$x + $inner * $side / 2.0}]
         set tab [expr {$plate + $inner * 1.2}]
-        cmfb_rect metal5 [expr {min($plate - $inner * 0.2, $tab)}] [expr {$linky - 0.4}] \
+        rect metal5 [expr {min($plate - $inner * 0.2, $tab)}] [expr {$linky - 0.4}] \
             [expr {max($plate - $inner * 0.2, $tab)}] [expr {$linky + 0.4}]
         cmfb_via 4 [expr {$tab - $inner * 0.5}] $linky
     }
-    cmfb_rect metal4 [expr {$capx + $side / 2.0 + 0.4}] [expr {$linky - 0.3}] \
+    rect metal4 [expr {$capx + $side / 2.0 + 0.4}] [expr {$linky - 0.3}] \
         [expr {$width - $capx - $side / 2.0 - 0.4}] [expr {$linky + 0.3}]
     cmfb_via 3 [expr {$axis + 1.6}] $linky
 
     # ports
-    cmfb_pin vdd metal2 0 [expr {$height - 2.0}] $width $height
-    cmfb_pin vss metal2 0 0 $width 2.0
-    cmfb_pin outp metal3 0 [expr {$piny - 0.3}] 0.6 [expr {$piny + 0.3}]
-    cmfb_pin outn metal3 [expr {$width - 0.6}] [expr {$piny - 0.3}] $width [expr {$piny + 0.3}]
-    cmfb_pin vbp metal3 [expr {$axis - 3.5}] [expr {$height - 0.6}] [expr {$axis - 2.9}] $height
-    cmfb_pin vcm metal3 [expr {$axis - 0.3}] [expr {$height - 0.6}] [expr {$axis + 0.3}] $height
-    cmfb_pin vctl metal3 [expr {$axis + 1.3}] [expr {$height - 0.6}] [expr {$axis + 1.9}] $height
+    port_label vdd metal2 0 [expr {$height - 2.0}] $width $height
+    port_label vss metal2 0 0 $width 2.0
+    port_label outp metal3 0 [expr {$piny - 0.3}] 0.6 [expr {$piny + 0.3}]
+    port_label outn metal3 [expr {$width - 0.6}] [expr {$piny - 0.3}] $width [expr {$piny + 0.3}]
+    port_label vbp metal3 [expr {$axis - 3.5}] [expr {$height - 0.6}] [expr {$axis - 2.9}] $height
+    port_label vcm metal3 [expr {$axis - 0.3}] [expr {$height - 0.6}] [expr {$axis + 0.3}] $height
+    port_label vctl metal3 [expr {$axis + 1.3}] [expr {$height - 0.6}] [expr {$axis + 1.9}] $height
     return [list $width $height]
-}
-
-proc vcii_rect {layer x0 y0 x1 y1} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    paint $layer
-}
-
-proc vcii_label {name layer x0 y0 x1 y1} {
-    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
-    label $name c $layer
-    port make
 }
 
 # place a generated cell with its origin at x, y
@@ -771,7 +761,7 @@ proc vcii_place {name x y generator args} {
     select cell $name
     set def [instance list celldef $name]
     delete
-    select cell [getcell $def child 0 0 parent [format %.3fum $x] [format %.3fum $y]]
+    select cell [getcell $def child 0 0 parent [um $x] [um $y]]
     identify $name
 }
 
@@ -800,11 +790,11 @@ proc vcii_fet {name model w l nf x0 yb strap} {
         }
         default return
     }
-    vcii_rect metal1 $xs [expr {$top + 0.14}] $xe [expr {$top + 0.3}]
-    vcii_rect metal1 $xs [expr {$bottom - 0.3}] $xe [expr {$bottom - 0.14}]
-    vcii_rect metal1 [expr {$xg - 0.15}] [expr {$bottom - 0.3}] [expr {$xg + 0.15}] [expr {$top + 0.3}]
-    vcii_rect metal2 [expr {$xg - 0.15}] [expr {$bottom - 0.3}] [expr {$xg + 0.15}] [expr {$top + 0.3}]
-    vcii_rect via1 [expr {$xg - 0.1}] [expr {$yc - 0.1}] [expr {$xg + 0.1}] [expr {$yc + 0.1}]
+    rect metal1 $xs [expr {$top + 0.14}] $xe [expr {$top + 0.3}]
+    rect metal1 $xs [expr {$bottom - 0.3}] $xe [expr {$bottom - 0.14}]
+    rect metal1 [expr {$xg - 0.15}] [expr {$bottom - 0.3}] [expr {$xg + 0.15}] [expr {$top + 0.3}]
+    rect metal2 [expr {$xg - 0.15}] [expr {$bottom - 0.3}] [expr {$xg + 0.15}] [expr {$top + 0.3}]
+    rect via1 [expr {$xg - 0.1}] [expr {$yc - 0.1}] [expr {$xg + 0.1}] [expr {$yc + 0.1}]
     lappend vcii($name) $xg
 }
 
@@ -838,7 +828,7 @@ proc vcii_stripes {name parity} {
 }
 
 proc vcii_stub {x y0 y1} {
-    vcii_rect metal2 [expr {$x - 0.1}] [expr {min($y0, $y1)}] [expr {$x + 0.1}] [expr {max($y0, $y1)}]
+    rect metal2 [expr {$x - 0.1}] [expr {min($y0, $y1)}] [expr {$x + 0.1}] [expr {max($y0, $y1)}]
 }
 
 # metal2 from the end of a stripe nearest y out to y
@@ -860,19 +850,19 @@ proc vcii_via {via x y} {
     set layers [dict get {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}} $via]
     foreach layer $layers {
         if {$layer in {metal3 metal5}} {
-            vcii_rect $layer [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+            rect $layer [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
         } else {
-            vcii_rect $layer [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+            rect $layer [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
         }
     }
-    vcii_rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # horizontal metal3 track at y spanning the listed x
 proc vcii_track {y xs {width 0.3}} {
     set xs [lsort -real $xs]
     set h [expr {$width / 2.0}]
-    vcii_rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$y - $h}] [expr {[lindex $xs end] + 0.15}] [expr {$y + $h}]
+    rect metal3 [expr {[lindex $xs 0] - 0.15}] [expr {$y - $h}] [expr {[lindex $xs end] + 0.15}] [expr {$y + $h}]
 }
 
 proc vcii_drops {y xs} {
@@ -898,7 +888,7 @@ proc vcii_pick {name ks y} {
 }
 
 proc vcii_riser {x y0 y1} {
-    vcii_rect metal4 [expr {$x - 0.15}] [expr {min($y0, $y1)}] [expr {$x + 0.15}] [expr {max($y0, $y1)}]
+    rect metal4 [expr {$x - 0.15}] [expr {min($y0, $y1)}] [expr {$x + 0.15}] [expr {max($y0, $y1)}]
     vcii_via via3 $x $y0
     vcii_via via3 $x $y1
 }
@@ -923,33 +913,33 @@ proc vcii_rb {name} {
 # metal6 strap from a MIM top plate (at xs, ys) to a TopVia1 at xv, yv, then a Metal5 landing to
 # a Via4 at x4, y4
 proc vcii_top_plate {xs ys xv yv x4 y4} {
-    vcii_rect metal6 [expr {min($xs, $xv) - 0.82}] [expr {min($ys, $yv) - 0.82}] [expr {max($xs, $xv) + 0.82}] [expr {max($ys, $yv) + 0.82}]
-    vcii_rect metal5 [expr {min($xv, $x4) - 0.31}] [expr {min($yv, $y4) - 0.31}] [expr {max($xv, $x4) + 0.31}] [expr {max($yv, $y4) + 0.31}]
-    vcii_rect via5 [expr {$xv - 0.31}] [expr {$yv - 0.31}] [expr {$xv + 0.31}] [expr {$yv + 0.31}]
+    rect metal6 [expr {min($xs, $xv) - 0.82}] [expr {min($ys, $yv) - 0.82}] [expr {max($xs, $xv) + 0.82}] [expr {max($ys, $yv) + 0.82}]
+    rect metal5 [expr {min($xv, $x4) - 0.31}] [expr {min($yv, $y4) - 0.31}] [expr {max($xv, $x4) + 0.31}] [expr {max($yv, $y4) + 0.31}]
+    rect via5 [expr {$xv - 0.31}] [expr {$yv - 0.31}] [expr {$xv + 0.31}] [expr {$yv + 0.31}]
     vcii_via via4 $x4 $y4
 }
 
 # metal5 tab from a MIM bottom plate edge at xe, ye to a Via4 at x, y
 proc vcii_bottom_plate {x y xe ye} {
-    vcii_rect metal5 [expr {min($x - 0.3, $xe)}] [expr {min($y - 0.3, $ye)}] [expr {max($x + 0.3, $xe)}] [expr {max($y + 0.3, $ye)}]
+    rect metal5 [expr {min($x - 0.3, $xe)}] [expr {min($y - 0.3, $ye)}] [expr {max($x + 0.3, $xe)}] [expr {max($y + 0.3, $ye)}]
     vcii_via via4 $x $y
 }
 
 proc vcii_rails {x0 x1 height} {
     foreach {y0 y1} [list 0 2 [expr {$height - 2}] $height] {
-        vcii_rect metal1 $x0 $y0 $x1 $y1
-        vcii_rect metal2 $x0 $y0 $x1 $y1
+        rect metal1 $x0 $y0 $x1 $y1
+        rect metal2 $x0 $y0 $x1 $y1
         foreach y [list [expr {$y0 + 0.35}] [expr {$y1 - 0.35}]] {
-            vcii_rect via1 [expr {$x0 + 0.3}] [expr {$y - 0.1}] [expr {$x1 - 0.3}] [expr {$y + 0.1}]
+            rect via1 [expr {$x0 + 0.3}] [expr {$y - 0.1}] [expr {$x1 - 0.3}] [expr {$y + 0.1}]
         }
     }
-    vcii_rect psd [expr {$x0 + 0.3}] 0.7 [expr {$x1 - 0.3}] 1.3
-    vcii_rect psc [expr {$x0 + 0.4}] 0.92 [expr {$x1 - 0.4}] 1.08
+    rect psd [expr {$x0 + 0.3}] 0.7 [expr {$x1 - 0.3}] 1.3
+    rect psc [expr {$x0 + 0.4}] 0.92 [expr {$x1 - 0.4}] 1.08
 }
 
 proc vcii_pin {name x y0 y1} {
-    vcii_rect metal3 [expr {$x - 0.3}] $y0 [expr {$x + 0.3}] $y1
-    vcii_label $name metal3 [expr {$x - 0.3}] $y0 [expr {$x + 0.3}] $y1
+    rect metal3 [expr {$x - 0.3}] $y0 [expr {$x + 0.3}] $y1
+    port_label $name metal3 [expr {$x - 0.3}] $y0 [expr {$x + 0.3}] $y1
 }
 
 proc vcii_body {} {
@@ -961,8 +951,8 @@ proc vcii_body {} {
     vcii_rails 0 $width $ceiling
 
     # vdd strap from the device rail to the top rail
-    vcii_rect metal1 0 [expr {$height - 2.0}] 2.0 $ceiling
-    vcii_rect metal2 0 [expr {$height - 2.0}] 2.0 $ceiling
+    rect metal1 0 [expr {$height - 2.0}] 2.0 $ceiling
+    rect metal2 0 [expr {$height - 2.0}] 2.0 $ceiling
 
     # bottom row, sources on vss
     set nmos sg13_lv_nmos
@@ -985,20 +975,20 @@ proc vcii_body {} {
         set x [expr {$x + 1.82}]
     }
     set top [expr {[vcii_yc M2_0] + 1.25}]
-    vcii_rect metal1 31.33 [expr {$top + 0.14}] 41.45 [expr {$top + 0.3}]
+    rect metal1 31.33 [expr {$top + 0.14}] 41.45 [expr {$top + 0.3}]
     foreach dummy {dummy_nl dummy_nr} {
         vcii_to_rail $dummy all 1.0
         set xg [vcii_gx $dummy]
-        vcii_rect metal1 [expr {$xg - 0.15}] 1.0 [expr {$xg + 0.15}] 3.0
-        vcii_rect metal2 [expr {$xg - 0.15}] 1.0 [expr {$xg + 0.15}] 3.0
+        rect metal1 [expr {$xg - 0.15}] 1.0 [expr {$xg + 0.15}] 3.0
+        rect metal2 [expr {$xg - 0.15}] 1.0 [expr {$xg + 0.15}] 3.0
     }
     foreach unit {M2_0 M4_0 M4_1 M2_1} {vcii_to_rail $unit 0 1.0}
     set ya 6.0
     foreach unit {M2_0 M2_1} {
         set xd [vcii_sx $unit 1]
         vcii_reach $unit 1 $ya
-        vcii_rect metal1 [expr {$xd - 0.15}] [expr {$top + 0.14}] [expr {$xd + 0.15}] [expr {$top + 0.44}]
-        vcii_rect via1 [expr {$xd - 0.1}] [expr {$top + 0.19}] [expr {$xd + 0.1}] [expr {$top + 0.39}]
+        rect metal1 [expr {$xd - 0.15}] [expr {$top + 0.14}] [expr {$xd + 0.15}] [expr {$top + 0.44}]
+        rect via1 [expr {$xd - 0.1}] [expr {$top + 0.19}] [expr {$xd + 0.1}] [expr {$top + 0.39}]
     }
 
     # middle row
@@ -1013,25 +1003,25 @@ proc vcii_body {} {
     vcii_fet M16 $pmos 1.5 0.2 3 20.87 17.5 none
     vcii_fet M1 $pmos 1.5 0.2 12 23.41 17.5 none
     vcii_fet dummy_pr $pmos 1.5 0.2 1 31.17 17.5 right
-    foreach y {17.5 19.44} {vcii_rect metal1 14.63 $y 30.37 [expr {$y + 0.16}]}
+    foreach y {17.5 19.44} {rect metal1 14.63 $y 30.37 [expr {$y + 0.16}]}
     set rail [expr {$height - 1.0}]
     foreach device {M11 M8 M16 M1} {vcii_to_rail $device 0 $rail}
     foreach dummy {dummy_pl dummy_pr} {
         vcii_to_rail $dummy all $rail
         set xg [vcii_gx $dummy]
-        vcii_rect metal1 [expr {$xg - 0.15}] 19.0 [expr {$xg + 0.15}] $rail
-        vcii_rect metal2 [expr {$xg - 0.15}] 19.0 [expr {$xg + 0.15}] $rail
+        rect metal1 [expr {$xg - 0.15}] 19.0 [expr {$xg + 0.15}] $rail
+        rect metal2 [expr {$xg - 0.15}] 19.0 [expr {$xg + 0.15}] $rail
     }
-    vcii_rect nwell 12.2 17.45 32.9 [expr {$height - 0.3}]
-    vcii_rect ntapdiff 12.5 20.7 32.6 21.3
-    vcii_rect ntapdiffcont 12.6 20.92 32.5 21.08
+    rect nwell 12.2 17.45 32.9 [expr {$height - 0.3}]
+    rect ntapdiff 12.5 20.7 32.6 21.3
+    rect ntapdiffcont 12.6 20.92 32.5 21.08
 
     # z holding switch in its own well, tied to z
     vcii_fet M13 $pmos 2 0.13 6 35.5 17.0 left
-    vcii_rect nwell 35.04 16.99 40.35 19.61
-    vcii_rect ntapdiff 39.5 17.4 40.1 19.2
-    vcii_rect ntapdiffcont 39.72 17.6 39.88 19.0
-    vcii_rect metal1 39.65 17.5 39.95 19.1
+    rect nwell 35.04 16.99 40.35 19.61
+    rect ntapdiff 39.5 17.4 40.1 19.2
+    rect ntapdiffcont 39.72 17.6 39.88 19.0
+    rect metal1 39.65 17.5 39.95 19.1
     vcii_via via1 39.8 17.9
 
     # resistors
@@ -1050,7 +1040,7 @@ proc vcii_body {} {
     foreach {a b end} {R4_0 R4_1 rb R4_1 R4_2 rt R4_2 R4_3 rb} {
         lassign [vcii_$end $a] xa y
         lassign [vcii_$end $b] xb
-        vcii_rect metal2 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
+        rect metal2 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
     }
 
     # bias capacitors, C7 over the resistors and C9 in the capacitor band
@@ -1099,7 +1089,7 @@ proc vcii_body {} {
     # pd
     vcii_pick M10 1 3.7
     vcii_riser 13.43 3.7 16.9
-    vcii_rect metal4 13.28 16.9 13.58 20.9
+    rect metal4 13.28 16.9 13.58 20.9
     foreach k [vcii_stripes M11 1] {vcii_reach M11 $k 16.9}
     vcii_stub [vcii_gx M11] 18.55 16.9
     vcii_track 16.9 [list 13.43 {*}[vcii_pick M11 [list g {*}[vcii_stripes M11 1]] 16.9]]
@@ -1114,27 +1104,27 @@ proc vcii_body {} {
     vcii_track 16.9 [vcii_pick M8 [vcii_stripes M8 1] 16.9]
     vcii_riser 18.9 14.6 16.9
     lassign [vcii_rt R4_3] x y
-    vcii_rect metal2 27.0 13.15 42.6 13.45
+    rect metal2 27.0 13.15 42.6 13.45
     vcii_via via2 42.45 13.3
     vcii_track 13.3 {42.45 47.25}
-    vcii_rect metal3 47.1 13.3 47.4 $y
+    rect metal3 47.1 13.3 47.4 $y
     vcii_via via2 47.25 $y
-    vcii_rect metal2 47.1 [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+    rect metal2 47.1 [expr {$y - 0.15}] $x [expr {$y + 0.15}]
 
     # g
     lassign [vcii_rt R4_0] x y
     set xg [vcii_gx M7]
-    vcii_rect metal2 [expr {$xg - 0.15}] 11.9 [expr {$xg + 0.15}] [expr {$y + 0.15}]
-    vcii_rect metal2 [expr {$xg - 0.15}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+    rect metal2 [expr {$xg - 0.15}] 11.9 [expr {$xg + 0.15}] [expr {$y + 0.15}]
+    rect metal2 [expr {$xg - 0.15}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
     vcii_via via2 $x $y
-    vcii_rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] 21.6
+    rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] 21.6
 
     # x
     vcii_track 9.1 [vcii_pick M7 [vcii_stripes M7 0] 9.1]
     vcii_riser 42.5 0.6 9.1
     vcii_track 0.6 {3.7 42.5}
     vcii_via via3 3.7 1.2
-    vcii_rect metal3 3.55 0.6 3.85 1.2
+    rect metal3 3.55 0.6 3.85 1.2
     lassign [vcii_rt R3] x y
     vcii_riser $x 0.6 $y
     vcii_via via2 $x $y
@@ -1156,7 +1146,7 @@ proc vcii_body {} {
     vcii_track 15.9 [list 29.87 {*}[vcii_pick M13 [vcii_stripes M13 0] 15.9] 39.8 41.75]
     vcii_drops 15.9 39.8
     vcii_via via3 39.8 15.9
-    vcii_rect metal4 39.65 15.9 39.95 23.1
+    rect metal4 39.65 15.9 39.95 23.1
     vcii_via via4 39.8 23.1
     lassign [vcii_rb R2] x y
     vcii_riser $x $y 15.9
@@ -1177,13 +1167,13 @@ proc vcii_body {} {
     # cancel_en
     vcii_via via2 26.08 4.6
     vcii_riser 26.08 4.6 20.2
-    vcii_rect metal4 25.93 20.05 35.05 20.35
+    rect metal4 25.93 20.05 35.05 20.35
     vcii_riser 34.9 17.55 20.2
     vcii_via via2 34.9 17.55
 
     # the climb to the pin passes left of C5, clear of the z plate
-    vcii_rect metal4 28.45 20.05 28.75 [expr {$ceiling - 0.65}]
-    vcii_rect metal4 28.45 [expr {$ceiling - 0.95}] 35.05 [expr {$ceiling - 0.65}]
+    rect metal4 28.45 20.05 28.75 [expr {$ceiling - 0.65}]
+    rect metal4 28.45 [expr {$ceiling - 0.95}] 35.05 [expr {$ceiling - 0.65}]
     vcii_via via3 34.9 [expr {$ceiling - 0.8}]
 
     # vbn
@@ -1196,12 +1186,12 @@ proc vcii_body {} {
     vcii_pin cancel_en 34.9 $pin0 $ceiling
     vcii_pin vbp 3.5 $pin0 $ceiling
     vcii_pin vcm 5.5 $pin0 $ceiling
-    foreach y {3.95 6.0} {vcii_rect metal3 [expr {$width - 0.6}] [expr {$y - 0.3}] $width [expr {$y + 0.3}]}
-    vcii_label nb metal3 [expr {$width - 0.6}] 3.65 $width 4.25
-    vcii_label y metal3 [expr {$width - 0.6}] 5.7 $width 6.3
-    vcii_label n metal3 [expr {$width - 0.6}] 11.0 $width 11.6
-    vcii_label vss metal2 0 0 $width 2.0
-    vcii_label vdd metal2 0 [expr {$ceiling - 2.0}] $width $ceiling
+    foreach y {3.95 6.0} {rect metal3 [expr {$width - 0.6}] [expr {$y - 0.3}] $width [expr {$y + 0.3}]}
+    port_label nb metal3 [expr {$width - 0.6}] 3.65 $width 4.25
+    port_label y metal3 [expr {$width - 0.6}] 5.7 $width 6.3
+    port_label n metal3 [expr {$width - 0.6}] 11.0 $width 11.6
+    port_label vss metal2 0 0 $width 2.0
+    port_label vdd metal2 0 [expr {$ceiling - 2.0}] $width $ceiling
 }
 
 proc vcii_draw {} {
@@ -1225,43 +1215,27 @@ proc vcii_draw {} {
     set xb [expr {$xc - 4.3}]
     vcii_via via4 $xb 6.0
     vcii_via via3 $xb 6.0
-    vcii_rect metal3 $body 5.85 [expr {$xb + 0.15}] 6.15
-    vcii_rect metal3 $body 11.0 [expr {$body + 0.6}] 16.9
-    vcii_rect metal3 $body 16.3 $width 16.9
-    vcii_rect metal3 $body 3.65 $width 4.25
+    rect metal3 $body 5.85 [expr {$xb + 0.15}] 6.15
+    rect metal3 $body 11.0 [expr {$body + 0.6}] 16.9
+    rect metal3 $body 16.3 $width 16.9
+    rect metal3 $body 3.65 $width 4.25
 
     # ports
     foreach {name x} {vbn 12.15 cancel_en 34.9 vbp 3.5 vcm 5.5} {vcii_pin $name $x [expr {$ceiling - 1.6}] $ceiling}
-    vcii_label nb metal3 [expr {$width - 0.6}] 3.65 $width 4.25
-    vcii_label n metal3 [expr {$width - 0.6}] 16.3 $width 16.9
-    vcii_label vss metal2 $body 0 $width 2.0
-    vcii_label vdd metal2 $body [expr {$ceiling - 2.0}] $width $ceiling
-}
-
-proc core_um {value} {
-    return [format %.3fum $value]
-}
-
-proc core_rect {layer x1 y1 x2 y2} {
-    box values [core_um [expr {min($x1, $x2)}]] [core_um [expr {min($y1, $y2)}]] \
-        [core_um [expr {max($x1, $x2)}]] [core_um [expr {max($y1, $y2)}]]
-    paint $layer
+    port_label nb metal3 [expr {$width - 0.6}] 3.65 $width 4.25
+    port_label n metal3 [expr {$width - 0.6}] 16.3 $width 16.9
+    port_label vss metal2 $body 0 $width 2.0
+    port_label vdd metal2 $body [expr {$ceiling - 2.0}] $width $ceiling
 }
 
 # vias from metal lower up to metal upper at x, y, with 0.6 um pads
 proc core_stack {x y lower upper} {
     for {set level $lower} {$level <= $upper} {incr level} {
-        core_rect metal$level [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        rect metal$level [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     }
     for {set level $lower} {$level < $upper} {incr level} {
-        core_rect via$level [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        rect via$level [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     }
-}
-
-proc core_pin {name layer x1 y1 x2 y2} {
-    box values [core_um $x1] [core_um $y1] [core_um $x2] [core_um $y2]
-    label $name c $layer
-    port make
 }
 
 # a part's pin as {x1 y1 x2 y2} in the part's own coordinates
@@ -1286,21 +1260,16 @@ proc core_size {cell} {
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
-proc core_place {cell x y {orient 0}} {
-    box values [core_um $x] [core_um $y] [core_um $x] [core_um $y]
-    getcell $cell $orient child 0 0 parent [core_um $x] [core_um $y]
-}
-
 # M3 riser from a block edge at y1 to its channel track at y2, with the via to M4
 proc core_drop {x y1 y2} {
-    core_rect metal3 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+    rect metal3 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
     core_stack $x $y2 3 4
 }
 
 # x extent of a layer's paint in a cell, within a horizontal strip
 proc core_extent {cell layer x1 y1 x2 y2} {
     load $cell
-    box values [core_um $x1] [core_um $y1] [core_um $x2] [core_um $y2]
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
     select area $layer
     lassign [select bbox] left bottom right top
     select clear
@@ -1312,10 +1281,10 @@ proc core_extent {cell layer x1 y1 x2 y2} {
 proc core_join {xpin ypin xcolumn track xend} {
     lassign $track y1 y2
     set ytrack [expr {($y1 + $y2) / 2.0}]
-    core_rect metal3 $xpin [expr {$ypin - 0.3}] $xcolumn [expr {$ypin + 0.3}]
+    rect metal3 $xpin [expr {$ypin - 0.3}] $xcolumn [expr {$ypin + 0.3}]
     core_stack $xcolumn $ypin 3 4
-    core_rect metal4 [expr {$xcolumn - 0.15}] $ypin [expr {$xcolumn + 0.15}] $ytrack
-    core_rect metal4 $xcolumn $y1 $xend $y2
+    rect metal4 [expr {$xcolumn - 0.15}] $ypin [expr {$xcolumn + 0.15}] $ytrack
+    rect metal4 $xcolumn $y1 $xend $y2
 }
 
 proc core_draw {} {
@@ -1346,7 +1315,7 @@ proc core_draw {} {
     set cmfbpiny [core_centre $cmfbpin(outp) y]
     set cmfbaxis [expr {$cmfbwidth / 2.0}]
     load norvic_cmfb
-    box values {*}[lmap v $cmfbpin(outp) {core_um $v}]
+    box values {*}[lmap v $cmfbpin(outp) {um $v}]
     select chunk metal3
     set cmfbturn [expr {$cmfbaxis - ([lindex [select bbox] 2] - 0.3)}]
     select clear
@@ -1375,10 +1344,10 @@ proc core_draw {} {
     # gain stage on the axis, CMFB above, conveyors mirrored beside the gain
     # stage; the conveyors' device rows end in a vdd rail 22 um up, level with
     # the gain stage's, and their capacitor band rises above it
-    core_place norvic_gm $gmleft 0
-    core_place norvic_cmfb $cmfbleft $cmfby
-    core_place norvic_vcii_body [expr {$margin}] $bodyy
-    core_place norvic_vcii_body [expr {$width - $margin}] $bodyy h
+    place_cell norvic_gm $gmleft 0
+    place_cell norvic_cmfb $cmfbleft $cmfby
+    place_cell norvic_vcii_body [expr {$margin}] $bodyy
+    place_cell norvic_vcii_body [expr {$width - $margin}] $bodyy h
 
     # per side: s = -1 on the left (n = outp), +1 on the right (n = outn)
     set c1cell [magic::gencell_makecell sg13g2::cap_cmim w 10 l 10]
@@ -1414,46 +1383,46 @@ proc core_draw {} {
         set base [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}]
         set top [expr {$cmfby + $cmfbpiny}]
         core_stack $riser $base 4 5
-        core_rect metal5 [expr {$riser - 0.1}] $base [expr {$riser + 0.1}] $top
+        rect metal5 [expr {$riser - 0.1}] $base [expr {$riser + 0.1}] $top
         core_stack $riser $top 3 5
-        core_pin $own metal4 [expr {min($column, $end)}] [lindex $band 0] \
+        port_label $own metal4 [expr {min($column, $end)}] [lindex $band 0] \
             [expr {max($column, $end)}] [lindex $band 1]
 
         # C1 under the conveyor's end, top plate on TopMetal1 to the gain
         # stage's side pin, bottom plate up the gap to y
         set plate 5.6
         set c1x [expr {$inner + $s * ($plate - 0.8)}]
-        core_place $c1cell $c1x $gmout
+        place_cell $c1cell $c1x $gmout
         set landing [expr {$edge - $s * 1.0}]
-        core_rect metal6 [expr {$c1x - $s * 4.0}] [expr {$gmout - 0.82}] \
+        rect metal6 [expr {$c1x - $s * 4.0}] [expr {$gmout - 0.82}] \
             [expr {$landing - $s * 0.82}] [expr {$gmout + 0.82}]
-        core_rect metal5 [expr {$landing - 0.5}] [expr {$gmout - 0.5}] [expr {$landing + 0.5}] [expr {$gmout + 0.5}]
-        core_rect via5 [expr {$landing - 0.31}] [expr {$gmout - 0.31}] [expr {$landing + 0.31}] [expr {$gmout + 0.31}]
+        rect metal5 [expr {$landing - 0.5}] [expr {$gmout - 0.5}] [expr {$landing + 0.5}] [expr {$gmout + 0.5}]
+        rect via5 [expr {$landing - 0.31}] [expr {$gmout - 0.31}] [expr {$landing + 0.31}] [expr {$gmout + 0.31}]
         core_stack $landing $gmout 3 5
         set ystack [expr {$inner - $s * 0.5}]
-        core_rect metal3 $pinx [expr {$ypin - 0.3}] $ystack [expr {$ypin + 0.3}]
+        rect metal3 $pinx [expr {$ypin - 0.3}] $ystack [expr {$ypin + 0.3}]
         core_stack $ystack $ypin 3 5
-        core_rect metal5 [expr {$ystack - 0.3}] [expr {$gmout + $plate}] [expr {$ystack + 0.3}] $ypin
+        rect metal5 [expr {$ystack - 0.3}] [expr {$gmout + $plate}] [expr {$ystack + 0.3}] $ypin
 
         # rails: vdd joined across the gap, vss and vdd straps at the outer edge
         set outer [expr {$axis + $s * ($width / 2.0 - $margin)}]
         set rim [expr {$axis + $s * $width / 2.0}]
         foreach layer {metal1 metal2} {
-            core_rect $layer $edge [expr {$gmheight - 2.0}] $inner $gmheight
-            core_rect $layer $rim 0 [expr {$rim - $s * 2.0}] [expr {$cmfby + 2.0}]
-            core_rect $layer [expr {$rim - $s * 2.0}] $bodyy $outer [expr {$bodyy + 2.0}]
-            core_rect $layer $outer [expr {$gmheight - 2.0}] [expr {$outer - $s * 2.0}] $height
-            core_rect $layer $outer [expr {$height - 2.0}] [expr {$axis + $s * $cmfbwidth / 2.0}] $height
+            rect $layer $edge [expr {$gmheight - 2.0}] $inner $gmheight
+            rect $layer $rim 0 [expr {$rim - $s * 2.0}] [expr {$cmfby + 2.0}]
+            rect $layer [expr {$rim - $s * 2.0}] $bodyy $outer [expr {$bodyy + 2.0}]
+            rect $layer $outer [expr {$gmheight - 2.0}] [expr {$outer - $s * 2.0}] $height
+            rect $layer $outer [expr {$height - 2.0}] [expr {$axis + $s * $cmfbwidth / 2.0}] $height
         }
         set tie [expr {$rim - $s * 1.0}]
         set jumper [expr {$cmfby + 1.65}]
         set cmfbrail [expr {$axis + $s * ($cmfbwidth / 2.0 - 1.0)}]
         core_stack $tie $jumper 2 4
         core_stack $cmfbrail $jumper 2 4
-        core_rect metal4 $tie [expr {$jumper - 0.3}] $cmfbrail [expr {$jumper + 0.3}]
+        rect metal4 $tie [expr {$jumper - 0.3}] $cmfbrail [expr {$jumper + 0.3}]
     }
     foreach layer {metal1 metal2} {
-        core_rect $layer 0 0 $width 2.0
+        rect $layer 0 0 $width 2.0
     }
 
     # channel between the gain stage and the CMFB: M3 drops, M4 tracks
@@ -1484,31 +1453,31 @@ proc core_draw {} {
     lappend span(vcm) $rimright
     foreach net {vbn cancel_en vbl vctl vcm vbp} {
         set xs [lsort -real $span($net)]
-        core_rect metal4 [expr {[lindex $xs 0] - 0.3}] [expr {$track($net) - 0.3}] \
+        rect metal4 [expr {[lindex $xs 0] - 0.3}] [expr {$track($net) - 0.3}] \
             [expr {[lindex $xs end] + 0.3}] [expr {$track($net) + 0.3}]
     }
 
     # gain stage side pins: bias and inputs to the core's edges, vbn up the
     # left edge to its track
     set vbny [core_centre $gmpin(vbn) y]
-    core_rect metal3 0 [expr {$vbny - 0.3}] $gmleft [expr {$vbny + 0.3}]
+    rect metal3 0 [expr {$vbny - 0.3}] $gmleft [expr {$vbny + 0.3}]
     core_stack $lane $vbny 3 4
-    core_rect metal4 [expr {$lane - 0.3}] $vbny [expr {$lane + 0.3}] $track(vbn)
+    rect metal4 [expr {$lane - 0.3}] $vbny [expr {$lane + 0.3}] $track(vbn)
     foreach net {gp gn} rim [list 0 $width] edge [list $gmleft [expr {$gmleft + $gmwidth}]] {
         set y [core_centre $gmpin($net) y]
-        core_rect metal3 $rim [expr {$y - 0.3}] $edge [expr {$y + 0.3}]
+        rect metal3 $rim [expr {$y - 0.3}] $edge [expr {$y + 0.3}]
         set x [expr {$rim == 0 ? 0.3 : $width - 0.3}]
-        core_pin $net metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        port_label $net metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     }
 
     # ports
-    core_pin vss metal2 0 0 $width 2.0
-    core_pin vdd metal2 $margin [expr {$height - 2.0}] [expr {$margin + 2.0}] $height
-    core_pin ibn metal3 0 [expr {$vbny - 0.3}] 0.6 [expr {$vbny + 0.3}]
-    core_pin ibl metal4 0 [expr {$track(vbl) - 0.3}] 0.6 [expr {$track(vbl) + 0.3}]
-    core_pin ibp metal4 0 [expr {$track(vbp) - 0.3}] 0.6 [expr {$track(vbp) + 0.3}]
-    core_pin vcm metal4 [expr {$width - 0.6}] [expr {$track(vcm) - 0.3}] $width [expr {$track(vcm) + 0.3}]
-    core_pin cancel_en metal4 [expr {$width - 0.6}] [expr {$track(cancel_en) - 0.3}] $width \
+    port_label vss metal2 0 0 $width 2.0
+    port_label vdd metal2 $margin [expr {$height - 2.0}] [expr {$margin + 2.0}] $height
+    port_label ibn metal3 0 [expr {$vbny - 0.3}] 0.6 [expr {$vbny + 0.3}]
+    port_label ibl metal4 0 [expr {$track(vbl) - 0.3}] 0.6 [expr {$track(vbl) + 0.3}]
+    port_label ibp metal4 0 [expr {$track(vbp) - 0.3}] 0.6 [expr {$track(vbp) + 0.3}]
+    port_label vcm metal4 [expr {$width - 0.6}] [expr {$track(vcm) - 0.3}] $width [expr {$track(vcm) + 0.3}]
+    port_label cancel_en metal4 [expr {$width - 0.6}] [expr {$track(cancel_en) - 0.3}] $width \
         [expr {$track(cancel_en) + 0.3}]
     return [list $width $height]
 }
