@@ -146,7 +146,7 @@ The first cut was simulated at the five corners, at crossings and over 60 mismat
 Review of the change
 --------------------
 
-The new common-mode law and the new conveyor were reviewed separately, from the specification and the changed plan only, with the task of breaking them with concrete cases. Its findings, the fixes and the covering runs:
+The new common-mode law and the new conveyor were reviewed separately, from the specification and the changed plan only, with the task of breaking them with concrete cases. The failing cases are that review's own schematic runs; the figures in the fix column name the run that made them. The findings, the fixes and the covering runs:
 
 .. list-table::
    :header-rows: 1

@@ -294,7 +294,7 @@ The schematic carried 8 fF of wire load per output and 2 fF on each conveyor nod
 | The same, C1 11 um square and R2 4.5 um long | 1.06 GHz | 0.65 GHz | 0.97 dB at slow_cold |
 | C1 12 um square, R2 6.4 um, first gain stage | 1.15 GHz | 0.58 GHz | 3.28 dB at slow_cold |
 
-The redrawn gain stage lifted the bandwidth with cancellation off by 11 %, but the drawn conveyor took all of it back with cancellation on, because its z pole (R2 against z's capacitance) moved from 2.3 GHz towards 1.5 GHz and the negative capacitance fades with it. A larger C1 raises the low-frequency cancellation, but the conveyor's delay then turns the extra cancellation into peaking. A lower R2 moves the z pole up and takes back most of that peaking. The design now has C1 10 um square and R2 4.5 um long. Widening the data path's series switches from 56 to 112 um raised the schematic's bandwidth at slow_hot from 1.36 to 1.40 GHz.
+The redrawn gain stage lifted the bandwidth with cancellation off by 11 %, but the drawn conveyor took all of it back with cancellation on, because its z pole (R2 against z's capacitance) moved from 2.3 GHz towards 1.5 GHz and the negative capacitance fades with it. A larger C1 raises the low-frequency cancellation, but the conveyor's delay then turns the extra cancellation into peaking. A lower R2 moves the z pole up and takes back most of that peaking. The design now has C1 10 um square and R2 4.5 um long. Widening the data path's series switches from 56 to 112 um raised the schematic's bandwidth at slow_hot from 1.36 to 1.40 GHz (scratch `signoff sim signoff/norvic.toml ac --corner slow_hot`, with the switches edited in the leaf netlist).
 
 ## The drawn core
 
@@ -312,4 +312,8 @@ layout/norvic_core.tcl draws the core in Magic from the kit's device generators 
 
 Every NMOS row has its own substrate-tie rail, every n-well its tie strip, and no metal other than the capacitor plates is wider than 2.5 um. The outputs cross inside the gain stage on its own output tracks, so the core adds only about 8 fF of wiring to each. In the extracted core (`signoff extract signoff/norvic.toml norvic_core`) outp carries 63.8 fF and outn 64.4 fF of wiring capacitance, of which 20 fF is to vdd and 12 fF to vss. Each conveyor's y carries 16.8 fF, z 18.4 fF and g 9.9 fF. Contacts cover half of each strip of the pair and load units, which saved about 13 fF a side against full coverage, at a few ohms of extra source and drain resistance that a capacitance-only extraction does not show.
 
-The drawn core as merged, with C1 at 10 um, R2 at 4.5 um and the 112 um series switches, gives 1.29 GHz at typ, 1.13 GHz at slow_hot, 1.19 GHz at slow_cold, 1.44 GHz at fast_cold and 1.35 GHz at fast_hot, with at most 0.33 dB of peaking (`signoff run signoff/norvic.toml`, extracted core with the bias and test blocks on the schematic). The bandwidth row therefore stays in signoff/pending. Two further attempts in scratch runs were not kept. A C1 of 11 or 12 um with R2 at 3.5 to 4.5 um gained at most 2 % at slow_hot for up to 1.6 dB of peaking at slow_cold. Controlled loads of 60 um instead of 92 um (the fixed part unchanged) gained 5 % at slow_hot, but they put the error amplifier's mirror out of balance, so the output common-mode error rose to 4 to 11 mV and the CMFB loop gain at fast_hot to 25 dB, and a mirror of 0.7 um brought the error back only to 4.2 mV. The remaining levers are a faster conveyor (more current in y and in the follower, within the 1.2 mW left under the power limit at typ) and less device capacitance on the outputs.
+The drawn core as merged, with C1 at 10 um, R2 at 4.5 um and the 112 um series switches, gives 1.29 GHz at typ, 1.13 GHz at slow_hot, 1.19 GHz at slow_cold, 1.44 GHz at fast_cold and 1.35 GHz at fast_hot, with at most 0.33 dB of peaking (`signoff run signoff/norvic.toml`, extracted core with the bias and test blocks on the schematic). The bandwidth row therefore stays in signoff/pending. Two further attempts in scratch runs were not kept. A C1 of 11 or 12 um with R2 at 3.5 to 4.5 um gained at most 2 % at slow_hot for up to 1.6 dB of peaking at slow_cold. Controlled loads of 60 um instead of 92 um (the fixed part unchanged) gained 5 % at slow_hot with the gain stage and conveyors extracted, but on the schematic of the cmfb testbench they put the error amplifier's mirror out of balance, so the output common-mode error rose to 4 to 11 mV and the CMFB loop gain at fast_hot to 25 dB, and a mirror of 0.7 um brought the error back only to 4.2 mV. The remaining levers are a faster conveyor (more current in y and in the follower, within the 1.2 mW left under the power limit at typ) and less device capacitance on the outputs.
+
+## Common-mode kick at a cancel_en edge
+
+On the extracted core the output common mode moves by 92 to 162 mV within a nanosecond of a cancel_en edge (worst at fast_cold), against 20 to 50 mV on the schematic before C1 and R2 were changed (`signoff run signoff/norvic.toml`, startup testbench, extracted core). The move peaks about 0.5 ns after the edge and has settled before the CMFB could act, so it is charge from the edge through the gate capacitance of the cancel_en switches (M6, M13) into z and zs, carried by C5 to the follower gate, whose 12 ns recovery through R4 spreads it. The project's own row of 50 mV stays in signoff/pending. Slowing cancel_en inside each conveyor (a series rppd with a small capacitor, so that the edge takes several nanoseconds) is the likely fix, and it has not been built or simulated.
