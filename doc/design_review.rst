@@ -170,7 +170,7 @@ The new common-mode law and the new conveyor were reviewed separately, from the 
    * - D3
      - serious
      - switching cancel_en steps z from 0.669 to 1.2 V, and the output common mode moves -360 and +279 mV for about 25 ns.
-     - With cancel_en low a PMOS ties zs to z, which cuts the z copy off and lets a replica sink carry R2's current, so z keeps its level. On the schematic the largest move was 20 to 45 mV at four corners and 50.1 mV at fast_cold. On the extracted core it is 92 to 162 mV, a kick of under a nanosecond through the switches rather than a settled step. A slowed cancel_en inside each conveyor is the likely fix and is not built.
+     - With cancel_en low a PMOS ties zs to z, which cuts the z copy off and lets a replica sink carry R2's current, so z keeps its level. On the schematic the largest move was 20 to 45 mV at four corners and 50.1 mV at fast_cold. On the extracted core it is 92 to 162 mV, a move that peaks about 0.5 ns after the edge, likely charge through the switches (its duration was not measured). A slowed cancel_en inside each conveyor is the likely fix and is not built.
      - cancel_toggle_cm_step row, in signoff/pending.
    * - D4
      - moderate

@@ -316,4 +316,4 @@ The drawn core as merged, with C1 at 10 um, R2 at 4.5 um and the 112 um series s
 
 ## Common-mode kick at a cancel_en edge
 
-On the extracted core the output common mode moves by 92 to 162 mV within a nanosecond of a cancel_en edge (worst at fast_cold), against 20 to 50 mV on the schematic before C1 and R2 were changed (`signoff run signoff/norvic.toml`, startup testbench, extracted core). The move peaks about 0.5 ns after the edge and has settled before the CMFB could act, so it is charge from the edge through the gate capacitance of the cancel_en switches (M6, M13) into z and zs, carried by C5 to the follower gate, whose 12 ns recovery through R4 spreads it. The project's own row of 50 mV stays in signoff/pending. Slowing cancel_en inside each conveyor (a series rppd with a small capacitor, so that the edge takes several nanoseconds) is the likely fix, and it has not been built or simulated.
+On the extracted core the output common mode moves by 92 to 162 mV within a nanosecond of a cancel_en edge (worst at fast_cold), against 20 to 50 mV on the schematic before C1 and R2 were changed (`signoff run signoff/norvic.toml`, startup testbench, extracted core). The move peaks about 0.5 ns after the edge. The likely path, inferred and not probed, is charge from the edge through the gate capacitance of the cancel_en switches (M6, M13) into z and zs, carried by C5 to the follower gates. How long the move lasts was not measured. The project's own row of 50 mV stays in signoff/pending. Slowing cancel_en inside each conveyor (a series rppd with a small capacitor, so that the edge takes several nanoseconds) is the likely fix, and it has not been built or simulated.
