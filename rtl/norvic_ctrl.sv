@@ -2,7 +2,7 @@
 
 // frames are shifted msb first, one bit on every rising clk edge while sen
 // is high, so a tester drives sdi and reads sdo between rising edges. sdo
-// carries the status captured when the previous frame ended.
+// carries the status as it stood when sen rose.
 module norvic_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -60,11 +60,7 @@ module norvic_ctrl (
   assign write       = frame_end && !busy;
   assign check_start = write && shift[3] && (shift[2:1] == 2'b01 || shift[2:1] == 2'b10);
 
-  // a frame that ends during a check changes nothing, to keep the channel
-  // and cancellation steady until the decision is taken
-  assign status = {2'b00,
-                   check_start ? 3'b001 : {pass, done, busy},
-                   write ? shift[2:0] : {mux_sel, cancel_en}};
+  assign status = {2'b00, pass, done, busy, mux_sel, cancel_en};
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -74,11 +70,14 @@ module norvic_ctrl (
       mux_sel   <= 2'b00;
     end else begin
       sen_q <= sen;
-      if (sen) begin
-        shift <= {shift[6:0], sdi};
-      end else if (frame_end) begin
-        shift <= status;
-      end
+
+      // the status is reloaded on every edge while sen is low, so a frame
+      // always reads the state of the check at its own start
+      if (sen) shift <= {shift[6:0], sdi};
+      else     shift <= status;
+
+      // a frame that ends during a check changes nothing, to keep the channel
+      // and cancellation steady until the decision is taken
       if (write) begin
         cancel_en <= shift[0];
         mux_sel   <= shift[2:1];
