@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist signoff test clean schematics crossings layout plot
+.PHONY: all netlist signoff test clean schematics crossings layout plot flow
 
 all: netlist rtl layout
 
@@ -48,6 +48,10 @@ layout: netlist
 	$(MAGIC) layout/norvic_core.tcl </dev/null >build/layout/norvic_core.log 2>&1 || (tail -20 build/layout/norvic_core.log; exit 1)
 	$(PYTHON_EXE) layout/extblock.py build/layout/norvic_core.gds
 	@grep '^norvic_core:' build/layout/norvic_core.log
+
+# stock ORFS flow on the controller, ending in its three figures
+flow:
+	flow/run.sh
 
 # committed picture of the drawn core, remade by hand after a layout change
 plot: layout

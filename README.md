@@ -48,7 +48,10 @@ Sign-off run of `signoff run signoff/norvic.toml`, as .ci/run makes it on a clea
 | Eye open at 2 Gb/s | at least 0.01 | 0.982 | fast_cold | met, extracted core |
 | Gain check decisions | 0 errors | 0 | every corner | met, extracted core |
 | Model bandwidth against transistors | at most 10 % | | | not built, pending |
-| Controller bench, reset test, flow slack and routing | | | | not built, pending |
+| Controller bench and reset test | | | | not built, pending |
+| Controller setup slack after routing, 5 % derate | at least 0 ns | 1.7906 ns | slow | met, measured alone (see Controller flow) |
+| Controller hold slack after routing, 5 % derate | at least 0 ns | 0.1102 ns | fast | met, measured alone |
+| Controller routing violations | at most 0 | 0 | | met, measured alone |
 | Bandwidth, cancellation off (reported) | | 0.67 GHz | slow_hot | |
 | Stretch: bandwidth at typical | at least 1.8 GHz | 1.29 GHz | typ | missed (stretch) |
 | Stretch: eye open at 3 Gb/s | at least 0.01 | 0.735 | slow_hot | met (stretch) |
@@ -73,6 +76,29 @@ signoff/norvic_core.toml judges the drawn core alone: the kit's DRC, LVS against
 
 Everything not met or not built yet is listed in signoff/pending, with its reason.
 
+## Controller flow
+
+The controller (rtl/norvic_ctrl.sv, top module norvic_ctrl) is taken from RTL to GDS by the stock OpenROAD-flow-scripts flow at $FLOW_HOME=/opt/orfs/flow on the ihp-sg13g2 platform. flow/run.sh runs it (`make flow`) in build/flow, or in $SIGNOFF_DIR/flow under sign-off, from a clean work folder with OR_SEED fixed at 42, and then times the routed design once at the slow corner (1.08 V, 125 C) and once at the fast corner (1.32 V, -40 C). Each session loads one corner's Liberty, flow/constraint.sdc and the flow's RCX parasitics of the routed design (6_final.spef), with propagated clocks and derates of 0.95 early and 1.05 late on cells and nets. flow/figures.py prints the worse slack of the two corners and the detailed router's final violation count, which is taken from its log and must agree with the entries of its DRC report. The bench flow in signoff/norvic.toml runs `make -s flow`. The flow repairs timing at both corners (CORNERS = slow fast) with a hold margin of 0.1 ns.
+
+| Item | Value |
+|---|---|
+| Clock | clk, 10 ns (100 MHz test clock) |
+| Die | 150 by 150 um |
+| Core | 109.44 by 105.84 um, from (20.16, 22.68), 28 rows |
+| Cells | 144 without fillers: 29 registers, 73 multi-input gates, 8 inverters, 22 repair buffers, 9 clock buffers, 3 clock inverters (2528 fillers) |
+| Wire length | 3366 um |
+| Wall time | about 1 minute on 2 cores (50 s of it the ORFS flow) |
+
+| Ports | Constraint | Reason |
+|---|---|---|
+| all inputs | driven by sg13g2_buf_4 | |
+| sdi, sen | input delay 0 to 2 ns after the falling clk edge | the tester changes them after the falling edge |
+| sdo | output delay 1 ns (max) and -1 ns (min) to the falling clk edge, 50 fF load | the tester reads sdo before the falling edge with 1 ns setup and 1 ns hold, through the chip's test pad buffer |
+| cancel_en, tst_en, tst_pol, tst_hold, mux_sel[1:0], comp_clk | output delay 6 ns (max) and 0 ns (min) to the rising clk edge, 20 fF load | the analog block's switch and comparator gates with their wiring, and 6 ns of the period left to its level shift and wiring |
+| rst_n, comp_q | at most 5 ns to the first synchroniser stage, clock latency ignored, no hold check | asynchronous to clk, each into its own two-stage synchroniser |
+
+Clock uncertainty is 0.2 ns for setup and 0.05 ns for hold. The worst setup path runs from sen, which arrives 7 ns into the period, to the check sequence. The worst hold path is within the serial shift register at the fast corner.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines (`signoff help` is its manual). It runs the benches in signoff/norvic.toml at the corners of the locked limits, holds every figure to the specification, and ends with one verdict line. Only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN.
@@ -85,11 +111,11 @@ Run the project's own tests (measurement scripts, known-answer decks):
 
     make test
 
-`bash .ci/run` does both from a clean build, after installing the packages it uses, and prints signoff/pending. The tools it expects on the machine are ngspice 45, xschem, Magic 8.3, Icarus Verilog 13 and the IHP SG13G2 kit under $PDK_ROOT. On a clean clone with 8 cores and an empty HOME the whole run took 19 minutes 23 seconds of wall time (116 minutes of CPU), most of it the sign-off of signoff/norvic.toml with its mismatch samples and its planted fault. The drawn core's own configuration takes seconds.
+`bash .ci/run` does both from a clean build, after installing the packages it uses, and prints signoff/pending. The tools it expects on the machine are ngspice 45, xschem, Magic 8.3, Icarus Verilog 13, OpenROAD-flow-scripts under /opt/orfs/flow (with its OpenROAD, Yosys and KLayout) and the IHP SG13G2 kit under $PDK_ROOT. On a clean clone with 8 cores and an empty HOME the whole run took 19 minutes 23 seconds of wall time (116 minutes of CPU), most of it the sign-off of signoff/norvic.toml with its mismatch samples and its planted fault. The drawn core's own configuration takes seconds.
 
 ## Checks
 
-Every check of the sign-off is made by `signoff` and none is repeated by the project. The project's own tests cover only what it measures itself: the post scripts of the benches (benches/measure.py) and the known-answer decks in tests/cases.
+Every check of the sign-off is made by `signoff` and none is repeated by the project. The project's own tests cover only what it measures itself: the post scripts of the benches (benches/measure.py), the reader of the flow's reports (flow/figures.py) and the known-answer decks in tests/cases.
 
 The layout rules that matter most for this stage, the 20 um limit from any N+ area to a substrate tie (LU.b) and the wider spacing beside wide lines on Metal1 to Metal5 and TopMetal2 (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), are held in the kit's KLayout DRC deck, which signoff's drc check runs on the drawn core. LU.b is in the deck's latch-up table, and the wide-line rules are in its metal tables, TM2.bR among the deck's recommended rules. The project therefore writes no rule measurement of its own, because it would only repeat a check that signoff makes. The core is drawn so that these rules hold by construction: every NMOS row has its own substrate-tie rail, every n-well its tie strip, no metal is wider than 2.5 um, and TopMetal2 is not used.
 
@@ -101,6 +127,7 @@ The layout rules that matter most for this stage, the 20 um limit from any N+ ar
 | spice | hand-written levels above the leaves: norvic_core, norvic_test, norvic_top |
 | layout | the core's Magic script (norvic_core.tcl), the step that adds EXTBlock over the rppd bodies (extblock.py) and the script that draws doc/norvic_core_layout.png (plot.py, `make plot`) |
 | rtl | test controller (norvic_ctrl.sv) and the rule that builds the co-simulation |
+| flow | the controller's ORFS configuration (config.mk, constraint.sdc, track and routing scripts, the filler step), run.sh, the after-route timing (timing.tcl) and the figures' reader (figures.py) |
 | benches | ngspice decks, the co-simulation wrapper and tester, the PRBS7 generator with its generated patterns, and measure.py |
 | signoff | sign-off configuration, copies of the locked limits, pending list |
 | tests | tests of the measurement code, known-answer decks (tests/cases) and planted faults (tests/faults) |

@@ -317,3 +317,15 @@ The drawn core as merged, with C1 at 10 um, R2 at 4.5 um and the 112 um series s
 ## Common-mode kick at a cancel_en edge
 
 On the extracted core the output common mode moves by 92 to 162 mV within a nanosecond of a cancel_en edge (worst at fast_cold), against 20 to 50 mV on the schematic before C1 and R2 were changed (`signoff run signoff/norvic.toml`, startup testbench, extracted core). The move peaks about 0.5 ns after the edge. The likely path, inferred and not probed, is charge from the edge through the gate capacitance of the cancel_en switches (M6, M13) into z and zs, carried by C5 to the follower gates. How long the move lasts was not measured. The project's own row of 50 mV stays in signoff/pending. Slowing cancel_en inside each conveyor (a series rppd with a small capacitor, so that the edge takes several nanoseconds) is the likely fix, and it has not been built or simulated.
+
+## The controller's OpenROAD flow
+
+The stock ORFS flow ran clean on the controller once the platform's traps were set in flow/config.mk: tracks of 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (the platform's own pitches miss the cells' grid), a layer adjustment of 0.3, clock clusters of 8 sinks at most with a buffer distance of 100 um (Liberty's fanout limit of 8), and fillers without decap cells. The fillers are placed just before detailed routing, so that the router's final check covers them. The flow's `make lvs` was not used. The detailed router reached 0 violations in its third pass.
+
+A first floorplan of 140 by 140 um with the core from 20 um snapped to a core of 99.84 by 94.5 um, under the 100 um that the platform's power ring needs. The die is now 150 by 150 um, which gives a core of 109.44 by 105.84 um.
+
+The after-route timing first failed check_setup, because rst_n and comp_q had no input delay, so the comparator synchroniser's first D pin counted as unconstrained although set_max_delay bounded it. A zero input delay now gives the bound a start, and timing.tcl stops on any check_setup warning.
+
+The router leaves its DRC report empty when the last pass is clean, so an empty report alone cannot tell a clean route from a lost one. figures.py therefore takes the last violation count from the router's log, requires the log to end detailed routing, and requires the count to match the report's entries.
+
+The figures were first printed with the bench's name in front (flow.setup_slack_ns), and sign-off read no figure from them, because it adds the bench's name itself. They are now printed as setup_slack_ns, hold_slack_ns and route_violations.
