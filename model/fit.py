@@ -147,6 +147,16 @@ def subcircuit_body(text, name):
     return match.group(0)
 
 
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise MeasureError(f"not a number: {text}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
 def wiring(netlist_text):
     """Drawn wiring on the conveyor's nets, as capacitors to ground in one cell.
 
@@ -161,10 +171,7 @@ def wiring(netlist_text):
         fields = line.split()
         if len(fields) < 4 or not fields[0].lower().startswith("c"):
             continue
-        try:
-            value = float(fields[3])
-        except ValueError:
-            raise MeasureError(f"capacitor value not read: {line.strip()}") from None
+        value = spice_number(fields[3])
         for node in fields[1:3]:
             for cell in CONVEYOR_CELLS:
                 prefix = cell + "_"
