@@ -316,7 +316,15 @@ The drawn core as merged, with C1 at 10 um, R2 at 4.5 um and the 112 um series s
 
 ## Common-mode kick at a cancel_en edge
 
-On the extracted core the output common mode moves by 92 to 162 mV within a nanosecond of a cancel_en edge (worst at fast_cold), against 20 to 50 mV on the schematic before C1 and R2 were changed (`signoff run signoff/norvic.toml`, startup testbench, extracted core). The move peaks about 0.5 ns after the edge. The likely path, inferred and not probed, is charge from the edge through the gate capacitance of the cancel_en switches (M6, M13) into z and zs, carried by C5 to the follower gates. How long the move lasts was not measured. The project's own row of 50 mV stays in signoff/pending. Slowing cancel_en inside each conveyor (a series rppd with a small capacitor, so that the edge takes several nanoseconds) is the likely fix, and it has not been built or simulated.
+On the extracted core the output common mode moves by 92 to 162 mV within a nanosecond of a cancel_en edge (worst at fast_cold), against 20 to 50 mV on the schematic before C1 and R2 were changed (`signoff run signoff/norvic.toml`, startup testbench, extracted core). The move peaks about 0.5 ns after the edge. Charge from the edge through the gate capacitance of the cancel_en switches (M6, M13) was the first suspect, and a slowed cancel_en the likely fix.
+
+A slower edge was tried at fast_cold in scratch copies of the startup testbench, with the edge at the pin stretched from 0.1 ns to 5 ns and to 20 ns (extracted core). The move grew to 129 mV and 175 mV, so it is not charge injection. It comes from the conveyor's state while the two switches are both partly on, which draws a different DC current from the outputs than either setting, for longer than the CMFB can follow when the edge is slow. A make-before-break order of the two switches, or a z copy whose current does not pass through that state, would be needed, and neither is built. The project's own row of 50 mV stays in signoff/pending. The settled common-mode error after each edge is 0.2 mV, so the start-up row holds.
+
+## The real-number model
+
+The model's parameters are fitted at each corner from a whole-stage run with cancellation off (output impedance and gain) and from one conveyor cell with its outputs held at vcm. A first cut gave the conveyor three poles and the zero of the capacitor across R3, taken from the follower's voltage gain and the admittance at x. Its bandwidth was 1.44 GHz at typ against 1.29 GHz on the extracted core, 12 % high, because the follower's output current per volt at z stays flat to about 2.6 GHz while the x voltage and its admittance do not describe it. With the follower taken as its measured transconductance and no pole, and the y and z poles from the y-to-z transimpedance, the model came to 1.23 GHz at typ and within 5.4 % of the transistors at every corner (`signoff sim signoff/norvic.toml model --corner CORNER`, extracted core). The model's peaking is 0.2 to 0.4 dB higher than the transistors', because it has no phase lead from the follower.
+
+The conveyor cell in the model bench is the schematic, with the extracted core's wiring on each conveyor net added as a capacitor to ground, averaged over the two cells. Without that wiring the model would be 8 to 10 % fast (the y and z poles move from about 1.7 and 2.8 GHz to about 2.1 and 3.4 GHz).
 
 ## The controller's OpenROAD flow
 
