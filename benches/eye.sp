@@ -44,6 +44,26 @@ ithpair vref thpair 1.5u
 ethsrc thsrc 0 xdut.xcore.xgm_tail 0 1
 bkelvin kelvin 0 v=temper+273.15
 
+* inner nets of the core go by the extracted netlist's flat names (xvciip_y)
+* and by the schematic's hierarchical ones (xvciip.y). Only one name of each
+* pair exists in a netlist, so a 1 ohm link to the other gives both the same
+* voltage and carries no current
+rlink_tail xdut.xcore.xgm_tail xdut.xcore.xgm.tail 1
+rlink_ip_y xdut.xcore.xvciip_y xdut.xcore.xvciip.y 1
+rlink_ip_z xdut.xcore.xvciip_z xdut.xcore.xvciip.z 1
+rlink_ip_zs xdut.xcore.xvciip_zs xdut.xcore.xvciip.zs 1
+rlink_ip_x xdut.xcore.xvciip_x xdut.xcore.xvciip.x 1
+rlink_ip_g xdut.xcore.xvciip_g xdut.xcore.xvciip.g 1
+rlink_ip_gb xdut.xcore.xvciip_gb xdut.xcore.xvciip.gb 1
+rlink_ip_pd xdut.xcore.xvciip_pd xdut.xcore.xvciip.pd 1
+rlink_in_y xdut.xcore.xvciin_y xdut.xcore.xvciin.y 1
+rlink_in_z xdut.xcore.xvciin_z xdut.xcore.xvciin.z 1
+rlink_in_zs xdut.xcore.xvciin_zs xdut.xcore.xvciin.zs 1
+rlink_in_x xdut.xcore.xvciin_x xdut.xcore.xvciin.x 1
+rlink_in_g xdut.xcore.xvciin_g xdut.xcore.xvciin.g 1
+rlink_in_gb xdut.xcore.xvciin_gb xdut.xcore.xvciin.gb 1
+rlink_in_pd xdut.xcore.xvciin_pd xdut.xcore.xvciin.pd 1
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -61,7 +81,6 @@ let power_mw = -1000 * supply_current * v(vdd)[0]
 print power_mw
 
 * conveyor saturation margins, the worse of the two cells over the pattern
-* inner nets carry the extracted core's flat names (xvciip_y for xvciip/y)
 * vdsat is taken as vgs - vth + 2 kT/q from labelled node voltages, and the body
 * effect is left out, which overstates vdsat. diodes are saturated by construction
 * and M6 is a switch, so they are not listed
