@@ -31,11 +31,13 @@ def is_number(text):
     return True
 
 
-def read_wrdata(path, vectors, complex_values=False, min_rows=2):
+def read_wrdata(path, vectors, complex_values=False, min_rows=2, check_names=False):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns the scale and one array per vector. Complex vectors take two columns
-    (real, imaginary) under the same name, as wrdata writes them.
+    (real, imaginary) under the same name, as wrdata writes them. With
+    check_names the columns must carry the vectors' names in order, each
+    perhaps after the name of its plot (ac3.gain).
     """
     full = resolve(path)
     if not os.path.isfile(full):
@@ -53,6 +55,11 @@ def read_wrdata(path, vectors, complex_values=False, min_rows=2):
         raise MeasureError(f"{path}: {len(header)} columns named, expected {width} (scale, {', '.join(vectors)})")
     if complex_values and any(header[k] != header[k + 1] for k in range(1, width, 2)):
         raise MeasureError(f"{path}: columns are not real and imaginary pairs")
+    if check_names:
+        named = header[1::2] if complex_values else header[1:]
+        for wanted, found in zip(vectors, named):
+            if found != wanted and not found.endswith("." + wanted):
+                raise MeasureError(f"{path}: column {found} where {wanted} was expected")
 
     rows = lines[1:]
     if len(rows) < min_rows:
@@ -195,6 +202,39 @@ def run_ac(args):
         cases = [("step", args.step_file, args.step), ("step100", args.step100_file, args.step100)]
         result.update(step_figures(cases, args.edge, result["gain_db"]))
     return result
+
+
+# load sweep
+
+def load_curve_names(loads):
+    return [f"gain_{load}ff" for load in loads]
+
+
+def measure_loadsweep(frequency, gains, loads):
+    result = {}
+    for load, gain in zip(loads, gains):
+        try:
+            figures = measure_ac(frequency, gain)
+        except MeasureError as error:
+            raise MeasureError(f"{load} fF: {error}") from None
+        result[f"bw_ghz_{load}ff"] = figures["bw_ghz"]
+        result[f"peaking_db_{load}ff"] = figures["peaking_db"]
+    return result
+
+
+def parse_loads(text):
+    try:
+        loads = [int(item) for item in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a comma-separated list of whole femtofarads") from None
+    if not loads or any(load <= 0 for load in loads) or len(set(loads)) != len(loads):
+        raise argparse.ArgumentTypeError(f"{text!r}: loads must be positive and distinct")
+    return loads
+
+
+def run_loadsweep(args):
+    frequency, gains = read_wrdata(args.file, load_curve_names(args.loads), complex_values=True, check_names=True)
+    return measure_loadsweep(frequency, gains, args.loads)
 
 
 # step
@@ -371,6 +411,15 @@ of file with cancellation off and adds bw_off_ghz. --step-file and
 --step100-file judge step runs as the step command does, with this gain_db.
 """
 
+LOADSWEEP_HELP = """Bandwidth and peaking of .ac runs at several loads.
+
+FILE holds frequency and one complex differential gain per load, named
+gain_<load>ff in the order of --loads, each perhaps after its plot's name:
+  wrdata loadsweep.txt ac1.gain_50ff ac2.gain_100ff
+Each curve is judged as by the ac command, and gives bw_ghz_<load>ff and
+peaking_db_<load>ff. The runs must share their frequencies.
+"""
+
 STEP_HELP = """Settling of a differential step.
 
 FILE holds time and the differential output, for example
@@ -461,6 +510,11 @@ def build_parser():
     ac.add_argument("--step", type=float, default=0.02, help="differential input step, V (default 0.02)")
     ac.add_argument("--step100", type=float, default=0.1, help="second step size, V (default 0.1)")
     ac.set_defaults(run=run_ac)
+
+    loadsweep = command("loadsweep", LOADSWEEP_HELP)
+    loadsweep.add_argument("file")
+    loadsweep.add_argument("--loads", type=parse_loads, required=True, help="loads per side, fF, as 50,100,150")
+    loadsweep.set_defaults(run=run_loadsweep)
 
     step = command("step", STEP_HELP)
     step.add_argument("file")

@@ -50,3 +50,24 @@ def test_tian_two_pole_margin(tmp_path):
     assert figures["pm_off_deg"] == pytest.approx(off_margin, abs=1)
     assert figures["pm_deg"] == pytest.approx(off_margin, abs=1)
     assert figures["dc_loop_gain_db"] == pytest.approx(60, abs=0.1)
+
+
+def series_rlc(resistance, inductance, capacitance):
+    """-3 dB frequency and peaking in dB of 1 / (LC s^2 + RC s + 1)."""
+    natural = 1 / math.sqrt(inductance * capacitance)
+    quality = math.sqrt(inductance / capacitance) / resistance
+    shape = 1 - 1 / (2 * quality**2)
+    bandwidth = natural * math.sqrt(shape + math.sqrt(shape**2 + 1)) / (2 * math.pi)
+    peak = quality / math.sqrt(1 - 1 / (4 * quality**2)) if quality > math.sqrt(0.5) else 1.0
+    return bandwidth, 20 * math.log10(peak)
+
+
+def test_load_sweep_of_a_series_rlc(tmp_path):
+    ngspice("loadsweep_rlc.sp", tmp_path)
+    loads = [50, 100, 150, 200, 250, 300]
+    figures = measure(tmp_path, "loadsweep", "loadsweep.txt", "--loads", ",".join(map(str, loads)))
+    assert len(figures) == 2 * len(loads)
+    for load in loads:
+        bandwidth, peaking = series_rlc(1e3, 200e-9, load * 1e-15)
+        assert figures[f"bw_ghz_{load}ff"] == pytest.approx(bandwidth / 1e9, rel=2e-3)
+        assert figures[f"peaking_db_{load}ff"] == pytest.approx(peaking, abs=0.02)

@@ -230,6 +230,60 @@ def test_ac_off_file_missing_fails(tmp_path):
     assert_fails("ac", path, "--off", tmp_path / "absent.txt")
 
 
+# load sweep
+
+LOADS = [50, 100, 300]
+
+
+def load_curves(corners, prefix=True):
+    return {(f"ac{k + 1}." if prefix else "") + f"gain_{load}ff": one_pole(4.0, corner)
+            for k, (load, corner) in enumerate(zip(LOADS, corners))}
+
+
+def test_loadsweep_one_pole_per_load(tmp_path):
+    path = write_wrdata(tmp_path / "sweep.txt", "frequency", FREQUENCY, load_curves([2.4e9, 1.2e9, 0.4e9]))
+    code, figures, _ = run("loadsweep", path, "--loads", "50,100,300")
+    assert code == 0
+    assert figures["bw_ghz_50ff"] == pytest.approx(2.4, rel=2e-3)
+    assert figures["bw_ghz_100ff"] == pytest.approx(1.2, rel=2e-3)
+    assert figures["bw_ghz_300ff"] == pytest.approx(0.4, rel=2e-3)
+    assert [figures[f"peaking_db_{load}ff"] for load in LOADS] == [0, 0, 0]
+
+
+def test_loadsweep_names_without_plot(tmp_path):
+    curves = load_curves([2.4e9, 1.2e9, 0.4e9], prefix=False)
+    curves["gain_300ff"] = two_pole(3.0, 1e9, 1.0)
+    path = write_wrdata(tmp_path / "sweep.txt", "frequency", FREQUENCY, curves)
+    code, figures, _ = run("loadsweep", path, "--loads", "50,100,300")
+    assert code == 0
+    assert figures["peaking_db_300ff"] == pytest.approx(20 * math.log10(1 / math.sqrt(0.75)), abs=0.01)
+    assert figures["peaking_db_50ff"] == 0
+
+
+def test_loadsweep_loads_out_of_order_fail(tmp_path):
+    path = write_wrdata(tmp_path / "sweep.txt", "frequency", FREQUENCY, load_curves([2.4e9, 1.2e9, 0.4e9]))
+    assert_fails("loadsweep", path, "--loads", "100,50,300")
+
+
+def test_loadsweep_missing_load_fails(tmp_path):
+    path = write_wrdata(tmp_path / "sweep.txt", "frequency", FREQUENCY, load_curves([2.4e9, 1.2e9, 0.4e9]))
+    assert_fails("loadsweep", path, "--loads", "50,100,200,300")
+
+
+def test_loadsweep_curve_short_of_3db_fails(tmp_path):
+    path = write_wrdata(tmp_path / "sweep.txt", "frequency", FREQUENCY, load_curves([2.4e9, 40e9, 0.4e9]))
+    code, figures, error = run("loadsweep", path, "--loads", "50,100,300")
+    assert code != 0 and figures == {}
+    assert "100 fF" in error
+
+
+@pytest.mark.parametrize("loads", ["", "50,,100", "50,fifty", "50,50,100", "0,50,100"])
+def test_loadsweep_bad_load_list_fails(tmp_path, loads):
+    path = write_wrdata(tmp_path / "sweep.txt", "frequency", FREQUENCY, load_curves([2.4e9, 1.2e9, 0.4e9]))
+    code, figures, _ = run("loadsweep", path, "--loads", loads)
+    assert code != 0 and figures == {}
+
+
 # step
 
 STEP_TIME = np.linspace(0, 12e-9, 2401)
@@ -465,12 +519,14 @@ def good_inputs(tmp_path):
                  lambda f: ["step", f, "--edge", EDGE, "--step", 0.02, "--gain-db", 11]),
         "loopgain": (write_tian(tmp_path, "on", GOOD_LOOP)[0],
                      lambda f: ["loopgain", "--on", f, tmp_path / "on_i.txt", "--off", *write_tian(tmp_path, "off", GOOD_LOOP)]),
+        "loadsweep": (write_wrdata(tmp_path / "sweep.txt", "frequency", FREQUENCY, load_curves([2.4e9, 1.2e9, 0.4e9])),
+                      lambda f: ["loadsweep", f, "--loads", "50,100,300"]),
         "cancel": (write_wrdata(tmp_path / "c.txt", "frequency", CANCEL_FREQUENCY, antiphase(60e-15)),
                    lambda f: ["cancel", "--on", f, "--off", write_wrdata(tmp_path / "coff.txt", "frequency", CANCEL_FREQUENCY, antiphase(240e-15))]),
     }
 
 
-COMMANDS = ["eye", "ac", "step", "loopgain", "cancel"]
+COMMANDS = ["eye", "ac", "step", "loopgain", "cancel", "loadsweep"]
 
 
 @pytest.mark.parametrize("command", COMMANDS)
