@@ -24,6 +24,8 @@ cloadn outn 0 150f
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 ac dec 20 1k 1g
 let cm = (v(outp) + v(outn)) / 2
 let dm = v(outp) - v(outn)
@@ -36,5 +38,6 @@ meas ac cm_100mhz_db find cm_db at=100meg
 meas ac dm_lf_db find dm_db at=10k
 meas ac dm_100mhz_db find dm_db at=100meg
 meas ac cm_peak_db max cm_db from=1k to=1g
+wrdata psrr.dat cm dm
 .endc
 .end
