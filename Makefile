@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist signoff test clean schematics crossings layout plot
+.PHONY: all netlist signoff test clean schematics crossings layout plot plots
 
 all: netlist rtl layout
 
@@ -52,3 +52,9 @@ layout: netlist
 # committed picture of the drawn core, remade by hand after a layout change
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/norvic_core.gds doc/norvic_core_layout.png
+
+# datasheet plots from a sign-off run, or from signoff sim --out FOLDER
+PLOTS_RUN ?= build/signoff/norvic
+PLOTS_OUT ?= doc
+plots:
+	python3 doc/plots.py $(PLOTS_RUN) --out $(PLOTS_OUT)

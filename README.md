@@ -85,6 +85,12 @@ Run the project's own tests (measurement scripts, known-answer decks):
 
     make test
 
+Draw the datasheet plots from a sign-off run's files (build/signoff/norvic by default, or the --out folder of `signoff sim` given as PLOTS_RUN) into doc/ or PLOTS_OUT:
+
+    make plots PLOTS_RUN=build/datasheet
+
+Every plot's title names the netlist and the corners of the run it was drawn from. The script fails, and writes no plot, when a file it needs is missing or cannot be read.
+
 `bash .ci/run` does both from a clean build, after installing the packages it uses, and prints signoff/pending. The tools it expects on the machine are ngspice 45, xschem, Magic 8.3, Icarus Verilog 13 and the IHP SG13G2 kit under $PDK_ROOT. On a clean clone with 8 cores and an empty HOME the whole run took 19 minutes 23 seconds of wall time (116 minutes of CPU), most of it the sign-off of signoff/norvic.toml with its mismatch samples and its planted fault. The drawn core's own configuration takes seconds.
 
 ## Checks
@@ -104,4 +110,4 @@ The layout rules that matter most for this stage, the 20 um limit from any N+ ar
 | benches | ngspice decks, the co-simulation wrapper and tester, the PRBS7 generator with its generated patterns, and measure.py |
 | signoff | sign-off configuration, copies of the locked limits, pending list |
 | tests | tests of the measurement code, known-answer decks (tests/cases) and planted faults (tests/faults) |
-| doc | design review table, design notes and the picture of the drawn core |
+| doc | design review table, design notes, the picture of the drawn core, and the datasheet plots with their script (plots.py) |
