@@ -71,3 +71,33 @@ def test_load_sweep_of_a_series_rlc(tmp_path):
         bandwidth, peaking = series_rlc(1e3, 200e-9, load * 1e-15)
         assert figures[f"bw_ghz_{load}ff"] == pytest.approx(bandwidth / 1e9, rel=2e-3)
         assert figures[f"peaking_db_{load}ff"] == pytest.approx(peaking, abs=0.02)
+
+
+def printed(deck, folder):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    result = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "error" not in (result.stdout + result.stderr).lower(), result.stdout + result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            figures[words[0]] = float(words[2])
+    return figures
+
+
+def test_noise_of_a_shunted_resistor(tmp_path):
+    figures = printed("noise_rc.sp", tmp_path)
+    boltzmann, kelvin, resistance, capacitance = 1.380649e-23, 300.15, 1e3, 1e-12
+    corner = 1 / (2 * math.pi * resistance * capacitance)
+    white = 4 * boltzmann * kelvin * resistance
+    band = white * corner * (math.atan(1.5e9 / corner) - math.atan(1e6 / corner))
+    assert figures["out_uv_rms"] == pytest.approx(1e6 * math.sqrt(band), rel=5e-3)
+    assert figures["out_nv_rthz"] == pytest.approx(1e9 * math.sqrt(white / (1 + (100e6 / corner) ** 2)), rel=1e-3)
+    assert figures["in_pa_rthz"] == pytest.approx(1e12 * math.sqrt(white) / resistance, rel=1e-3)
+
+    lines = (tmp_path / "noise_out.txt").read_text().split("\n")
+    assert lines[0].split() == ["frequency", "onoise_spectrum", "inoise_spectrum"]
+    first = [float(value) for value in lines[1].split()]
+    assert first[0] == pytest.approx(1e6)
+    assert first[1] == pytest.approx(math.sqrt(white / (1 + (1e6 / corner) ** 2)), rel=1e-3)
