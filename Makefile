@@ -13,6 +13,7 @@ all: netlist rtl layout
 
 include rtl/rtl.mk
 include benches/gaincheck.mk
+include tb/tb.mk
 
 netlist: $(NETLISTS)
 
