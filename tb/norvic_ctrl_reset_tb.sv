@@ -7,7 +7,7 @@ module norvic_ctrl_reset_tb;
   localparam int RUN_CYCLES = 400;
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'bx;
   logic       sdi = 1'bx;
   logic       sen = 1'bx;
   logic       comp_q = 1'bx;
@@ -64,8 +64,9 @@ module norvic_ctrl_reset_tb;
   initial begin
     names = '{"comp_clk", "mux_sel[0]", "mux_sel[1]", "tst_hold", "tst_pol", "tst_en", "cancel_en", "sdo"};
 
-    // rst_n is low from time 0 with no falling edge, so nothing is reset
-    // before the first rising clk edge and the checks start after it
+    // rst_n is unknown at power-up and falls before the first clk edge, so
+    // only the asynchronous reset can clear the outputs by the first check
+    #2 rst_n = 1'b0;
     @(posedge clk);
     for (int cycle = 0; cycle < UNKNOWN_CYCLES + RANDOM_CYCLES; cycle++) begin
       @(negedge clk);
