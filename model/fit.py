@@ -202,6 +202,21 @@ def run(command, cwd, log):
     return text
 
 
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+def write_spiceinit(work):
+    """The kit's device libraries by absolute path, so that no PDK variable is needed."""
+    folder = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    missing = [name for name in OSDI if not os.path.isfile(os.path.join(folder, name))]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} in {folder}")
+    with open(os.path.join(work, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ng_nomodcheck\n")
+        for name in OSDI:
+            handle.write(f"osdi {os.path.join(folder, name)}\n")
+
+
 def ngspice(deck, work):
     shutil.copy(os.path.join(MODEL_DIR, deck), os.path.join(work, deck))
     text = run(["ngspice", "-b", deck], work, deck.replace(".sp", ".log"))
@@ -258,8 +273,7 @@ def main(argv=None):
             raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name existing files")
         work = args.work
         os.makedirs(work, exist_ok=True)
-        shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"),
-                    os.path.join(work, ".spiceinit"))
+        write_spiceinit(work)
         for source, name in [(header, "header.spice"), (netlist, "netlist.spice")]:
             if os.path.abspath(source) != os.path.abspath(os.path.join(work, name)):
                 shutil.copy(source, os.path.join(work, name))
