@@ -194,3 +194,33 @@ The new common-mode law and the new conveyor were reviewed separately, from the 
      - power row.
 
 That review found no fault in the CMFB phase margin (65 to 82 degrees) or the start-up (slowest 159 ns). R11 is covered by the eye at fast_hot, which is now a locked corner: eye ratio 0.989 (``build/sim-a``).
+
+Review of the test sequence
+---------------------------
+
+Three more cases were found by working register sequences and threshold slips through the plan's controller and gain check, with nothing simulated. Each held for the plan. The controller testbench (tb/norvic_ctrl_tb.sv, ``logic`` bench) runs each sequence around the real-number model, on a part with 12 dB of gain and one with 7 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - T1
+     - serious
+     - at 1.08 V a part with 5 dB of gain starts a check on channel 01, and a frame for channel 10 with start set ends about 10 cycles after tst_hold has opened the top plates. The plan ignored only the start bit, so mux_sel moved to 10, the signal plate stepped from outp (near 0.6 V) to the input (near 0.82 V), and the check passed whatever the gain.
+     - A frame that ends during a check changes nothing, so the channel and cancel_en stay steady until the decision.
+     - logic_bench row, channel-switch case on both parts, and the planted fault tests/faults/ctrl_frame_writes_during_check.patch, which the case catches.
+   * - T2
+     - serious
+     - a reference step built at half its value (28.2 mV, a slip between per-side and differential values) sets the threshold near 3 dB. Channel 01 still passes and channel 10 still fails, so a bench that checks only those two reports no error while a 5 dB part passes in production.
+     - As C4: the gaincheck bench also checks the stage with its gain lowered to about 10 dB (must pass) and 8 dB (must fail) by a bench resistor, at every corner.
+     - gain_check row, and the planted fault tests/faults/ladder_half_step.patch, which the 8 dB check catches.
+   * - T3
+     - serious
+     - the status was captured when sen fell. After a passing check at 1.2 V, the frame that starts a failing check at 1.08 V captures the old done and pass, and the single frame shifted after the check returns them, so a failing part is accepted.
+     - The shift register reloads the status on every edge while sen is low, so a frame reads the status as it stands when the frame starts, and a start clears done and pass.
+     - logic_bench row, two successive checks with opposite results (pass then fail, fail then pass), each read by one frame.
