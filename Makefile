@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist signoff test clean schematics crossings layout plot plots flow
+.PHONY: all netlist signoff test clean schematics crossings layout plot plots flow schematic-run datasheet
 
 all: netlist rtl layout
 
@@ -63,3 +63,13 @@ PLOTS_RUN ?= build/signoff/norvic
 PLOTS_OUT ?= doc
 plots:
 	python3 doc/plots.py $(PLOTS_RUN) --out $(PLOTS_OUT)
+
+# the datasheet's schematic column, run once outside CI and recorded
+SCHEMATIC_BENCHES := ac cancel vcii cmfb psrr offset startup eye eye3g gaincheck loadsweep noise model
+SCHEMATIC_JOBS ?= 8
+schematic-run: all
+	signoff sim signoff/norvic.toml $(SCHEMATIC_BENCHES) --schematic -j $(SCHEMATIC_JOBS) --out build/schematic
+
+# the datasheet's tables from the sign-off run and the schematic run
+datasheet:
+	python3 doc/tables.py --extracted build/signoff/norvic --schematic build/schematic

@@ -115,8 +115,55 @@ In the sign-off run the gaincheck testbench runs the whole circuit on transistor
 
 ## Performance
 
+The table gives each row of the specification at the five corners, with the mismatch samples that the row names. Each cell holds the figure at typ, the worst figure in bold with its corner (or mismatch sample), and the least and greatest figures over the corners. The extracted-core column comes from the sign-off run (`signoff run signoff/norvic.toml`, build/signoff/norvic), in which every bench that instantiates the whole stage simulates the extracted core (capacitance only) with the bias and test blocks on the schematic, and the cmfb bench, whose rows are judged on the schematic, simulates the leaf cells' schematics. The schematic column comes from `make schematic-run`, the same benches on the schematic of every cell. The model column comes from the model bench of the sign-off run, with the model's parameters fitted at each corner. A row without a figure in a column was not run there. The sign-off tool's own table marks every figure "on the schematic", because the cells beside the core are schematics, and that mark does not describe the core.
+
 <!-- specification table: typed out by doc/tables.py, do not edit -->
 <!-- end of specification table -->
+
+The project's own rows, from the same runs:
+
+<!-- own rows: typed out by doc/tables.py, do not edit -->
+<!-- end of own rows -->
+
+### Curves
+
+The curves are drawn by doc/plots.py (`make plots`) from the sign-off run's own files, on the extracted core unless the caption says otherwise.
+
+![Gain against frequency](norvic_response.png)
+
+Differential gain into 150 fF per side with cancellation on and off, at typ and slow_hot.
+
+![Step response](norvic_step20.png)
+
+Differential output after a 20 mV differential input step, cancellation on, typ.
+
+![Eye at 2 Gb/s](norvic_eye_2g.png)
+
+Eye at 2 Gb/s, PRBS7 of 100 bits, 100 mV peak-to-peak from 50 ohm, folded at the 500 ps unit interval, typ, with the sampling phase that the eye measurement chose.
+
+![CMFB loop gain](norvic_cmfb_loop.png)
+
+Common-mode loop gain and phase by Tian's method at the load gates, cancellation on and off, leaf-cell schematics, typ.
+
+![Supply transfer](norvic_supply.png)
+
+Transfer from vdd to the output common mode and to the differential output, input at rest, typ. The differential transfer comes only from the drawn core's imbalance.
+
+![Bandwidth and peaking against load](norvic_loadsweep.png)
+
+Bandwidth and peaking against the load per side from 50 to 300 fF, cancellation on, typ and slow_hot.
+
+![Output noise](norvic_noise.png)
+
+Differential output noise density with 50 ohm at each input, 150 fF per side, cancellation on, typ.
+
+![Layout of the core](norvic_core_layout.png)
+
+The drawn core, 153.6 by 173.0 um: gain stage on the vertical axis with the CMFB above it and the two conveyors left and right.
+
+### Noise
+
+Noise comes from ngspice's .noise of the whole stage with cancellation on, with 50 ohm at each input and 150 fF per side. The input-referred density is taken with one source resistor as the input, so it holds both 50 ohm resistors and the mux's series switches. The integrated output noise runs from 1 MHz to 1.5 GHz. The noise bench also measures a lone rsil and a lone rppd of the kit against 4kTR, and both read 1.00, so the poly resistors are noisy in .noise. The figures are in the project's rows above (noise_input_100mhz, noise_output_rms). The comparator is clocked, and ngspice has no periodic noise analysis, so its noise is not given.
 
 ## Real-number model
 
@@ -139,7 +186,10 @@ The model bench (`model` in signoff/norvic.toml, model/fit.py) takes every param
 | AF, R3 | the same run, the follower's gain from z to x and its output current per volt at z, at 100 to 200 MHz |
 | C1 | a lone copy of C1 in the same run |
 
-The conveyor cell is the schematic with the drawn wiring of the extracted core's conveyors added to its nets as capacitors to ground. The bench then runs the model in Icarus, a sine at each frequency from 100 MHz to 10 GHz, and compares its bandwidth with the whole stage's ac run at the same corner. Its figures are in the model column of the table above.
+The conveyor cell is the schematic with the drawn wiring of the extracted core's conveyors added to its nets as capacitors to ground. The bench then runs the model in Icarus, a sine at each frequency from 100 MHz to 10 GHz, and compares its bandwidth with the whole stage's ac run at the same corner. The model's figures are in the model column of the table above. Its parameters in the sign-off run follow.
+
+<!-- model parameters: typed out by doc/tables.py, do not edit -->
+<!-- end of model parameters -->
 
 ## Controller implementation
 
