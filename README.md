@@ -133,8 +133,10 @@ The layout rules that matter most for this stage, the 20 um limit from any N+ ar
 | spice | hand-written levels above the leaves: norvic_core, norvic_test, norvic_top |
 | layout | the core's Magic script (norvic_core.tcl), the step that adds EXTBlock over the rppd bodies (extblock.py) and the script that draws doc/norvic_core_layout.png (plot.py, `make plot`) |
 | rtl | test controller (norvic_ctrl.sv) and the rule that builds the co-simulation |
+| tb | the controller's self-checking testbench around the model (norvic_ctrl_tb.sv), its reset test (norvic_ctrl_reset_tb.sv) and the rule that runs both (`make logic`) |
+| model | the real-number model (norvic.sv), its small-signal testbench (bandwidth_tb.sv), the block decks it is fitted from (stage.sp, conveyor.sp) and the fit (fit.py) |
 | flow | the controller's ORFS configuration (config.mk, constraint.sdc, track and routing scripts, the filler step), run.sh, the after-route timing (timing.tcl) and the figures' reader (figures.py) |
 | benches | ngspice decks, the co-simulation wrapper and tester, the PRBS7 generator with its generated patterns, and measure.py |
 | signoff | sign-off configuration, copies of the locked limits, pending list |
 | tests | tests of the measurement code, known-answer decks (tests/cases) and planted faults (tests/faults) |
-| doc | design review table, design notes, the picture of the drawn core, and the datasheet plots with their script (plots.py) |
+| doc | datasheet, design review table, design notes, the picture of the drawn core, the datasheet plots with their script (plots.py) and the script that types the datasheet's tables (tables.py, `make datasheet`) |

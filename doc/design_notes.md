@@ -337,3 +337,11 @@ The after-route timing first failed check_setup, because rst_n and comp_q had no
 The router leaves its DRC report empty when the last pass is clean, so an empty report alone cannot tell a clean route from a lost one. figures.py therefore takes the last violation count from the router's log, requires the log to end detailed routing, and requires the count to match the report's entries.
 
 The figures were first printed with the bench's name in front (flow.setup_slack_ns), and sign-off read no figure from them, because it adds the bench's name itself. They are now printed as setup_slack_ns, hold_slack_ns and route_violations.
+
+## Status read one frame late
+
+The controller first loaded the status into the shift register when a frame ended, so the frame that started a check read back busy with done and pass cleared, and a tester that shifted one frame well after the check read the state captured before it ran. The shift register now reloads the status on every edge while sen is low, so each frame reads the check as it stands when the frame starts. The controller testbench runs two successive checks with opposite results, each read by one frame, on a 12 dB and a 7 dB part (`make logic`).
+
+## Reset test blind to a missing reset
+
+The first reset test held rst_n low from time 0, so the asynchronous reset never saw a falling edge. On the first clk edge the check sequence ran with its reset still unknown and its default branch cleared tst_pol, tst_en, tst_hold and comp_clk, so a missing reset of those outputs did not show as an unknown (tried by deleting tst_pol's reset in a scratch copy). rst_n now starts unknown and falls 2 ns after power-up, and the same scratch copy gives 19 unknown output bits.
