@@ -133,13 +133,28 @@ def model_points(model, row):
     return [point for point in model.get(name, []) if point[0] in corners]
 
 
+# logic rows run once around the model, flow rows once on the routed controller
+ONE_RUN = {"logic": ("model", "Icarus"), "flow": ("extracted", "routed, slow and fast")}
+
+
+def one_run_points(points, place):
+    return [(place, value) for _, value in points]
+
+
 def table(rows, schematic, extracted, model):
     lines = ["| Row | Limit | Model | Schematic | Extracted core |", "|---|---|---|---|---|"]
     for row in rows:
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {name} | {limit(row)} | {cell(summary(model_points(model, row), row))} | "
-                     f"{cell(summary(schematic.get(row['name'], []), row))} | "
-                     f"{cell(summary(extracted.get(row['name'], []), row))} |")
+        bench = row["figure"].split(".")[0]
+        if bench in ONE_RUN:
+            column, place = ONE_RUN[bench]
+            text = cell(summary(one_run_points(extracted.get(row["name"], []), place), row))
+            cells = [text, "", ""] if column == "model" else ["", "", text]
+        else:
+            cells = [cell(summary(model_points(model, row), row)),
+                     cell(summary(schematic.get(row["name"], []), row)),
+                     cell(summary(extracted.get(row["name"], []), row))]
+        lines.append(f"| {name} | {limit(row)} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 

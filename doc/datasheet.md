@@ -118,11 +118,65 @@ In the sign-off run the gaincheck testbench runs the whole circuit on transistor
 The table gives each row of the specification at the five corners, with the mismatch samples that the row names. Each cell holds the figure at typ, the worst figure in bold with its corner (or mismatch sample), and the least and greatest figures over the corners. The extracted-core column comes from the sign-off run (`signoff run signoff/norvic.toml`, build/signoff/norvic), in which every bench that instantiates the whole stage simulates the extracted core (capacitance only) with the bias and test blocks on the schematic, and the cmfb bench, whose rows are judged on the schematic, simulates the leaf cells' schematics. The schematic column comes from `make schematic-run`, the same benches on the schematic of every cell. The model column comes from the model bench of the sign-off run, with the model's parameters fitted at each corner. A row without a figure in a column was not run there. The sign-off tool's own table marks every figure "on the schematic", because the cells beside the core are schematics, and that mark does not describe the core.
 
 <!-- specification table: typed out by doc/tables.py, do not edit -->
+| Row | Limit | Model | Schematic | Extracted core |
+|---|---|---|---|---|
+| gain | at least 11 dB | 14.2, **11.6** (fast_hot), 11.6 to 14.8 | 14.0, **11.4** (fast_hot), 11.4 to 14.6 | 14.2, **11.6** (fast_hot), 11.6 to 14.8 |
+| bandwidth | at least 1.2 GHz | 1.23, **1.08** (slow_hot), 1.08 to 1.38 | 1.7, **1.47** (slow_hot), 1.47 to 1.92 | 1.29, **1.13** (slow_hot), 1.13 to 1.44 |
+| peaking | at most 1.5 dB | 0.532, **0.753** (slow_cold), 0.17 to 0.753 | 0.683, **1.04** (slow_cold), 0.119 to 1.04 | 0.0892, **0.331** (slow_cold), 0 to 0.331 |
+| step_settled | at least 1 |  | **1** (every corner) | **1** (every corner) |
+| peaking_mismatch | at most 1.5 dB |  | **0.819** (typ sample 7), 0.517 to 0.819 | **0.17** (typ sample 6), 0.00203 to 0.17 |
+| step_settled_mismatch | at least 1 |  | **1** (every sample) | **1** (every sample) |
+| bandwidth_cancel_off (stretch) | reported, in GHz | 0.761, 0.691 to 0.925 | 0.886, 0.805 to 1.08 | 0.735, 0.672 to 0.899 |
+| cancel_ratio | at most 0.99 |  | 0.588, **0.629** (slow_cold), 0.461 to 0.629 | 0.484, **0.52** (slow_cold), 0.381 to 0.52 |
+| cmfb_phase_margin | at least 55 deg |  | 69.5, **63.5** (fast_cold), 63.5 to 77.5 | 69.5, **63.5** (fast_cold), 63.5 to 77.5 |
+| startup | at least 1 |  | **1** (every corner) | **1** (every corner) |
+| offset_sigma | at most 4 mV |  | **3.93** (typ, sigma of 30 samples) | **3.28** (typ, sigma of 30 samples) |
+| power | at most 8.5 mW |  | **7.28** (typ) | **7.28** (typ) |
+| eye_typical | at least 0.7 |  | **0.979** (typ) | **0.984** (typ) |
+| eye_open | at least 0.01 |  | 0.979, **0.979** (typ), 0.979 to 0.99 | 0.984, **0.982** (fast_cold), 0.982 to 0.987 |
+| gain_check | at most 0 |  | **0** (every corner) | **0** (every corner) |
+| model_bandwidth | at most 10 % | 4.41, **5.39** (slow_cold), 1.41 to 5.39 | 5.87, **7.12** (slow_cold), 1.86 to 7.12 | 4.41, **5.39** (slow_cold), 1.41 to 5.39 |
+| logic_bench | at most 0 | **0** (Icarus) |  |  |
+| logic_reset | at most 0 | **0** (Icarus) |  |  |
+| flow_setup_slack | at least 0 ns |  |  | **1.79** (routed, slow and fast) |
+| flow_hold_slack | at least 0 ns |  |  | **0.11** (routed, slow and fast) |
+| flow_route_violations | at most 0 |  |  | **0** (routed, slow and fast) |
+| bandwidth_stretch (stretch) | at least 1.8 GHz | **1.23** (typ) | **1.7** (typ) | **1.29** (typ) |
+| eye_3g (stretch) | at least 0.01 |  | 0.982, **0.964** (slow_cold), 0.964 to 0.989 | 0.865, **0.735** (slow_hot), 0.735 to 0.979 |
 <!-- end of specification table -->
 
 The project's own rows, from the same runs:
 
 <!-- own rows: typed out by doc/tables.py, do not edit -->
+| Row | Limit | Schematic | Extracted core |
+|---|---|---|---|
+| cancel_ratio_100mhz | at most 0.99 | 0.577, **0.624** (slow_cold), 0.448 to 0.624 | 0.478, **0.517** (slow_cold), 0.373 to 0.517 |
+| cmfb_loop_gain | at least 30 dB | 40.8, **33.0** (fast_hot), 33.0 to 43.6 | 40.8, **33.0** (fast_hot), 33.0 to 43.6 |
+| cmfb_cm_error | at most 2 mV | 0.277, **1.15** (fast_hot), 0.147 to 1.15 | 0.277, **1.15** (fast_hot), 0.147 to 1.15 |
+| cmfb_phase_margin_mismatch | at least 55 deg | **61.5** (fast_cold sample 9), 61.5 to 71.4 | **61.5** (fast_cold sample 9), 61.5 to 71.4 |
+| cmfb_cm_error_mismatch | at most 20 mV | **16.2** (typ sample 25), 0.0973 to 16.2 | **16.2** (typ sample 25), 0.0973 to 16.2 |
+| supply_to_cm_100mhz (stretch) | reported, in dB | -5.74, -9.85 to -4.08 | -6.57, -9.62 to -4.58 |
+| supply_to_dm_100mhz_mismatch (stretch) | reported, in dB | -58.3 to -27.6 | -54.0 to -29.4 |
+| cancel_toggle_cm_step | at most 50 mV | 49.1, **75.1** (fast_cold), 30.5 to 75.1 | 125, **162** (fast_cold), 91.7 to 162 |
+| pair_saturation | at least 50 mV | -14.9, **-87.2** (fast_hot), -87.2 to 52.9 | -2.45, **-83.6** (fast_hot), -83.6 to 61.5 |
+| load_saturation | at least 50 mV | 26.1, **-67.2** (fast_hot), -67.2 to 102 | 33.8, **-65.3** (fast_hot), -65.3 to 108 |
+| cmfb_load_saturation | at least 50 mV | 34.4, **-60.6** (fast_hot), -60.6 to 97.5 | 42.8, **-58.2** (fast_hot), -58.2 to 104 |
+| loadsweep_bw_50ff (stretch) | reported, in GHz | 2.17, 1.87 to 2.17 | 1.61, 1.4 to 1.61 |
+| loadsweep_bw_100ff (stretch) | reported, in GHz | 1.92, 1.66 to 1.92 | 1.44, 1.25 to 1.44 |
+| loadsweep_bw_150ff (stretch) | reported, in GHz | 1.7, 1.47 to 1.7 | 1.29, 1.13 to 1.29 |
+| loadsweep_bw_200ff (stretch) | reported, in GHz | 1.5, 1.31 to 1.5 | 1.15, 1.02 to 1.15 |
+| loadsweep_bw_250ff (stretch) | reported, in GHz | 1.33, 1.17 to 1.33 | 1.03, 0.918 to 1.03 |
+| loadsweep_bw_300ff (stretch) | reported, in GHz | 1.18, 1.04 to 1.18 | 0.928, 0.83 to 0.928 |
+| loadsweep_peaking_50ff (stretch) | reported, in dB | 2.4, 2.31 to 2.4 | 0.988, 0.988 to 1.03 |
+| loadsweep_peaking_100ff (stretch) | reported, in dB | 1.4, 1.4 to 1.42 | 0.468, 0.468 to 0.545 |
+| loadsweep_peaking_150ff (stretch) | reported, in dB | 0.683, 0.683 to 0.756 | 0.0892, 0.0892 to 0.183 |
+| loadsweep_peaking_200ff (stretch) | reported, in dB | 0.186, 0.186 to 0.283 | 0 (every corner) |
+| loadsweep_peaking_250ff (stretch) | reported, in dB | 0 (every corner) | 0 (every corner) |
+| loadsweep_peaking_300ff (stretch) | reported, in dB | 0 (every corner) | 0 (every corner) |
+| noise_input_100mhz (stretch) | reported, in nV/sqrt(Hz) | 6.94, 5.77 to 7.88 | 6.89, 5.73 to 7.82 |
+| noise_output_rms (stretch) | reported, in uV | 1093, 880 to 1093 | 1011, 835 to 1011 |
+| noise_rsil_ratio (stretch) | reported | 1, 1 to 1 | 1, 1 to 1 |
+| noise_rppd_ratio (stretch) | reported | 1, 1 to 1 | 1, 1 to 1 |
 <!-- end of own rows -->
 
 ### Curves
@@ -189,6 +243,19 @@ The model bench (`model` in signoff/norvic.toml, model/fit.py) takes every param
 The conveyor cell is the schematic with the drawn wiring of the extracted core's conveyors added to its nets as capacitors to ground. The bench then runs the model in Icarus, a sine at each frequency from 100 MHz to 10 GHz, and compares its bandwidth with the whole stage's ac run at the same corner. The model's figures are in the model column of the table above. Its parameters in the sign-off run follow.
 
 <!-- model parameters: typed out by doc/tables.py, do not edit -->
+| Parameter | Unit | typ | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| GM | mS | 11.5 | 9.24 | 11.4 | 13.9 | 10.2 |
+| ROUT | ohm | 446 | 488 | 476 | 397 | 371 |
+| CNODE | fF | 460 | 465 | 470 | 459 | 453 |
+| F_IN | GHz | 5.86 | 5.78 | 5.6 | 5.95 | 6.25 |
+| C1 | fF | 152 | 167 | 167 | 137 | 137 |
+| R2 | ohm | 891 | 965 | 1004 | 816 | 775 |
+| R3 | ohm | 267 | 291 | 290 | 244 | 244 |
+| AF |  | 0.485 | 0.459 | 0.485 | 0.503 | 0.437 |
+| AM |  | 0.942 | 0.913 | 0.904 | 0.964 | 0.952 |
+| F_Y | GHz | 1.68 | 1.43 | 1.49 | 3.45 | 1.72 |
+| F_Z | GHz | 2.77 | 2.25 | 2.33 | 1.89 | 2.95 |
 <!-- end of model parameters -->
 
 ## Controller implementation
