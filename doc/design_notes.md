@@ -318,7 +318,7 @@ The drawn core as merged, with C1 at 10 um, R2 at 4.5 um and the 112 um series s
 
 On the extracted core the output common mode moves by 92 to 162 mV within a nanosecond of a cancel_en edge (worst at fast_cold), against 20 to 50 mV on the schematic before C1 and R2 were changed (`signoff run signoff/norvic.toml`, startup testbench, extracted core). The move peaks about 0.5 ns after the edge. Charge from the edge through the gate capacitance of the cancel_en switches (M6, M13) was the first suspect, and a slowed cancel_en the likely fix.
 
-A slower edge was tried at fast_cold in scratch copies of the startup testbench, with the edge at the pin stretched from 0.1 ns to 5 ns and to 20 ns (extracted core). The move grew to 129 mV and 175 mV, so it is not charge injection. It comes from the conveyor's state while the two switches are both partly on, which draws a different DC current from the outputs than either setting, for longer than the CMFB can follow when the edge is slow. A make-before-break order of the two switches, or a z copy whose current does not pass through that state, would be needed, and neither is built. The project's own row of 50 mV stays in signoff/pending. The settled common-mode error after each edge is 0.2 mV, so the start-up row holds.
+A slower edge was tried at fast_cold in scratch copies of the startup testbench, with the edge at the pin stretched from 0.1 ns to 5 ns and to 20 ns (extracted core). The move grew to 129 mV and 175 mV, so it is not charge injection. It comes from the conveyor's state while the two switches are both partly on, which draws a different DC current from the outputs than either setting, for longer than the CMFB can follow when the edge is slow. A probe of one conveyor at fast_cold on the schematic (scratch copy of the startup testbench, falling edge, 20 ps steps) shows the path. When cancel_en falls, M13 ties zs to z, and zs rises from 0.01 to 0.83 V within 0.5 ns. Its capacitance, mostly the gate of the 64 um replica sink M18, is charged from z, so z dips from 0.849 to 0.722 V. C5 carries the dip to the follower's gate (0.685 to 0.573 V), the follower's current falls, and the output common mode rises by 56 mV before the CMFB pulls it back within about 5 ns. z also settles 19 mV lower with cancellation off, and the follower's gate recovers from that through R4 and C5 in about 15 ns. The rising edge is the mirror case, with M3 turned hard on while zs falls. A fix needs a z copy whose switching does not swing a large node by 0.8 V from z, for example a smaller replica sink on a cascode or a switch that steers the copy's current to the supply instead of cutting its source, and none is built. The project's own row of 50 mV stays in signoff/pending. The settled common-mode error after each edge is 0.2 mV, so the start-up row holds.
 
 ## The real-number model
 
