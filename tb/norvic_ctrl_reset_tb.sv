@@ -25,20 +25,7 @@ module norvic_ctrl_reset_tb;
   // 100 MHz test clock
   always #5 clk = ~clk;
 
-  norvic_ctrl controller (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .sdi       (sdi),
-    .sen       (sen),
-    .sdo       (sdo),
-    .comp_q    (comp_q),
-    .cancel_en (cancel_en),
-    .tst_en    (tst_en),
-    .tst_pol   (tst_pol),
-    .tst_hold  (tst_hold),
-    .mux_sel   (mux_sel),
-    .comp_clk  (comp_clk)
-  );
+  norvic_ctrl controller (.*);
 
   always @(posedge tst_en) if (!in_reset) checks++;
 

@@ -33,20 +33,7 @@ module norvic_part #(
     inn = 0.9;
   end
 
-  norvic_ctrl controller (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .sdi       (sdi),
-    .sen       (sen),
-    .sdo       (sdo),
-    .comp_q    (comp_q),
-    .cancel_en (cancel_en),
-    .tst_en    (tst_en),
-    .tst_pol   (tst_pol),
-    .tst_hold  (tst_hold),
-    .mux_sel   (mux_sel),
-    .comp_clk  (comp_clk)
-  );
+  norvic_ctrl controller (.*);
 
   norvic_model #(
     .GM   (GM),
