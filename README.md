@@ -47,11 +47,12 @@ Sign-off run of `signoff run signoff/norvic.toml`, as .ci/run makes it on a clea
 | Eye at 2 Gb/s, typical | at least 0.70 | 0.985 | typ | met, extracted core |
 | Eye open at 2 Gb/s | at least 0.01 | 0.982 | fast_cold | met, extracted core |
 | Gain check decisions | 0 errors | 0 | every corner | met, extracted core |
-| Model bandwidth against transistors | at most 10 % | | | not built, pending |
-| Controller bench and reset test | | | | not built, pending |
-| Controller setup slack after routing, 5 % derate | at least 0 ns | 1.7906 ns | slow | met, measured alone (see Controller flow) |
-| Controller hold slack after routing, 5 % derate | at least 0 ns | 0.1102 ns | fast | met, measured alone |
-| Controller routing violations | at most 0 | 0 | | met, measured alone |
+| Model bandwidth against transistors | at most 10 % | 5.39 % | slow_cold | met, model against the extracted core (model 1.08 to 1.38 GHz) |
+| Controller bench failures | at most 0 | 0 | Icarus | met, around the model |
+| Controller outputs unknown after reset | at most 0 | 0 | Icarus | met |
+| Controller setup slack after routing, 5 % derate | at least 0 ns | 1.79 ns | slow | met, routed controller |
+| Controller hold slack after routing, 5 % derate | at least 0 ns | 0.11 ns | fast | met, routed controller |
+| Controller routing violations | at most 0 | 0 | | met, routed controller |
 | Bandwidth, cancellation off (reported) | | 0.67 GHz | slow_hot | |
 | Stretch: bandwidth at typical | at least 1.8 GHz | 1.29 GHz | typ | missed (stretch) |
 | Stretch: eye open at 3 Gb/s | at least 0.01 | 0.735 | slow_hot | met (stretch) |
