@@ -944,7 +944,7 @@ proc vcii_pin {name x y0 y1} {
 
 proc vcii_body {} {
     global vcii
-    set width 49.3
+    set width 51.34
     set height 22.0
     set ceiling 42.8
     vcii_rails 0 $width $height
@@ -958,7 +958,7 @@ proc vcii_body {} {
     set nmos sg13_lv_nmos
     set pmos sg13_lv_pmos
     vcii_fet M10 $nmos 2 0.3 2 12.75 2.4 left
-    vcii_fet M17 $nmos 2.5 0.13 1 15.41 2.4 left
+    vcii_fet M17 $nmos 1.25 0.13 1 15.41 2.4 left
     vcii_fet M18 $nmos 4 0.13 16 16.72 2.4 right
     vcii_fet M6 $nmos 4 0.13 4 26.68 2.4 left
     vcii_to_rail M10 0 1.0
@@ -966,16 +966,18 @@ proc vcii_body {} {
     vcii_to_rail M18 0 1.0
     vcii_to_rail M6 0 1.0
 
-    # y mirror: M2 (a), M3 (b), M4 (c) as a b c c b a, one dummy at each end
+    # y mirror: M2 (a), M3 (b), M4 (c) as a b c c b a, one dummy at each end;
+    # each M3 unit has twice the fingers of the others
     vcii_fet dummy_nl $nmos 2.5 0.13 1 30.02 2.4 left
-    vcii_fet dummy_nr $nmos 2.5 0.13 1 42.25 2.4 right
     set x 31.33
     foreach unit {M2_0 M3_0 M4_0 M4_1 M3_1 M2_1} {
-        vcii_fet $unit $nmos 2.5 0.13 2 $x 2.4 none
-        set x [expr {$x + 1.82}]
+        set nf [expr {[string match M3_* $unit] ? 4 : 2}]
+        vcii_fet $unit $nmos 2.5 0.13 $nf $x 2.4 none
+        set x [expr {$x + $nf * 0.51 + 0.8}]
     }
+    vcii_fet dummy_nr $nmos 2.5 0.13 1 $x 2.4 right
     set top [expr {[vcii_yc M2_0] + 1.25}]
-    rect metal1 31.33 [expr {$top + 0.14}] 41.45 [expr {$top + 0.3}]
+    rect metal1 31.33 [expr {$top + 0.14}] [expr {$x - 0.8}] [expr {$top + 0.3}]
     foreach dummy {dummy_nl dummy_nr} {
         vcii_to_rail $dummy all 1.0
         set xg [vcii_gx $dummy]
@@ -1017,7 +1019,7 @@ proc vcii_body {} {
     rect ntapdiffcont 12.6 20.92 32.5 21.08
 
     # z holding switch in its own well, tied to z
-    vcii_fet M13 $pmos 2 0.13 6 35.5 17.0 left
+    vcii_fet M13 $pmos 2 0.13 2 35.5 17.0 left
     rect nwell 35.04 16.99 40.35 19.61
     rect ntapdiff 39.5 17.4 40.1 19.2
     rect ntapdiffcont 39.72 17.6 39.88 19.0
@@ -1025,11 +1027,11 @@ proc vcii_body {} {
     vcii_via via1 39.8 17.9
 
     # resistors
-    vcii_res R2 1 4.5 41.75 15.05
-    vcii_res R3 2 1.8 4.6 3.8
-    vcii_res R5 2 16 1.8 11.0
+    vcii_res R2 1 2.1 41.75 13.85
+    vcii_res R3 2 1.3 4.6 3.55
+    vcii_res R5 2 13.5 1.8 9.75
     foreach segment {0 1 2 3} {
-        vcii_res R4_$segment 0.5 15 [expr {44.0 + 1.3 * $segment}] 11.0
+        vcii_res R4_$segment 0.5 15 [expr {46.04 + 1.3 * $segment}] 11.0
     }
     lassign [vcii_rt R2] x y
     vcii_stub $x $y [expr {$height - 1.0}]
@@ -1044,13 +1046,13 @@ proc vcii_body {} {
     }
 
     # bias capacitors, C7 over the resistors and C9 in the capacitor band
-    vcii_place C7 7.1 9.0 cap_cmim w 12 l 12
+    vcii_place C7 8.7 11.0 cap_cmim w 16 l 16
     vcii_place C9 21.3 31.4 cap_cmim w 12 l 12
     vcii_top_plate 2.52 4.0 2.52 1.2 3.7 1.2
     vcii_bottom_plate 10.0 1.4 10.0 2.4
     vcii_via via3 10.0 1.4
     vcii_via via2 10.0 1.4
-    vcii_top_plate 16.0 26.0 16.0 20.9 13.43 20.9
+    vcii_top_plate 16.0 26.0 16.0 21.6 13.43 21.6
     vcii_bottom_plate 26.8 21.0 26.8 24.8
     vcii_via via3 26.8 21.0
     vcii_via via2 26.8 21.0
@@ -1058,15 +1060,15 @@ proc vcii_body {} {
     # C5 in a band of its own above the vdd rail: any wire under its bottom plate
     # would add to z
     vcii_place C5 40.1 31.4 cap_cmim w 16 l 16
-    vcii_top_plate 44.9 24.4 44.9 21.6 44.0 21.6
-    vcii_via via3 44.0 21.6
+    vcii_top_plate 46.94 24.4 46.94 21.6 46.04 21.6
+    vcii_via via3 46.04 21.6
 
     # y mirror tracks
-    vcii_track 3.3 [list 25.48 {*}[vcii_pick M3_0 {0 2} 3.3] {*}[vcii_pick M3_1 {0 2} 3.3]]
+    vcii_track 3.3 [list 25.48 {*}[vcii_pick M3_0 [vcii_stripes M3_0 0] 3.3] {*}[vcii_pick M3_1 [vcii_stripes M3_1 0] 3.3]]
     vcii_drops 3.3 25.48
     vcii_pick M6 {1 3} 3.3
     vcii_track 3.95 [list {*}[vcii_pick M4_0 1 3.95] {*}[vcii_pick M4_1 1 3.95] [expr {$width - 0.15}]]
-    vcii_track 4.6 [concat [vcii_pick M3_0 1 4.6] [vcii_pick M3_1 1 4.6]]
+    vcii_track 4.6 [concat [vcii_pick M3_0 [vcii_stripes M3_0 1] 4.6] [vcii_pick M3_1 [vcii_stripes M3_1 1] 4.6]]
     vcii_track $ya [list 31.0 [vcii_sx M2_0 1]]
     vcii_track $ya [list [vcii_sx M2_1 1] [expr {$width - 0.15}]]
     vcii_drops $ya [list [vcii_sx M2_0 1] [vcii_sx M2_1 1]]
@@ -1077,6 +1079,9 @@ proc vcii_body {} {
     vcii_track 9.1 [list 27.5 {*}[vcii_pick M12 [vcii_stripes M12 0] 9.1]]
 
     # yr
+    vcii_reach M17 0 4.5
+    set xg [vcii_gx M17]
+    rect metal2 [expr {$xg - 0.15}] 4.0 [expr {$xg + 0.15}] 4.75
     vcii_track 4.5 [vcii_pick M17 {g 0} 4.5]
     vcii_riser 15.1 4.5 13.95
     vcii_track 13.95 {15.1 28.25}
@@ -1089,7 +1094,7 @@ proc vcii_body {} {
     # pd
     vcii_pick M10 1 3.7
     vcii_riser 13.43 3.7 16.9
-    rect metal4 13.28 16.9 13.58 20.9
+    rect metal4 13.28 16.9 13.58 21.6
     foreach k [vcii_stripes M11 1] {vcii_reach M11 $k 16.9}
     vcii_stub [vcii_gx M11] 18.55 16.9
     vcii_track 16.9 [list 13.43 {*}[vcii_pick M11 [list g {*}[vcii_stripes M11 1]] 16.9]]
@@ -1106,10 +1111,10 @@ proc vcii_body {} {
     lassign [vcii_rt R4_3] x y
     rect metal2 27.0 13.15 42.6 13.45
     vcii_via via2 42.45 13.3
-    vcii_track 13.3 {42.45 47.25}
-    rect metal3 47.1 13.3 47.4 $y
-    vcii_via via2 47.25 $y
-    rect metal2 47.1 [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+    vcii_track 13.3 {42.45 49.29}
+    rect metal3 49.14 13.3 49.44 $y
+    vcii_via via2 49.29 $y
+    rect metal2 49.14 [expr {$y - 0.15}] $x [expr {$y + 0.15}]
 
     # g
     lassign [vcii_rt R4_0] x y
@@ -1202,7 +1207,7 @@ proc vcii_draw {} {
     box 0 0 0 0
     select cell [getcell norvic_vcii_body child 0 0 parent 0 0]
     identify body
-    set body 49.3
+    set body 51.34
     set ceiling 42.8
     set width [expr {$body + 12.4}]
     vcii_rails $body $width $ceiling

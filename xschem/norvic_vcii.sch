@@ -24,7 +24,7 @@ C {lab_pin.sym} -180 -280 0 1 {name=l7 lab=y}
 C {lab_pin.sym} -220 -250 0 0 {name=l8 lab=y}
 C {lab_pin.sym} -180 -220 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} -180 -250 0 1 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=M3 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=M3 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -280 0 1 {name=l11 lab=z}
 C {lab_pin.sym} -20 -250 0 0 {name=l12 lab=y}
 C {lab_pin.sym} 20 -220 0 1 {name=l13 lab=zs}
@@ -36,6 +36,7 @@ C {lab_pin.sym} 220 -220 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 220 -250 0 1 {name=l19 lab=vss}
 T {minimum length, equal fingers:
 y1 must copy the C1 current exactly} -200 -190 0 0 0.2 0.2 {}
+T {z copy at twice M2 into half the R2} 40 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M6 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l16 lab=zs}
 C {lab_pin.sym} -20 -100 0 0 {name=l46 lab=cancel_en}
@@ -44,11 +45,12 @@ C {lab_pin.sym} 20 -100 0 1 {name=l48 lab=vss}
 T {cancellation off: the switch sits in the z copy's source,
 where its capacitance loads no signal node} 40 -90 0 0 0.2 0.2 {}
 T {z} 400 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 460 -500 0 0 {name=R2 w=1e-6 l=4.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 -500 0 0 {name=R2 w=1e-6 l=2.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 -530 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 460 -470 0 1 {name=l22 lab=z}
-T {R2, 1.2 kohm to vdd: low enough for a z pole
-above 2 GHz with the drawn wiring. It carries the z copy's dc,
+T {R2, 0.6 kohm to vdd against a z copy of twice M2:
+the transimpedance of the first 1.2 kohm with the z pole
+twice as high, because the drawn wiring on z set it. It carries the z copy's dc,
 so no pmos source loads z and the follower's ac
 coupling keeps the drop off the outputs} 480 -560 0 0 0.2 0.2 {}
 T {x follower} 400 -300 0 0 0.3 0.3 {}
@@ -59,14 +61,15 @@ C {lab_pin.sym} 480 -170 0 1 {name=l32 lab=x}
 C {lab_pin.sym} 480 -200 0 1 {name=l33 lab=vss}
 T {drain on its own output: the x current
 returns there. Ten fingers against the replica's eight, 480 uA} 500 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 660 -120 0 0 {name=R3 w=2e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 660 -120 0 0 {name=R3 w=2e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 -150 0 1 {name=l34 lab=x}
 C {lab_pin.sym} 660 -90 0 1 {name=l35 lab=vss}
-T {R3, 270 ohm} 680 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 860 -120 0 0 {name=C7 model=cap_cmim w=12.0e-6 l=12.0e-6 m=1 spiceprefix=X}
+T {R3, 200 ohm: lower than the first 270 ohm, so the
+follower gives more current per z volt at the same bias} 680 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 860 -120 0 0 {name=C7 model=cap_cmim w=16.0e-6 l=16.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 860 -150 0 1 {name=l36 lab=x}
 C {lab_pin.sym} 860 -90 0 1 {name=l37 lab=vss}
-T {216 fF across R3: its zero near 2.8 GHz
+T {380 fF across R3: its zero near 2.0 GHz
 offsets part of the y and z poles' lag} 880 -130 0 0 0.2 0.2 {}
 T {follower gate} 400 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 460 40 0 0 {name=C5 model=cap_cmim w=16.0e-6 l=16.0e-6 m=1 spiceprefix=X}
@@ -93,10 +96,10 @@ C {lab_pin.sym} -220 420 0 0 {name=l95 lab=gb}
 C {lab_pin.sym} -180 450 0 1 {name=l96 lab=xr}
 C {lab_pin.sym} -180 420 0 1 {name=l97 lab=vss}
 T {eight follower fingers at a quarter of their density} -150 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 540 0 0 {name=R5 w=2e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 540 0 0 {name=R5 w=2e-6 l=13.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 510 0 1 {name=l98 lab=xr}
 C {lab_pin.sym} 0 570 0 1 {name=l99 lab=vss}
-T {8.9 times R3: sets the follower near 480 uA} 20 530 0 0 0.2 0.2 {}
+T {8.8 times R3: sets the follower near 480 uA} 20 530 0 0 0.2 0.2 {}
 T {local pmos reference} -260 660 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 900 0 0 {name=M10 l=0.3u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 870 0 1 {name=l60 lab=pd}
@@ -119,7 +122,9 @@ C {lab_pin.sym} 200 810 0 1 {name=l69 lab=vdd}
 T {holds pd to vdd: without it y couples
 into pd through M1's gate-drain overlap} 220 790 0 0 0.2 0.2 {}
 T {z held with cancellation off} 400 660 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 780 0 0 {name=M13 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M13 only lifts zs and M18's gate, so 4 um is
+enough, and its zs junction and well load z less} 500 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 780 0 0 {name=M13 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 750 0 1 {name=l70 lab=z}
 C {lab_pin.sym} 440 780 0 0 {name=l71 lab=cancel_en}
 C {lab_pin.sym} 480 810 0 1 {name=l72 lab=zs}
@@ -146,12 +151,13 @@ C {lab_pin.sym} -180 1150 0 1 {name=l104 lab=vdd}
 C {lab_pin.sym} -220 1180 0 0 {name=l105 lab=pd}
 C {lab_pin.sym} -180 1210 0 1 {name=l106 lab=yr}
 C {lab_pin.sym} -180 1180 0 1 {name=l107 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 1300 0 0 {name=M17 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1300 0 0 {name=M17 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 1270 0 1 {name=l108 lab=yr}
 C {lab_pin.sym} -220 1300 0 0 {name=l109 lab=yr}
 C {lab_pin.sym} -180 1330 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} -180 1300 0 1 {name=l111 lab=vss}
-T {three fingers of M1 into one of M2, 75 uA} -150 1310 0 0 0.2 0.2 {}
+T {three fingers of M1 into half a finger of M2, 75 uA:
+M12 then matches the z copy at twice M2} -150 1310 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -570 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -540 0 0 {name=p3 lab=n}
