@@ -72,7 +72,7 @@ The project's own rows in the same run:
 | Supply to output common mode at 100 MHz (reported) | | -4.6 dB | slow_cold | |
 | Supply to differential output at 100 MHz, 20 samples (reported) | | -29.4 dB | typ | |
 
-signoff/norvic_core.toml judges the drawn core alone: the kit's DRC, LVS against spice/norvic_core.spice, the capacitance extraction, and one row, the core's gain into 150 fF with ideal bias currents (at least 11 dB at every corner). doc/norvic_core_layout.png shows the core (153.6 by 173.0 um).
+signoff/norvic_core.toml judges the drawn core alone: the kit's DRC, LVS against spice/norvic_core.spice, the capacitance extraction, and one row, the core's gain into 150 fF with ideal bias currents (at least 11 dB at every corner). doc/norvic_core_layout.png shows the core (157.7 by 173.0 um).
 
 Everything not met or not built yet is listed in signoff/pending, with its reason.
 

@@ -298,7 +298,7 @@ The redrawn gain stage lifted the bandwidth with cancellation off by 11 %, but t
 
 ## The drawn core
 
-layout/norvic_core.tcl draws the core in Magic from the kit's device generators and writes build/layout/norvic_core.gds (`make layout`). The gain stage sits on the core's vertical axis with its loads directly over the input pair, the CMFB is centred above it, and the two conveyor bodies sit left and right, the right one mirrored about the axis. Both C1 are drawn at the core level in the same orientation, just under their conveyors' pin ends. The core is 153.6 by 173.0 um.
+layout/norvic_core.tcl draws the core in Magic from the kit's device generators and writes build/layout/norvic_core.gds (`make layout`). The gain stage sits on the core's vertical axis with its loads directly over the input pair, the CMFB is centred above it, and the two conveyor bodies sit left and right, the right one mirrored about the axis. Both C1 are drawn at the core level in the same orientation, just under their conveyors' pin ends. The core is 157.7 by 173.0 um.
 
 | Block | Matching |
 |---|---|
@@ -306,13 +306,64 @@ layout/norvic_core.tcl draws the core in Magic from the kit's device generators 
 | Tail | one row under the pair with the reference M8 in its centre and the vcm replicas at its ends |
 | Loads | fixed and controlled parts each in two interdigitated rows of two-finger units with end dummies, all in one orientation |
 | Shunt | a serpentine of rsil segments at a 1 um pitch under the pair, with mid at its centre |
-| Conveyor mirror | M2, M3, M4 as M2 M3 M4 M4 M3 M2 with end dummies on one gate bar |
+| Conveyor mirror | M2, M3, M4 as M2 M3 M4 M4 M3 M2 with end dummies on one gate bar, each M3 unit with four fingers against two |
 | Conveyor PMOS | M1, M8, M11, M16 in one row and one orientation under the rail, with end dummies |
 | CMFB | inputs and mirror in ABBA with dummies, tail and its reference interleaved about the axis, sense resistors side by side |
 
-Every NMOS row has its own substrate-tie rail, every n-well its tie strip, and no metal other than the capacitor plates is wider than 2.5 um. The outputs cross inside the gain stage on its own output tracks, so the core adds only about 8 fF of wiring to each. In the extracted core (`signoff extract signoff/norvic.toml norvic_core`) outp carries 63.8 fF and outn 64.4 fF of wiring capacitance, of which 20 fF is to vdd and 12 fF to vss. Each conveyor's y carries 16.8 fF, z 18.4 fF and g 9.9 fF. Contacts cover half of each strip of the pair and load units, which saved about 13 fF a side against full coverage, at a few ohms of extra source and drain resistance that a capacitance-only extraction does not show.
+Every NMOS row has its own substrate-tie rail, every n-well its tie strip, and no metal other than the capacitor plates is wider than 2.5 um. The outputs cross inside the gain stage on its own output tracks, so the core adds only about 8 fF of wiring to each. In the extracted core (`signoff extract signoff/norvic.toml norvic_core`) outp carries 64.2 fF and outn 64.8 fF of wiring capacitance, of which 20 fF is to vdd and 12 fF to vss. Each conveyor's y carries 18.0 fF, z 18.7 fF and g 10.0 fF. Contacts cover half of each strip of the pair and load units, which saved about 13 fF a side against full coverage, at a few ohms of extra source and drain resistance that a capacitance-only extraction does not show.
 
-The drawn core as merged, with C1 at 10 um, R2 at 4.5 um and the 112 um series switches, gives 1.29 GHz at typ, 1.13 GHz at slow_hot, 1.19 GHz at slow_cold, 1.44 GHz at fast_cold and 1.35 GHz at fast_hot, with at most 0.33 dB of peaking (`signoff run signoff/norvic.toml`, extracted core with the bias and test blocks on the schematic). The bandwidth row therefore stays in signoff/pending. Two further attempts in scratch runs were not kept. A C1 of 11 or 12 um with R2 at 3.5 to 4.5 um gained at most 2 % at slow_hot for up to 1.6 dB of peaking at slow_cold. Controlled loads of 60 um instead of 92 um (the fixed part unchanged) gained 5 % at slow_hot with the gain stage and conveyors extracted, but on the schematic of the cmfb testbench they put the error amplifier's mirror out of balance, so the output common-mode error rose to 4 to 11 mV and the CMFB loop gain at fast_hot to 25 dB, and a mirror of 0.7 um brought the error back only to 4.2 mV. The remaining levers are a faster conveyor (more current in y and in the follower, within the 1.2 mW left under the power limit at typ) and less device capacitance on the outputs.
+The drawn core as merged, with C1 at 10 um, R2 at 4.5 um and the 112 um series switches, gives 1.29 GHz at typ, 1.13 GHz at slow_hot, 1.19 GHz at slow_cold, 1.44 GHz at fast_cold and 1.35 GHz at fast_hot, with at most 0.33 dB of peaking (`signoff run signoff/norvic.toml`, extracted core with the bias and test blocks on the schematic). The bandwidth row therefore stayed in signoff/pending until the conveyor was changed (next section). Two further attempts in scratch runs were not kept. A C1 of 11 or 12 um with R2 at 3.5 to 4.5 um gained at most 2 % at slow_hot for up to 1.6 dB of peaking at slow_cold. Controlled loads of 60 um instead of 92 um (the fixed part unchanged) gained 5 % at slow_hot with the gain stage and conveyors extracted, but on the schematic of the cmfb testbench they put the error amplifier's mirror out of balance, so the output common-mode error rose to 4 to 11 mV and the CMFB loop gain at fast_hot to 25 dB, and a mirror of 0.7 um brought the error back only to 4.2 mV. The remaining levers are a faster conveyor (more current in y and in the follower, within the 1.2 mW left under the power limit at typ) and less device capacitance on the outputs.
+
+## Bandwidth at the slow corners
+
+With the drawn core as merged, the bandwidth missed 1.2 GHz at slow_hot (1.13 GHz) and slow_cold (1.19 GHz). The model's sensitivities named the y pole as the bottleneck, but in the transistors a faster y branch gained little. Half as much again current in the y branch raised the bandwidth at slow_hot by only 2 % and cost 0.3 to 0.5 dB of gain, because the y1 copy then draws more DC from each output. Removing the drawn wiring of one conveyor node at a time in the extracted netlist showed where the delay sits: 4.5 % more bandwidth at slow_hot without the wiring on z, 2.8 % on y and 2.7 % on g. More cancellation through a larger C1 or R2 turned into peaking before it gave bandwidth. The z pole (R2 against about 75 fF on z) and the follower's transconductance were the levers that paid.
+
+The conveyor was changed as follows:
+
+- The z copy M3 is twice M2 (20 um, four fingers in each mirror unit) and R2 is halved to 2.1 um (about 0.6 kohm), so the y-to-z transimpedance is kept and the z pole doubles. In the model fit at slow_hot on the extracted core, F_Z rose from 2.25 to 3.95 GHz.
+- R3 is 1.3 um (about 200 ohm) instead of 1.8 um, and R5 13.5 um instead of 16 um, so the follower keeps its bias (466 uA against 458 uA at slow_hot) and gives 17 % more current per volt at z (AF over R3 from 1.58 to 1.85 mS in the fit).
+- C7 is 16 um square (380 fF) instead of 12 um, which puts the zero across R3 near 2.0 GHz and adds phase lead where the y pole lags.
+- M13 is 4 um instead of 12 um. It only has to lift zs and the gate of M18, and its smaller zs junction and well load z less.
+- M17 is half a finger of M2 (1.25 um), so M12 carries the doubled z copy's current with cancellation off and z keeps its level between the modes.
+
+The z copy's extra current costs 0.6 mW at typ (7.88 mW against 7.28 mW). The conveyor body is 2.04 um wider, to hold the longer mirror row, with the R4 segments and the top-plate contact of C5 moved by as much, and C9's top-plate via is raised by 0.7 um to keep its Metal6 strap clear of the larger C7.
+
+The attempts below are scratch runs of the ac testbench's own deck (from `signoff sim signoff/norvic.toml ac --corner CORNER --samples 0`) in plain ngspice, with device sizes edited in the extracted netlist of the merged core and its wiring unchanged, measured with `benches/measure.py ac`. A factor on a resistor or capacitor scales its width unless a length is given. The last two rows are `signoff sim signoff/norvic.toml ac cancel startup --corner typ,slow_hot,slow_cold,fast_cold,fast_hot -j 2 --samples 0` on the drawn core.
+
+| Attempt | slow_hot | slow_cold | Peaking, worse of the two | Gain at slow_hot |
+|---|---|---|---|---|
+| Drawn core as merged | 1.127 GHz | 1.194 GHz | 0.33 dB | 13.09 dB |
+| y branch at 1.5 times the current, M1 only | 1.149 GHz | 1.217 GHz | 0 dB | 12.78 dB |
+| The same with M2, M3 and M4 1.5 times as wide | 1.146 GHz | 1.206 GHz | 0 dB | 12.62 dB |
+| R2 1.25 times higher | 1.137 GHz | 1.202 GHz | 0.93 dB | 13.09 dB |
+| C1 0.9 times / 1.1 times the area | 1.107 / 1.142 GHz | 1.171 / 1.210 GHz | 0.04 / 0.67 dB | 13.09 dB |
+| Follower 0.67 times / 1.5 times as wide | 1.124 / 1.090 GHz | not run | 0.13 / 0.09 dB | 13.30 / 12.87 dB |
+| M13 at a third, alone | 1.140 GHz | not run | 0.17 dB | 13.09 dB |
+| z copy 1.5 times M2, R2 at two thirds | 1.179 GHz | 1.264 GHz | 0.30 dB | 13.09 dB |
+| z copy twice M2, R2 halved | 1.185 GHz | 1.280 GHz | 0.20 dB | 13.09 dB |
+| R3 at two thirds and C7 1.5 times, R5 holding the follower's bias | 1.182 GHz | 1.252 GHz | 1.12 dB | 12.99 dB |
+| z copy 1.5 times, M13 at a third, R3 at three quarters, C7 1.33 times, C1 0.9 times, follower at 543 / 468 / 421 uA | 1.259 / 1.223 / 1.199 GHz | 1.351 / 1.314 / 1.288 GHz | 0.54 / 0.41 / 0.33 dB | 12.88 / 13.01 / 13.09 dB |
+| z copy twice, R2 2.1 um, R3 1.3 um, R5 13.5 um, M13 4 um, M17 1.25 um, C7 12 um | 1.227 GHz | 1.321 GHz | 0.70 dB | 13.01 dB |
+| The same, C7 14 um / 15 um | 1.253 / 1.268 GHz | 1.358 / 1.379 GHz | 0.65 / 0.63 dB | 13.01 dB |
+| Drawn, C7 14 um | 1.220 GHz | 1.315 GHz | 0.38 dB | 13.01 dB |
+| Drawn, C7 16 um (kept) | 1.249 GHz | 1.355 GHz | 0.33 dB | 13.01 dB |
+
+The follower's current carries much of the gain, but it is drawn from the outputs, so its bias was held at the old value. Between the first drawn variant and the kept one, scratch edits of the drawn netlist gave 1.234 GHz with C7 at 15 um, 1.249 GHz at 16 um, 1.238 GHz and 0.77 dB of peaking with C1 at 10.5 um, and 1.232 GHz with R3 another 15 % lower, all at slow_hot. A larger C7 adds bandwidth and takes peaking away, so it was chosen.
+
+The kept variant on the extracted core, from the runs named below (`--samples 0` unless a count is given):
+
+| Figure | typ | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Gain | 14.15 dB | 13.01 dB | 14.67 dB | 14.77 dB | 11.52 dB |
+| Bandwidth, cancellation on | 1.457 GHz | 1.249 GHz | 1.355 GHz | 1.653 GHz | 1.463 GHz |
+| Peaking | 0.07 dB | 0.10 dB | 0.33 dB | 0 dB | 0 dB |
+| Bandwidth, cancellation off | 0.75 GHz | 0.68 GHz | 0.69 GHz | 0.84 GHz | 0.91 GHz |
+| Cancellation ratio, worst from 20 MHz to 5 GHz | 0.51 | 0.49 | 0.54 | 0.50 | 0.39 |
+| Settled 20 mV step, start-up | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| Common-mode move at a cancel_en edge | 121 mV | 101 mV | 109 mV | 139 mV | 96 mV |
+| Model bandwidth error | 7.1 % | 5.7 % | 8.0 % | 7.6 % | 2.5 % |
+
+The ac, cancel and startup figures come from the five-corner run above, the model's from `signoff sim signoff/norvic.toml model --corner CORNER`. The eye testbench (`signoff sim signoff/norvic.toml eye --corner typ,fast_hot -j 2 --samples 0`) gives 7.88 mW at typ and eye ratios of 0.982 at typ and 0.985 at fast_hot, with the gain stage's margins at fast_hot at -83, -64 and -57 mV for the pair, the fixed loads and the controlled loads (-84, -65 and -58 mV before). The offset sigma over 30 samples at typ is 2.99 mV (`signoff sim signoff/norvic.toml offset --corner typ -j 2`). The cmfb testbench (`signoff sim signoff/norvic.toml cmfb --corner typ,fast_cold,fast_hot --samples 0 -j 2`) gives at least 64.2 degrees of phase margin (fast_cold), 32.9 dB of loop gain (fast_hot) and at most 1.09 mV of common-mode error. The common-mode move at a cancel_en edge is 139 mV at fast_cold against 162 mV before, and its row stays pending. The model now reads 6 to 8 % low at four corners against 5.4 % at most before, because it has no phase lead from the follower and the larger C7 adds more of it.
 
 ## Common-mode kick at a cancel_en edge
 
