@@ -36,7 +36,7 @@ C {lab_pin.sym} 220 -220 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 220 -250 0 1 {name=l19 lab=vss}
 T {minimum length, equal fingers:
 y1 must copy the C1 current exactly} -200 -190 0 0 0.2 0.2 {}
-T {z copy at twice M2 into half the R2} 40 -320 0 0 0.2 0.2 {}
+T {z copy at twice M2, into half of R2} 40 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M6 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l16 lab=zs}
 C {lab_pin.sym} -20 -100 0 0 {name=l46 lab=cancel_en}
@@ -48,9 +48,9 @@ T {z} 400 -620 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 460 -500 0 0 {name=R2 w=1e-6 l=2.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 -530 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 460 -470 0 1 {name=l22 lab=z}
-T {R2, 0.6 kohm to vdd against a z copy of twice M2:
-the transimpedance of the first 1.2 kohm with the z pole
-twice as high, because the drawn wiring on z set it. It carries the z copy's dc,
+T {R2, 0.6 kohm to vdd. With the z copy at twice M2 it keeps
+the first 1.2 kohm's transimpedance and doubles the z pole,
+which the drawn wiring on z had set. It carries the z copy's dc,
 so no pmos source loads z and the follower's ac
 coupling keeps the drop off the outputs} 480 -560 0 0 0.2 0.2 {}
 T {x follower} 400 -300 0 0 0.3 0.3 {}
