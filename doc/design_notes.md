@@ -348,7 +348,7 @@ The attempts below are scratch runs of the ac testbench's own deck (from `signof
 | Drawn, C7 14 um | 1.220 GHz | 1.315 GHz | 0.38 dB | 13.01 dB |
 | Drawn, C7 16 um (kept) | 1.249 GHz | 1.355 GHz | 0.33 dB | 13.01 dB |
 
-The follower's current carries much of the gain, but it is drawn from the outputs, so its bias was held at the old value. Between the first drawn variant and the kept one, scratch edits of the drawn netlist gave 1.234 GHz with C7 at 15 um, 1.249 GHz at 16 um, 1.238 GHz and 0.77 dB of peaking with C1 at 10.5 um, and 1.232 GHz with R3 another 15 % lower, all at slow_hot. A larger C7 adds bandwidth and takes peaking away, so it was chosen.
+More follower current bought much of the bandwidth in the rows that change it, but that current is drawn from the outputs, so the follower's bias was held near its old value. Between the first drawn variant and the kept one, scratch edits of the drawn netlist gave 1.234 GHz with C7 at 15 um, 1.249 GHz at 16 um, 1.238 GHz and 0.77 dB of peaking with C1 at 10.5 um, and 1.232 GHz with R3 another 15 % lower, all at slow_hot. A larger C7 adds bandwidth and takes peaking away, so it was chosen.
 
 The kept variant on the extracted core, from the runs named below (`--samples 0` unless a count is given):
 
