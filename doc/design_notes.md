@@ -363,7 +363,7 @@ The kept variant on the extracted core, from the runs named below (`--samples 0`
 | Common-mode move at a cancel_en edge | 121 mV | 101 mV | 109 mV | 139 mV | 96 mV |
 | Model bandwidth error | 7.1 % | 5.7 % | 8.0 % | 7.6 % | 2.5 % |
 
-The ac, cancel and startup figures come from the five-corner run above, the model's from `signoff sim signoff/norvic.toml model --corner CORNER`. The eye testbench (`signoff sim signoff/norvic.toml eye --corner typ,fast_hot -j 2 --samples 0`) gives 7.88 mW at typ and eye ratios of 0.982 at typ and 0.985 at fast_hot, with the gain stage's margins at fast_hot at -83, -64 and -57 mV for the pair, the fixed loads and the controlled loads (-84, -65 and -58 mV before). The offset sigma over 30 samples at typ is 2.99 mV (`signoff sim signoff/norvic.toml offset --corner typ -j 2`). The cmfb testbench (`signoff sim signoff/norvic.toml cmfb --corner typ,fast_cold,fast_hot --samples 0 -j 2`) gives at least 64.2 degrees of phase margin (fast_cold), 32.9 dB of loop gain (fast_hot) and at most 1.09 mV of common-mode error. Over the 20 mismatch samples at typ the worst peaking is 0.32 dB and every step settles (`signoff sim signoff/norvic.toml ac --corner typ --samples 20 -j 2`). At slow_hot, slow_cold and fast_cold the eye ratio is 0.980 to 0.986, and the gain stage's margins at slow_hot are -60, -32 and -3 mV (`signoff sim signoff/norvic.toml eye --corner slow_hot,slow_cold,fast_cold -j 2 --samples 0`). The gain check makes no wrong decision at any of the five corners (`signoff sim signoff/norvic.toml gaincheck --corner typ,slow_hot,slow_cold,fast_cold,fast_hot -j 2 --samples 0`). The common-mode move at a cancel_en edge is 139 mV at fast_cold against 162 mV before, and its row stays pending. The model now reads 6 to 8 % low at four corners against 5.4 % at most before, because it has no phase lead from the follower and the larger C7 adds more of it. The planted fault that enters R2 at half its length in the schematic (now 1.05 um) still puts the model 14 to 21 % off at every corner, so it is still caught.
+The ac, cancel and startup figures come from the five-corner run above, the model's from `signoff sim signoff/norvic.toml model --corner CORNER`. The eye testbench (`signoff sim signoff/norvic.toml eye --corner typ,fast_hot -j 2 --samples 0`) gives 7.88 mW at typ and eye ratios of 0.982 at typ and 0.985 at fast_hot, with the gain stage's margins at fast_hot at -83, -64 and -57 mV for the pair, the fixed loads and the controlled loads (-84, -65 and -58 mV before). The offset sigma over 30 samples at typ is 2.99 mV (`signoff sim signoff/norvic.toml offset --corner typ -j 2`). The cmfb testbench (`signoff sim signoff/norvic.toml cmfb --corner typ,fast_cold,fast_hot --samples 0 -j 2`) gives at least 64.2 degrees of phase margin (fast_cold), 32.9 dB of loop gain (fast_hot) and at most 1.09 mV of common-mode error. Over 30 mismatch samples at typ and fast_cold the phase margin is at least 62.3 degrees and the common-mode error at most 16.3 mV (`signoff sim signoff/norvic.toml cmfb --corner typ,fast_cold --samples 30 -j 2`). Over the 20 mismatch samples at typ the worst peaking is 0.32 dB and every step settles (`signoff sim signoff/norvic.toml ac --corner typ --samples 20 -j 2`). At slow_hot, slow_cold and fast_cold the eye ratio is 0.980 to 0.986, and the gain stage's margins at slow_hot are -60, -32 and -3 mV (`signoff sim signoff/norvic.toml eye --corner slow_hot,slow_cold,fast_cold -j 2 --samples 0`). The gain check makes no wrong decision at any of the five corners (`signoff sim signoff/norvic.toml gaincheck --corner typ,slow_hot,slow_cold,fast_cold,fast_hot -j 2 --samples 0`). The common-mode move at a cancel_en edge is 139 mV at fast_cold against 162 mV before, and its row stays pending. The model now reads 6 to 8 % low at four corners against 5.4 % at most before, because it has no phase lead from the follower and the larger C7 adds more of it. The planted fault that enters R2 at half its length in the schematic (now 1.05 um) still puts the model 14 to 21 % off at every corner, so it is still caught.
 
 On the schematic, without the drawn wiring, the kept variant gives 1.64 GHz at slow_hot, 1.78 GHz at slow_cold and 1.94 GHz at typ, with 0.76, 1.26 and 0.84 dB of peaking (`signoff sim signoff/norvic.toml ac --corner slow_hot,slow_cold,typ --schematic --samples 0 -j 2`). The schematic peaks more than the extracted core because its z and y poles are faster, but the peaking rows are judged on the extracted core.
 
