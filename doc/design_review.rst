@@ -90,7 +90,7 @@ The first cut was simulated at the five corners, at crossings and over 60 mismat
    * - C2
      - serious
      - one VCII- cell alone at typ: y-to-z transimpedance 3 dB down near 0.7 GHz, follower gain 0.46, so cancellation moves the bandwidth only from 1.15 to 1.48 GHz.
-     - A low-resistance y input (335 ohm), z loaded only by R2, the mirror drain and a small coupling capacitor, and a follower with its own bias. The transimpedance corner is 2.55 GHz and the y input's 3.39 GHz at typ on the schematic. On the extracted core the bandwidth is 1.29 GHz at typ and 1.13 GHz at slow_hot, so the bandwidth row stands in signoff/pending and the stretch row of 1.8 GHz is missed (attempts in the design notes, Bandwidth lost to the drawn wiring).
+     - A low-resistance y input (335 ohm), z loaded only by R2, the mirror drain and a small coupling capacitor, and a follower with its own bias. The transimpedance corner is 2.55 GHz and the y input's 3.39 GHz at typ on the schematic. On the drawn core the z copy is now twice the diode into half of R2, and the follower gives more current per volt at z with a larger capacitor across R3, so the extracted bandwidth is 1.46 GHz at typ and 1.25 GHz at slow_hot (sign-off run). The stretch row of 1.8 GHz is missed (attempts in the design notes, Bandwidth at the slow corners).
      - ``vcii`` bench and its pole table in the design notes; bandwidth and peaking rows at every corner.
    * - C3
      - moderate
@@ -170,7 +170,7 @@ The new common-mode law and the new conveyor were reviewed separately, from the 
    * - D3
      - serious
      - switching cancel_en steps z from 0.669 to 1.2 V, and the output common mode moves -360 and +279 mV for about 25 ns.
-     - With cancel_en low a PMOS ties zs to z, which cuts the z copy off and lets a replica sink carry R2's current, so z keeps its level. On the schematic the largest move was 20 to 45 mV at four corners and 50.1 mV at fast_cold. On the extracted core it is 92 to 162 mV, a move that peaks about 0.5 ns after the edge, likely charge through the switches (its duration was not measured). A slowed cancel_en inside each conveyor is the likely fix and is not built.
+     - With cancel_en low a PMOS ties zs to z, which cuts the z copy off and lets a replica sink carry R2's current, so z keeps its level. On the schematic the largest move was 20 to 45 mV at four corners and 50.1 mV at fast_cold. On the extracted core it is 96 to 139 mV, a move that peaks about 0.5 ns after the edge. zs swings by 0.8 V at each edge and is charged from z, whose dip reaches the followers' gates through C5. Slower edges made it worse, and a fix is not built.
      - cancel_toggle_cm_step row, in signoff/pending.
    * - D4
      - moderate

@@ -1,6 +1,6 @@
 # Norvic post-amplifier
 
-Norvic is a fully differential post-amplifier for the receive path of an optical link, on IHP SG13G2. An NMOS pair with PMOS current-source loads and an rsil shunt gives 11.6 to 14.8 dB of gain into the next stage's 150 fF per side. Two VCII- cells, each connected as a negative impedance converter with Z1 = 1/sC1, Z2 = R2 and Z3 = R3, present about -Af Am C1 R2/R3 at each output and cancel about half of its capacitance. A common-mode feedback loop holds the output level, a bias block distributes one 50 uA bench current, and a test block with an rppd ladder, an analog mux and a StrongARM comparator lets a tester check the gain through the serial register of a SystemVerilog controller.
+Norvic is a fully differential post-amplifier for the receive path of an optical link, on IHP SG13G2. An NMOS pair with PMOS current-source loads and an rsil shunt gives 11.5 to 14.8 dB of gain into the next stage's 150 fF per side. Two VCII- cells, each connected as a negative impedance converter with Z1 = 1/sC1, Z2 = R2 and Z3 = R3, present about -Af Am C1 R2/R3 at each output and cancel about half of its capacitance. A common-mode feedback loop holds the output level, a bias block distributes one 50 uA bench current, and a test block with an rppd ladder, an analog mux and a StrongARM comparator lets a tester check the gain through the serial register of a SystemVerilog controller.
 
 Every device is the kit's sg13_lv MOS, rppd, rsil or cap_cmim. The core (gain stage, CMFB and both VCII- cells) is drawn in Magic and carried through DRC, LVS and a capacitance extraction. The bias block, the test block and the controller are delivered as schematics and RTL.
 
@@ -120,29 +120,29 @@ The table gives each row of the specification at the five corners, with the mism
 <!-- specification table: typed out by doc/tables.py, do not edit -->
 | Row | Limit | Model | Schematic | Extracted core |
 |---|---|---|---|---|
-| gain | at least 11 dB | 14.2, **11.6** (fast_hot), 11.6 to 14.8 | 14.0, **11.4** (fast_hot), 11.4 to 14.6 | 14.2, **11.6** (fast_hot), 11.6 to 14.8 |
-| bandwidth | at least 1.2 GHz | 1.23, **1.08** (slow_hot), 1.08 to 1.38 | 1.7, **1.47** (slow_hot), 1.47 to 1.92 | 1.29, **1.13** (slow_hot), 1.13 to 1.44 |
-| peaking | at most 1.5 dB | 0.532, **0.753** (slow_cold), 0.17 to 0.753 | 0.683, **1.04** (slow_cold), 0.119 to 1.04 | 0.0892, **0.331** (slow_cold), 0 to 0.331 |
+| gain | at least 11 dB | 14.1, **11.5** (fast_hot), 11.5 to 14.8 | 14.0, **11.4** (fast_hot), 11.4 to 14.5 | 14.1, **11.5** (fast_hot), 11.5 to 14.8 |
+| bandwidth | at least 1.2 GHz | 1.35, **1.18** (slow_hot), 1.18 to 1.53 | 1.94, **1.64** (slow_hot), 1.64 to 2.22 | 1.46, **1.25** (slow_hot), 1.25 to 1.65 |
+| peaking | at most 1.5 dB | 0.498, **0.728** (slow_cold), 0.0859 to 0.728 | 0.835, **1.26** (slow_cold), 0.0499 to 1.26 | 0.0663, **0.332** (slow_cold), 0 to 0.332 |
 | step_settled | at least 1 |  | **1** (every corner) | **1** (every corner) |
-| peaking_mismatch | at most 1.5 dB |  | **0.819** (typ sample 7), 0.517 to 0.819 | **0.17** (typ sample 6), 0.00203 to 0.17 |
+| peaking_mismatch | at most 1.5 dB |  | **1** (typ sample 7), 0.642 to 1 | **0.322** (typ sample 6), 0 to 0.322 |
 | step_settled_mismatch | at least 1 |  | **1** (every sample) | **1** (every sample) |
-| bandwidth_cancel_off (stretch) | reported, in GHz | 0.761, 0.691 to 0.925 | 0.886, 0.805 to 1.08 | 0.735, 0.672 to 0.899 |
-| cancel_ratio | at most 0.99 |  | 0.588, **0.629** (slow_cold), 0.461 to 0.629 | 0.484, **0.52** (slow_cold), 0.381 to 0.52 |
-| cmfb_phase_margin | at least 55 deg |  | 69.5, **63.5** (fast_cold), 63.5 to 77.5 | 69.5, **63.5** (fast_cold), 63.5 to 77.5 |
+| bandwidth_cancel_off (stretch) | reported, in GHz | 0.773, 0.703 to 0.935 | 0.905, 0.823 to 1.09 | 0.749, 0.685 to 0.913 |
+| cancel_ratio | at most 0.99 |  | 0.622, **0.659** (slow_cold), 0.47 to 0.659 | 0.513, **0.545** (slow_cold), 0.389 to 0.545 |
+| cmfb_phase_margin | at least 55 deg |  | 70.2, **64.2** (fast_cold), 64.2 to 77.8 | 70.2, **64.2** (fast_cold), 64.2 to 77.8 |
 | startup | at least 1 |  | **1** (every corner) | **1** (every corner) |
-| offset_sigma | at most 4 mV |  | **3.93** (typ, sigma of 30 samples) | **3.28** (typ, sigma of 30 samples) |
-| power | at most 8.5 mW |  | **7.28** (typ) | **7.28** (typ) |
-| eye_typical | at least 0.7 |  | **0.979** (typ) | **0.984** (typ) |
-| eye_open | at least 0.01 |  | 0.979, **0.979** (typ), 0.979 to 0.99 | 0.984, **0.982** (fast_cold), 0.982 to 0.987 |
+| offset_sigma | at most 4 mV |  | **4.04** (typ, sigma of 30 samples) | **2.99** (typ, sigma of 30 samples) |
+| power | at most 8.5 mW |  | **7.88** (typ) | **7.88** (typ) |
+| eye_typical | at least 0.7 |  | **0.988** (typ) | **0.982** (typ) |
+| eye_open | at least 0.01 |  | 0.988, **0.971** (slow_cold), 0.971 to 0.99 | 0.982, **0.98** (fast_cold), 0.98 to 0.986 |
 | gain_check | at most 0 |  | **0** (every corner) | **0** (every corner) |
-| model_bandwidth | at most 10 % | 4.41, **5.39** (slow_cold), 1.41 to 5.39 | 5.87, **7.12** (slow_cold), 1.86 to 7.12 | 4.41, **5.39** (slow_cold), 1.41 to 5.39 |
+| model_bandwidth | at most 10 % | 7.15, **8** (slow_cold), 2.54 to 8 | 10.5, **11.1** (slow_cold), 4.61 to 11.1 | 7.15, **8** (slow_cold), 2.54 to 8 |
 | logic_bench | at most 0 | **0** (Icarus) |  |  |
 | logic_reset | at most 0 | **0** (Icarus) |  |  |
 | flow_setup_slack | at least 0 ns |  |  | **1.79** (routed, slow and fast) |
 | flow_hold_slack | at least 0 ns |  |  | **0.11** (routed, slow and fast) |
 | flow_route_violations | at most 0 |  |  | **0** (routed, slow and fast) |
-| bandwidth_stretch (stretch) | at least 1.8 GHz | **1.23** (typ) | **1.7** (typ) | **1.29** (typ) |
-| eye_3g (stretch) | at least 0.01 |  | 0.982, **0.964** (slow_cold), 0.964 to 0.989 | 0.865, **0.735** (slow_hot), 0.735 to 0.979 |
+| bandwidth_stretch (stretch) | at least 1.8 GHz | **1.35** (typ) | **1.94** (typ) | **1.46** (typ) |
+| eye_3g (stretch) | at least 0.01 |  | 0.984, **0.981** (slow_hot), 0.981 to 0.987 | 0.983, **0.843** (slow_hot), 0.843 to 0.988 |
 <!-- end of specification table -->
 
 The project's own rows, from the same runs:
@@ -150,31 +150,31 @@ The project's own rows, from the same runs:
 <!-- own rows: typed out by doc/tables.py, do not edit -->
 | Row | Limit | Schematic | Extracted core |
 |---|---|---|---|
-| cancel_ratio_100mhz | at most 0.99 | 0.577, **0.624** (slow_cold), 0.448 to 0.624 | 0.478, **0.517** (slow_cold), 0.373 to 0.517 |
-| cmfb_loop_gain | at least 30 dB | 40.8, **33.0** (fast_hot), 33.0 to 43.6 | 40.8, **33.0** (fast_hot), 33.0 to 43.6 |
-| cmfb_cm_error | at most 2 mV | 0.277, **1.15** (fast_hot), 0.147 to 1.15 | 0.277, **1.15** (fast_hot), 0.147 to 1.15 |
-| cmfb_phase_margin_mismatch | at least 55 deg | **61.5** (fast_cold sample 9), 61.5 to 71.4 | **61.5** (fast_cold sample 9), 61.5 to 71.4 |
-| cmfb_cm_error_mismatch | at most 20 mV | **16.2** (typ sample 25), 0.0973 to 16.2 | **16.2** (typ sample 25), 0.0973 to 16.2 |
-| supply_to_cm_100mhz (stretch) | reported, in dB | -5.74, -9.85 to -4.08 | -6.57, -9.62 to -4.58 |
-| supply_to_dm_100mhz_mismatch (stretch) | reported, in dB | -58.3 to -27.6 | -54.0 to -29.4 |
-| cancel_toggle_cm_step | at most 50 mV | 49.1, **75.1** (fast_cold), 30.5 to 75.1 | 125, **162** (fast_cold), 91.7 to 162 |
-| pair_saturation | at least 50 mV | -14.9, **-87.2** (fast_hot), -87.2 to 52.9 | -2.45, **-83.6** (fast_hot), -83.6 to 61.5 |
-| load_saturation | at least 50 mV | 26.1, **-67.2** (fast_hot), -67.2 to 102 | 33.8, **-65.3** (fast_hot), -65.3 to 108 |
-| cmfb_load_saturation | at least 50 mV | 34.4, **-60.6** (fast_hot), -60.6 to 97.5 | 42.8, **-58.2** (fast_hot), -58.2 to 104 |
-| loadsweep_bw_50ff (stretch) | reported, in GHz | 2.17, 1.87 to 2.17 | 1.61, 1.4 to 1.61 |
-| loadsweep_bw_100ff (stretch) | reported, in GHz | 1.92, 1.66 to 1.92 | 1.44, 1.25 to 1.44 |
-| loadsweep_bw_150ff (stretch) | reported, in GHz | 1.7, 1.47 to 1.7 | 1.29, 1.13 to 1.29 |
-| loadsweep_bw_200ff (stretch) | reported, in GHz | 1.5, 1.31 to 1.5 | 1.15, 1.02 to 1.15 |
-| loadsweep_bw_250ff (stretch) | reported, in GHz | 1.33, 1.17 to 1.33 | 1.03, 0.918 to 1.03 |
-| loadsweep_bw_300ff (stretch) | reported, in GHz | 1.18, 1.04 to 1.18 | 0.928, 0.83 to 0.928 |
-| loadsweep_peaking_50ff (stretch) | reported, in dB | 2.4, 2.31 to 2.4 | 0.988, 0.988 to 1.03 |
-| loadsweep_peaking_100ff (stretch) | reported, in dB | 1.4, 1.4 to 1.42 | 0.468, 0.468 to 0.545 |
-| loadsweep_peaking_150ff (stretch) | reported, in dB | 0.683, 0.683 to 0.756 | 0.0892, 0.0892 to 0.183 |
-| loadsweep_peaking_200ff (stretch) | reported, in dB | 0.186, 0.186 to 0.283 | 0 (every corner) |
+| cancel_ratio_100mhz | at most 0.99 | 0.605, **0.649** (slow_cold), 0.452 to 0.649 | 0.501, **0.538** (slow_cold), 0.376 to 0.538 |
+| cmfb_loop_gain | at least 30 dB | 40.7, **32.9** (fast_hot), 32.9 to 43.5 | 40.7, **32.9** (fast_hot), 32.9 to 43.5 |
+| cmfb_cm_error | at most 2 mV | 0.342, **1.09** (fast_hot), 0.0842 to 1.09 | 0.342, **1.09** (fast_hot), 0.0842 to 1.09 |
+| cmfb_phase_margin_mismatch | at least 55 deg | **62.3** (fast_cold sample 9), 62.3 to 72.0 | **62.3** (fast_cold sample 9), 62.3 to 72.0 |
+| cmfb_cm_error_mismatch | at most 20 mV | **16.3** (typ sample 25), 0.151 to 16.3 | **16.3** (typ sample 25), 0.151 to 16.3 |
+| supply_to_cm_100mhz (stretch) | reported, in dB | -3.28, -7.43 to -2.12 | -4.57, -8.41 to -3.12 |
+| supply_to_dm_100mhz_mismatch (stretch) | reported, in dB | -76.7 to -26.2 | -49.4 to -30.7 |
+| cancel_toggle_cm_step | at most 50 mV | 60.7, **75.9** (slow_cold), 39.1 to 75.9 | 121, **139** (fast_cold), 95.5 to 139 |
+| pair_saturation | at least 50 mV | -20.3, **-86.6** (fast_hot), -86.6 to 48.0 | -4.82, **-82.7** (fast_hot), -82.7 to 59.6 |
+| load_saturation | at least 50 mV | 25.3, **-65.8** (fast_hot), -65.8 to 101 | 34.3, **-63.9** (fast_hot), -63.9 to 108 |
+| cmfb_load_saturation | at least 50 mV | 32.8, **-59.5** (fast_hot), -59.5 to 95.6 | 42.3, **-57.1** (fast_hot), -57.1 to 103 |
+| loadsweep_bw_50ff (stretch) | reported, in GHz | 2.47, 2.1 to 2.47 | 1.85, 1.57 to 1.85 |
+| loadsweep_bw_100ff (stretch) | reported, in GHz | 2.19, 1.86 to 2.19 | 1.64, 1.4 to 1.64 |
+| loadsweep_bw_150ff (stretch) | reported, in GHz | 1.94, 1.64 to 1.94 | 1.46, 1.25 to 1.46 |
+| loadsweep_bw_200ff (stretch) | reported, in GHz | 1.7, 1.45 to 1.7 | 1.29, 1.11 to 1.29 |
+| loadsweep_bw_250ff (stretch) | reported, in GHz | 1.49, 1.27 to 1.49 | 1.14, 0.993 to 1.14 |
+| loadsweep_bw_300ff (stretch) | reported, in GHz | 1.3, 1.12 to 1.3 | 1.01, 0.887 to 1.01 |
+| loadsweep_peaking_50ff (stretch) | reported, in dB | 3.29, 2.75 to 3.29 | 1.27, 1.14 to 1.27 |
+| loadsweep_peaking_100ff (stretch) | reported, in dB | 1.83, 1.58 to 1.83 | 0.558, 0.532 to 0.558 |
+| loadsweep_peaking_150ff (stretch) | reported, in dB | 0.835, 0.762 to 0.835 | 0.0663, 0.0663 to 0.105 |
+| loadsweep_peaking_200ff (stretch) | reported, in dB | 0.184, 0.184 to 0.209 | 0 (every corner) |
 | loadsweep_peaking_250ff (stretch) | reported, in dB | 0 (every corner) | 0 (every corner) |
 | loadsweep_peaking_300ff (stretch) | reported, in dB | 0 (every corner) | 0 (every corner) |
-| noise_input_100mhz (stretch) | reported, in nV/sqrt(Hz) | 6.94, 5.77 to 7.88 | 6.89, 5.73 to 7.82 |
-| noise_output_rms (stretch) | reported, in uV | 1093, 880 to 1093 | 1011, 835 to 1011 |
+| noise_input_100mhz (stretch) | reported, in nV/sqrt(Hz) | 7, 5.78 to 7.83 | 6.95, 5.74 to 7.78 |
+| noise_output_rms (stretch) | reported, in uV | 1112, 872 to 1112 | 1038, 834 to 1038 |
 | noise_rsil_ratio (stretch) | reported | 1, 1 to 1 | 1, 1 to 1 |
 | noise_rppd_ratio (stretch) | reported | 1, 1 to 1 | 1, 1 to 1 |
 <!-- end of own rows -->
@@ -213,7 +213,7 @@ Differential output noise density with 50 ohm at each input, 150 fF per side, ca
 
 ![Layout of the core](norvic_core_layout.png)
 
-The drawn core, 153.6 by 173.0 um: gain stage on the vertical axis with the CMFB above it and the two conveyors left and right.
+The drawn core, 157.7 by 173.0 um: gain stage on the vertical axis with the CMFB above it and the two conveyors left and right.
 
 ### Noise
 
@@ -245,17 +245,17 @@ The conveyor cell is the schematic with the drawn wiring of the extracted core's
 <!-- model parameters: typed out by doc/tables.py, do not edit -->
 | Parameter | Unit | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| GM | mS | 11.5 | 9.24 | 11.4 | 13.9 | 10.2 |
-| ROUT | ohm | 446 | 488 | 476 | 397 | 371 |
-| CNODE | fF | 460 | 465 | 470 | 459 | 453 |
-| F_IN | GHz | 5.86 | 5.78 | 5.6 | 5.95 | 6.25 |
+| GM | mS | 11.5 | 9.25 | 11.5 | 13.9 | 10.2 |
+| ROUT | ohm | 442 | 483 | 472 | 393 | 368 |
+| CNODE | fF | 458 | 462 | 467 | 457 | 452 |
+| F_IN | GHz | 5.87 | 5.79 | 5.62 | 5.97 | 6.26 |
 | C1 | fF | 152 | 167 | 167 | 137 | 137 |
-| R2 | ohm | 891 | 965 | 1004 | 816 | 775 |
-| R3 | ohm | 267 | 291 | 290 | 244 | 244 |
-| AF |  | 0.485 | 0.459 | 0.485 | 0.503 | 0.437 |
-| AM |  | 0.942 | 0.913 | 0.904 | 0.964 | 0.952 |
-| F_Y | GHz | 1.68 | 1.43 | 1.49 | 3.45 | 1.72 |
-| F_Z | GHz | 2.77 | 2.25 | 2.33 | 1.89 | 2.95 |
+| R2 | ohm | 779 | 824 | 872 | 722 | 663 |
+| R3 | ohm | 202 | 218 | 219 | 186 | 185 |
+| AF |  | 0.433 | 0.404 | 0.431 | 0.454 | 0.385 |
+| AM |  | 0.943 | 0.914 | 0.905 | 0.966 | 0.953 |
+| F_Y | GHz | 1.84 | 1.48 | 1.59 | 2.23 | 1.85 |
+| F_Z | GHz | 4.51 | 3.95 | 3.91 | 5.15 | 4.95 |
 <!-- end of model parameters -->
 
 ## Controller implementation
@@ -274,8 +274,8 @@ A tester on the 100 MHz clock must change sdi and sen within 2 ns after the fall
 
 ## Known limits
 
-- Bandwidth at slow_hot and slow_cold is below 1.2 GHz on the extracted core (see the table). The drawn wiring on the outputs and in the conveyors cuts the negative capacitance above 1 GHz.
-- At 1.08 V with the 0.9 V input common mode, the input pair and its loads cannot both keep 50 mV of saturation margin over the eye pattern at fast_hot. The eye, gain and bandwidth rows still hold there.
-- The output common mode moves by up to about 160 mV for less than 1 us after a cancel_en edge. cancel_en is a static setting, so data should not be received across its edge.
+- At 1.08 V with the 0.9 V input common mode, the input pair and its loads cannot both keep 50 mV of saturation margin over the eye pattern at fast_hot. The eye, gain and bandwidth rows still hold there. The margins are estimates from node voltages (see the project's rows).
+- The output common mode moves by up to about 140 mV within a few nanoseconds of a cancel_en edge and has settled within 1 us (start-up row). cancel_en is a static setting, so data should not be received across its edge.
+- The input offset sigma is 2.99 mV on the extracted core but 4.04 mV on the schematic, against 4 mV. The kit's mismatch model draws one length deviation for a schematic device of many fingers, where the drawn fingers each draw their own, so the schematic figure is pessimistic. The schematic figure is listed as not met.
 - The comparator's offset is not cancelled, so parts within about 1 dB of the 9 dB threshold can be decided either way.
 - Noise figures come from .noise, since ngspice has no periodic noise analysis. The noise of the clocked comparator is not given.
