@@ -281,6 +281,24 @@ Each block's shortest testbench was run once, outside CI, at four crossings that
 
 Every locked row holds at the crossings. The bandwidth is lowest at ss_bcs, where the fast passives lower the conveyor's R2 and with it the negative capacitance. The common-mode step after a cancel_en edge misses the project's own 50 mV row at ss_high_cold as it does at fast_cold, and the row stays in signoff/pending. The eye at fast and hot at 1.08 V (review finding R11) is now run at fast_hot, one of the locked corners.
 
+The crossings were run again on the drawn core after the conveyor change for the slow corners (`make crossings`, extracted core with the bias and test blocks on the schematic):
+
+| Figure | ss_bcs | ff_wcs | tt_low_hot | ss_high_cold | Limit |
+|---|---|---|---|---|---|
+| Gain | 12.56 dB | 15.38 dB | 12.23 dB | 15.69 dB | at least 11 dB |
+| Bandwidth, cancellation on | 1.16 GHz | 1.80 GHz | 1.35 GHz | 1.59 GHz | at least 1.2 GHz |
+| Peaking | 0 dB | 1.27 dB | 0 dB | 1.09 dB | at most 1.5 dB |
+| Settled 20 mV step | 1 | 1 | 1 | 1 | 1 |
+| Cancellation ratio, worst in band | 0.36 | 0.66 | 0.44 | 0.66 | at most 0.99 |
+| CMFB phase margin | 75.6 deg | 64.3 deg | 77.2 deg | 65.4 deg | at least 55 deg |
+| CMFB loop gain | 36.7 dB | 43.6 dB | 34.8 dB | 44.5 dB | at least 30 dB |
+| Output common-mode error | 0.43 mV | 0.49 mV | 0.65 mV | 1.32 mV | at most 2 mV |
+| Start-up settled | 1 | 1 | 1 | 1 | 1 |
+| Common-mode step at a cancel_en edge | 101 mV | 144 mV | 98 mV | 145 mV | at most 50 mV |
+| Gain check errors | 0 | 0 | 0 | 0 | 0 |
+
+The bandwidth misses 1.2 GHz at ss_bcs, slow devices at 1.08 V and 95 C with the fast passives. There the cancellation ratio falls to 0.36, because the fast rppd lowers R2 and the lower MIM capacitance lowers C1, while the slow devices leave the follower's gain low. At ff_wcs and ss_high_cold the same spread gives a ratio of 0.66 and up to 1.27 dB of peaking, so more cancellation for ss_bcs alone would run the other crossings towards the peaking limit. A ratio that tracks the passives (for example R3 and C1 of kinds that move with R2) would be the fix, and it is not built. The case stands in signoff/pending under the project's own key bandwidth_ss_bcs. The cancel_en step misses its own row at every crossing, as at the locked corners.
+
 ## Bandwidth lost to the drawn wiring
 
 The schematic carried 8 fF of wire load per output and 2 fF on each conveyor node. The first drawn gain stage put 104 fF on each output (35.5 fF to vdd, 29.3 fF to the tail, 13.4 fF to the other output), and with it alone extracted the bandwidth at slow_hot fell from 1.32 to 0.97 GHz. The first drawn conveyor put 19.4 fF on y, 22.2 fF on z and 14.6 fF on g, where the schematic had 2 fF each. The attempts so far, each at slow_hot from `signoff sim` of the ac bench with the named cells extracted (scratch configurations that list the drawn leaf cells with their layouts):
