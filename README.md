@@ -29,7 +29,7 @@ The output common mode is held at vcm = vsrc + 0.46 (vdd - vsrc), where vsrc is 
 
 ## Results
 
-Sign-off run of `signoff run signoff/norvic.toml` at the corners typ (tt, 1.2 V, 25 C), slow_hot (ss, 1.08 V, 95 C), slow_cold (ss, 1.08 V, -40 C), fast_cold (ff, 1.32 V, -40 C) and fast_hot (ff, 1.08 V, 95 C), with the mismatch samples the rows name, made on the design as landed and repeated by .ci/run on a clean clone. Every bench that instantiates the whole stage simulates the extracted core (capacitance only) with the bias and test blocks on the schematic. The cmfb bench, whose rows the specification judges on the schematic, opens the loop between the leaf cells and so simulates their schematics. The verdict of that run is SIGNOFF OPEN, with only the project's own rows in signoff/pending open. The datasheet (doc/datasheet.md) gives every row with the model's, the schematic's and the extracted core's figures side by side.
+Sign-off run of `signoff run signoff/norvic.toml` at the corners typ (tt, 1.2 V, 25 C), slow_hot (ss, 1.08 V, 95 C), slow_cold (ss, 1.08 V, -40 C), fast_cold (ff, 1.32 V, -40 C) and fast_hot (ff, 1.08 V, 95 C), with the mismatch samples the rows name, made on the design as landed and repeated by .ci/run on a clean clone. Every bench that instantiates the whole stage simulates the extracted core (capacitance only) with the bias and test blocks on the schematic. The cmfb bench, whose rows the specification judges on the schematic, opens the loop between the leaf cells and so simulates their schematics. The verdict of that run is SIGNOFF OPEN, with only the project's own rows in signoff/pending open. signoff/pending also lists two figures outside the sign-off run: the offset on the schematic (4.04 mV) and the bandwidth at the crossing ss_bcs (1.16 GHz, from `make crossings`). The datasheet (doc/datasheet.md) gives every row with the model's, the schematic's and the extracted core's figures side by side.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|

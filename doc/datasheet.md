@@ -274,6 +274,7 @@ A tester on the 100 MHz clock must change sdi and sen within 2 ns after the fall
 
 ## Known limits
 
+- At the crossing of slow devices with fast passives at 1.08 V and 95 C (outside the five corners), the bandwidth is 1.16 GHz, because the cancellation ratio falls to 0.36 there.
 - At 1.08 V with the 0.9 V input common mode, the input pair and its loads cannot both keep 50 mV of saturation margin over the eye pattern at fast_hot. The eye, gain and bandwidth rows still hold there. The margins are estimates from node voltages (see the project's rows).
 - The output common mode moves by up to about 140 mV within a few nanoseconds of a cancel_en edge and has settled within 1 us (start-up row). cancel_en is a static setting, so data should not be received across its edge.
 - The input offset sigma is 2.99 mV on the extracted core but 4.04 mV on the schematic, against 4 mV. The kit's mismatch model draws one length deviation for a schematic device of many fingers, where the drawn fingers each draw their own, so the schematic figure is pessimistic. The schematic figure is listed as not met.
