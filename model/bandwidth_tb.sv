@@ -51,6 +51,7 @@ module bandwidth_tb #(
     inn = 0.9 - AMPLITUDE / 2.0;
     #(20.0);
     $display("model.dc_gain = %.9g", (outp - outn) / AMPLITUDE);
+    $display("model.ratio = %.9g", CANCEL ? dut.RATIO : 0.0);
 
     // settle for 3 ns or two periods, whichever is longer, then measure four
     points = 0;

@@ -228,23 +228,27 @@ MODEL_PARAMETERS = ["GM", "ROUT", "CNODE", "F_IN", "C1", "R2", "R3", "AF", "AM",
 
 
 def read_points(text):
+    """The model's response, with its held-input gain at 1 MHz, and its own cancellation ratio."""
     dc_gain = None
+    ratio = None
     points = []
     for line in text.splitlines():
         if line.startswith("model.dc_gain"):
             dc_gain = float(line.split("=")[1])
+        elif line.startswith("model.ratio"):
+            ratio = float(line.split("=")[1])
         elif line.startswith("model.point"):
             fields = line.split()
             if len(fields) != 4:
                 raise MeasureError(f"model output not read: {line}")
             points.append((float(fields[1]), complex(float(fields[2]), float(fields[3]))))
-    if dc_gain is None or len(points) < 10:
-        raise MeasureError("the model printed no gain or too few points")
+    if dc_gain is None or ratio is None or len(points) < 10:
+        raise MeasureError("the model printed no gain, no ratio or too few points")
     frequency = np.array([1e6] + [p[0] for p in points])
     gain = np.array([dc_gain] + [p[1] for p in points])
-    if not np.all(np.isfinite(gain)):
+    if not np.all(np.isfinite(gain)) or not math.isfinite(ratio):
         raise MeasureError("the model's response is not finite")
-    return frequency, gain
+    return frequency, gain, ratio
 
 
 def run_model(parameters, cancel, work):
@@ -308,9 +312,9 @@ def main(argv=None):
         with open("parameters.txt", "w") as handle:
             for name in MODEL_PARAMETERS:
                 handle.write(f"{name} {parameters[name]:.6g}\n")
-        model_on = measure_ac(*run_model(parameters, True, work))
-        model_off = measure_ac(*run_model(parameters, False, work))
-        cneg = parameters["AF"] * parameters["AM"] * parameters["C1"] * parameters["R2"] / parameters["R3"]
+        frequency, gain, model_ratio = run_model(parameters, True, work)
+        model_on = measure_ac(frequency, gain)
+        model_off = measure_ac(*run_model(parameters, False, work)[:2])
 
         lines = [
             figure("bw_error_pct", 100 * abs(model_on["bw_ghz"] / transistor_on["bw_ghz"] - 1)),
@@ -322,7 +326,7 @@ def main(argv=None):
             figure("transistor_gain_db", transistor_on["gain_db"]),
             figure("peaking_db", model_on["peaking_db"]),
             figure("transistor_peaking_db", transistor_on["peaking_db"]),
-            figure("ratio", cneg / parameters["CNODE"]),
+            figure("ratio", model_ratio),
             figure("transistor_ratio", cancel["ratio_at_mhz"]),
         ]
     except (MeasureError, OSError, KeyError, ValueError) as error:

@@ -169,6 +169,14 @@ def test_model_output_garbled_fails():
         fit.read_points("model.dc_gain = 5\nmodel.point 1e8 5\n")
     with pytest.raises(MeasureError):
         fit.read_points("".join(f"model.point {1e8 * k} 5 0\n" for k in range(1, 20)))
+    with pytest.raises(MeasureError):
+        fit.read_points("model.dc_gain = 5\n" + "".join(f"model.point {1e8 * k} 5 0\n" for k in range(1, 20)))
+
+
+def test_model_ratio_known_answer(tmp_path):
+    # cdm = 0.5 * 0.8 * 150 fF * 1000 / 300 = 200 fF over 400 fF
+    assert fit.run_model(BASE, True, str(tmp_path))[2] == pytest.approx(0.5, rel=1e-9)
+    assert fit.run_model(BASE, False, str(tmp_path))[2] == 0.0
 
 
 def test_command_without_netlists_fails(tmp_path, monkeypatch):
@@ -184,7 +192,7 @@ BASE = {"GM": 0.01, "ROUT": 500.0, "CNODE": 400e-15, "F_IN": 1e12, "C1": 150e-15
 
 
 def model_bandwidth(tmp_path, parameters, cancel):
-    frequency, gain = fit.run_model(parameters, cancel, str(tmp_path))
+    frequency, gain, _ = fit.run_model(parameters, cancel, str(tmp_path))
     return measure_ac(frequency, gain)
 
 
