@@ -21,7 +21,7 @@ The plan was reviewed once before any circuit existed, by reviewers who worked c
      - serious
      - typical: C1 and the mirror gates on the y input put the conveyor's y pole near 2 GHz, and the delayed cancellation gives about 1.8 dB of peaking.
      - Conveyor poles above 5 GHz at typical and 4 GHz at slow_hot, output Q below 0.9, ratio at most 0.6. A common-gate y input is allowed.
-     - ``ac`` bench peaking and settled step at every corner and in mismatch. The conveyor poles of the first cut are below the target (see the design notes), and the model that carries them is not built yet.
+     - ``ac`` bench peaking and settled step at every corner and in mismatch. The conveyor poles are below the target (see the design notes). The real-number model carries the y and z poles, and its bandwidth is held within 10 % of the extracted core's at every corner (model_bandwidth row).
    * - R3
      - serious
      - typical eye: a full data edge needs more current in C1 than the y bias and more follower swing than its bias, so the conveyor slews on every edge.
