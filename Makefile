@@ -40,7 +40,7 @@ schematics:
 CROSSINGS := ss_bcs,ff_wcs,tt_low_hot,ss_high_cold
 CROSSINGS_JOBS ?= 8
 crossings: all
-	signoff sim benches/crossings.toml ac cmfb cancel vcii startup gaincheck --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_JOBS) --out build/crossings
+	signoff sim benches/crossings.toml ac cmfb cancel vcii startup gaincheck loadsweep --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_JOBS) --out build/crossings
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

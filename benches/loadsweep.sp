@@ -32,7 +32,7 @@ option numdgt=8
 
 * each load's gain stays in its own plot, so the file names them by plot (ac3.gain_150ff)
 set curves = ( )
-foreach load 50 100 150 200 250 300
+foreach load 50 75 100 125 150 200 250 300
   alterparam cload = {$load}f
   reset
   ac dec 50 1meg 20g

@@ -219,7 +219,22 @@ def measure_loadsweep(frequency, gains, loads):
             raise MeasureError(f"{load} fF: {error}") from None
         result[f"bw_ghz_{load}ff"] = figures["bw_ghz"]
         result[f"peaking_db_{load}ff"] = figures["peaking_db"]
+    result["least_load_ff"] = least_load(loads, [result[f"peaking_db_{load}ff"] for load in loads])
     return result
+
+
+def least_load(loads, peaking, limit=1.5):
+    """Lightest load from which every heavier load peaks at most limit, linear between swept loads."""
+    points = sorted(zip(loads, peaking))
+    if points[-1][1] > limit:
+        raise MeasureError(f"peaking above {limit} dB at the heaviest load, {points[-1][0]} fF")
+    k = len(points) - 1
+    while k > 0 and points[k - 1][1] <= limit:
+        k -= 1
+    if k == 0:
+        return float(points[0][0])
+    (light, high), (heavy, low) = points[k - 1], points[k]
+    return light + (high - limit) / (high - low) * (heavy - light)
 
 
 def parse_loads(text):
@@ -417,7 +432,11 @@ FILE holds frequency and one complex differential gain per load, named
 gain_<load>ff in the order of --loads, each perhaps after its plot's name:
   wrdata loadsweep.txt ac1.gain_50ff ac2.gain_100ff
 Each curve is judged as by the ac command, and gives bw_ghz_<load>ff and
-peaking_db_<load>ff. The runs must share their frequencies.
+peaking_db_<load>ff. The runs must share their frequencies. least_load_ff is
+the lightest load from which every heavier load peaks by at most 1.5 dB,
+interpolated linearly in peaking between the two loads around the crossing,
+or the lightest load swept when none peaks more. A sweep whose heaviest load
+peaks more than 1.5 dB fails.
 """
 
 STEP_HELP = """Settling of a differential step.

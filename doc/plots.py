@@ -22,6 +22,7 @@ from measure import MeasureError, db, read_wrdata  # noqa: E402
 from prbs7 import prbs7_bits  # noqa: E402
 
 CORNERS = ("typ", "slow_hot")
+LOAD_CORNERS = ("typ", "slow_hot", "slow_cold")
 MAX_BYTES = 80_000
 
 
@@ -231,7 +232,7 @@ def plot_supply(run, out):
 def plot_loadsweep(run, out, config):
     args = post_arguments(config, "loadsweep")
     figure, (bandwidth, peaking) = new_figure(rows=2, height=5.0)
-    for corner in CORNERS:
+    for corner in LOAD_CORNERS:
         frequency, gains = read_wrdata(data(run, "loadsweep", corner, args.file), measure.load_curve_names(args.loads),
                                        complex_values=True, check_names=True)
         figures = measure.measure_loadsweep(frequency, gains, args.loads)
@@ -241,7 +242,7 @@ def plot_loadsweep(run, out, config):
     peaking.set_ylabel("Peaking (dB)")
     peaking.set_xlabel("Load per side (fF)")
     bandwidth.set_title("Bandwidth and peaking against the load, cancellation on\n"
-                        + source(run, "loadsweep", CORNERS), fontsize=9)
+                        + source(run, "loadsweep", LOAD_CORNERS), fontsize=9)
     for axis in (bandwidth, peaking):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)

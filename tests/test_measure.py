@@ -277,6 +277,48 @@ def test_loadsweep_curve_short_of_3db_fails(tmp_path):
     assert "100 fF" in error
 
 
+def peak_db(quality):
+    return 20 * math.log10(quality / math.sqrt(1 - 1 / (4 * quality**2)))
+
+
+@pytest.mark.parametrize("order", [[50, 100, 300], [300, 100, 50]])
+def test_loadsweep_least_load_between_loads(tmp_path, order):
+    # 4.03 dB at 50 fF and 1.25 dB at 100 fF put 1.5 dB at 95.5 fF
+    shapes = {50: two_pole(3.0, 1e9, 1.5), 100: two_pole(3.0, 1e9, 1.0), 300: one_pole(3.0, 0.5e9)}
+    path = write_wrdata(tmp_path / "sweep.txt", "frequency", FREQUENCY, {f"gain_{load}ff": shapes[load] for load in order})
+    code, figures, _ = run("loadsweep", path, "--loads", ",".join(map(str, order)))
+    assert code == 0
+    high, low = peak_db(1.5), peak_db(1.0)
+    assert figures["least_load_ff"] == pytest.approx(50 + (high - 1.5) / (high - low) * 50, abs=0.5)
+    assert 94 < figures["least_load_ff"] < 97
+
+
+def test_loadsweep_least_load_after_a_peaking_middle_load(tmp_path):
+    shapes = {"gain_50ff": two_pole(3.0, 1e9, 0.7), "gain_100ff": two_pole(3.0, 1e9, 1.5),
+              "gain_300ff": one_pole(3.0, 0.5e9)}
+    path = write_wrdata(tmp_path / "sweep.txt", "frequency", FREQUENCY, shapes)
+    code, figures, _ = run("loadsweep", path, "--loads", "50,100,300")
+    assert code == 0
+    high = peak_db(1.5)
+    assert figures["least_load_ff"] == pytest.approx(100 + (high - 1.5) / high * 200, abs=1.0)
+
+
+def test_loadsweep_least_load_is_the_lightest_when_none_peaks(tmp_path):
+    path = write_wrdata(tmp_path / "sweep.txt", "frequency", FREQUENCY, load_curves([2.4e9, 1.2e9, 0.4e9]))
+    code, figures, _ = run("loadsweep", path, "--loads", "50,100,300")
+    assert code == 0
+    assert figures["least_load_ff"] == 50
+
+
+def test_loadsweep_heaviest_load_peaking_fails(tmp_path):
+    curves = load_curves([2.4e9, 1.2e9, 0.4e9], prefix=False)
+    curves["gain_300ff"] = two_pole(3.0, 1e9, 1.5)
+    path = write_wrdata(tmp_path / "sweep.txt", "frequency", FREQUENCY, curves)
+    code, figures, error = run("loadsweep", path, "--loads", "50,100,300")
+    assert code != 0 and figures == {}
+    assert "300 fF" in error
+
+
 @pytest.mark.parametrize("loads", ["", "50,,100", "50,fifty", "50,50,100", "0,50,100"])
 def test_loadsweep_bad_load_list_fails(tmp_path, loads):
     path = write_wrdata(tmp_path / "sweep.txt", "frequency", FREQUENCY, load_curves([2.4e9, 1.2e9, 0.4e9]))

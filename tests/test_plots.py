@@ -17,7 +17,7 @@ import prbs7  # noqa: E402
 EXTRACTED = ".subckt norvic_core vdd vss gp gn outp outn ibn ibp ibl vcm cancel_en\nX0 a b c d sg13_lv_nmos w=2u l=0.3u\n.ends\n"
 SCHEMATIC = ".subckt norvic_core vdd vss gp gn outp outn ibn ibp ibl vcm cancel_en\nxgm vdd vss gp gn outp outn ibn ibp ibl vctl vcm norvic_gm\n.ends\n"
 LEAVES = ".subckt norvic_gm vdd vss gp gn outp outn vbn vbp vbl vctl vcm\n.ends\n"
-LOADS = [50, 100, 150, 200, 250, 300]
+LOADS = [50, 75, 100, 125, 150, 200, 250, 300]
 
 
 def corner(run, bench, name, cells):
@@ -34,6 +34,7 @@ def make_run(run, cells=EXTRACTED):
         write_wrdata(folder / "ac_on.dat", "frequency", FREQUENCY, {"gain": one_pole(4.0, 1.3e9)})
         write_wrdata(folder / "ac_off.dat", "frequency", FREQUENCY, {"gain": one_pole(4.0, 0.7e9)})
         write_wrdata(folder / "step20.dat", "time", STEP_TIME, {"vod": first_order(0.1, 0.2e-9)})
+    for name in ("typ", "slow_hot", "slow_cold"):
         folder = corner(run, "loadsweep", name, cells)
         curves = {f"ac{k + 1}.gain_{load}ff": two_pole(4.0, 2e9 * 150 / load, 0.8) for k, load in enumerate(LOADS)}
         write_wrdata(folder / "loadsweep.dat", "frequency", FREQUENCY, curves)
@@ -82,7 +83,7 @@ def test_plots_from_a_schematic_run(tmp_path):
 
 
 @pytest.mark.parametrize("file", ["ac/slow_hot/ac_off.dat", "eye/typ/eye.dat", "cmfb/typ/tian_off_i.dat",
-                                  "psrr/typ/psrr.dat", "loadsweep/slow_hot/loadsweep.dat", "noise/typ/noise_out.dat",
+                                  "psrr/typ/psrr.dat", "loadsweep/slow_cold/loadsweep.dat", "noise/typ/noise_out.dat",
                                   "ac/typ/run.sp", "noise/typ/cells.spice"])
 def test_missing_file_fails(tmp_path, file):
     run = make_run(tmp_path / "run")
