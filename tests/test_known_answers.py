@@ -66,11 +66,17 @@ def test_load_sweep_of_a_series_rlc(tmp_path):
     ngspice("loadsweep_rlc.sp", tmp_path)
     loads = [50, 100, 150, 200, 250, 300]
     figures = measure(tmp_path, "loadsweep", "loadsweep.txt", "--loads", ",".join(map(str, loads)))
-    assert len(figures) == 2 * len(loads)
+    assert len(figures) == 2 * len(loads) + 1
+    peaks = {}
     for load in loads:
-        bandwidth, peaking = series_rlc(1e3, 200e-9, load * 1e-15)
+        bandwidth, peaks[load] = series_rlc(1e3, 200e-9, load * 1e-15)
         assert figures[f"bw_ghz_{load}ff"] == pytest.approx(bandwidth / 1e9, rel=2e-3)
-        assert figures[f"peaking_db_{load}ff"] == pytest.approx(peaking, abs=0.02)
+        assert figures[f"peaking_db_{load}ff"] == pytest.approx(peaks[load], abs=0.02)
+
+    # 2.15 dB at 150 fF and 1.25 dB at 200 fF put 1.5 dB near 186 fF
+    assert peaks[150] > 1.5 >= peaks[200]
+    least = 150 + (peaks[150] - 1.5) / (peaks[150] - peaks[200]) * 50
+    assert figures["least_load_ff"] == pytest.approx(least, abs=1.0)
 
 
 def printed(deck, folder):
