@@ -15,7 +15,8 @@ xgm vdd 0 gp gn outp outn ibn ibp ibl vctl_load vcm norvic_gm
 xcmfb vdd 0 outp outn vcm ibp vctl_amp norvic_cmfb
 xvciip vdd 0 outp outn ibp ibn vcm cancel_en norvic_vcii
 xvciin vdd 0 outn outp ibp ibn vcm cancel_en norvic_vcii
-xtest vdd 0 inp inn gp gn outp outn 0 0 0 0 0 0 comp_q norvic_test
+xtap vdd 0 outp outn chan out_on out_b norvic_tap
+xtest vdd 0 inp inn gp gn chan out_on out_b 0 0 0 0 0 0 comp_q norvic_test
 vinj vctl_load vctl_amp dc 0 ac 1
 iinj 0 vctl_load dc 0 ac 0
 

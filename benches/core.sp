@@ -7,7 +7,7 @@ norvic core alone: gain and bandwidth into 150 fF per side, bias from ideal curr
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
 
-xdut vdd 0 gp gn outp outn ibn ibp ibl vcm cancel_en norvic_core
+xdut vdd 0 gp gn outp outn ibn ibp ibl vcm cancel_en chan 0 vdd norvic_core
 vdd vdd 0 {vdd}
 vcancel cancel_en 0 {vdd}
 

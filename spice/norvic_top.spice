@@ -5,6 +5,6 @@
 
 .subckt norvic_top vdd vss inp inn outp outn ibias cancel_en tst_en tst_pol tst_hold mux_sel1 mux_sel0 comp_clk comp_q
 xbias vdd vss ibias ibn ibp ibl norvic_bias
-xcore vdd vss gp gn outp outn ibn ibp ibl vcm cancel_en norvic_core
-xtest vdd vss inp inn gp gn outp outn tst_en tst_pol tst_hold mux_sel1 mux_sel0 comp_clk comp_q norvic_test
+xcore vdd vss gp gn outp outn ibn ibp ibl vcm cancel_en chan out_on out_b norvic_core
+xtest vdd vss inp inn gp gn chan out_on out_b tst_en tst_pol tst_hold mux_sel1 mux_sel0 comp_clk comp_q norvic_test
 .ends

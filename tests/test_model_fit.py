@@ -120,13 +120,14 @@ def test_stage_runs_on_other_points_fail():
 
 # netlists
 
-SCHEMATIC_CORE = """.subckt norvic_core vdd vss gp gn outp outn ibn ibp ibl vcm cancel_en
+SCHEMATIC_CORE = """.subckt norvic_core vdd vss gp gn outp outn ibn ibp ibl vcm cancel_en chan out_on out_b
 xvciip vdd vss outp outn ibp ibn vcm cancel_en norvic_vcii
 xvciin vdd vss outn outp ibp ibn vcm cancel_en norvic_vcii
+xtap vdd vss outp outn chan out_on out_b norvic_tap
 .ends
 """
 
-EXTRACTED_CORE = """.subckt norvic_core vdd vss gp gn outp outn ibn ibp ibl vcm cancel_en
+EXTRACTED_CORE = """.subckt norvic_core vdd vss gp gn outp outn ibn ibp ibl vcm cancel_en chan out_on out_b
 X1 xvciip_z xvciip_y xvciip_zs vss sg13_lv_nmos w=2.5u l=0.13u
 Cw1 xvciip_y vss 10f
 Cw2 xvciin_y outp 6e-15

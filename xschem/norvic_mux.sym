@@ -29,21 +29,21 @@ T {gp} -55 94 0 0 0.2 0.2 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=gn dir=out}
 L 4 -80 120 -60 120 {}
 T {gn} -55 114 0 0 0.2 0.2 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=outp dir=in}
+B 5 -82.5 137.5 -77.5 142.5 {name=in_hi dir=in}
 L 4 -80 140 -60 140 {}
-T {outp} -55 134 0 0 0.2 0.2 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=outn dir=in}
+T {in_hi} -55 134 0 0 0.2 0.2 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=in_lo dir=in}
 L 4 -80 160 -60 160 {}
-T {outn} -55 154 0 0 0.2 0.2 {}
-B 5 -82.5 177.5 -77.5 182.5 {name=in_hi dir=in}
+T {in_lo} -55 154 0 0 0.2 0.2 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=chan dir=out}
 L 4 -80 180 -60 180 {}
-T {in_hi} -55 174 0 0 0.2 0.2 {}
-B 5 -82.5 197.5 -77.5 202.5 {name=in_lo dir=in}
+T {chan} -55 174 0 0 0.2 0.2 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=out_on dir=out}
 L 4 -80 200 -60 200 {}
-T {in_lo} -55 194 0 0 0.2 0.2 {}
-B 5 -82.5 217.5 -77.5 222.5 {name=chan dir=out}
+T {out_on} -55 194 0 0 0.2 0.2 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=out_b dir=out}
 L 4 -80 220 -60 220 {}
-T {chan} -55 214 0 0 0.2 0.2 {}
+T {out_b} -55 214 0 0 0.2 0.2 {}
 B 5 -82.5 237.5 -77.5 242.5 {name=tst_en dir=in}
 L 4 -80 240 -60 240 {}
 T {tst_en} -55 234 0 0 0.2 0.2 {}

@@ -3,8 +3,8 @@ from sch import Sheet
 
 s = Sheet("norvic_mux")
 for kind, net in [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "inp"), ("ipin", "inn"),
-                  ("opin", "gp"), ("opin", "gn"), ("ipin", "outp"), ("ipin", "outn"),
-                  ("ipin", "in_hi"), ("ipin", "in_lo"), ("opin", "chan"),
+                  ("opin", "gp"), ("opin", "gn"), ("ipin", "in_hi"), ("ipin", "in_lo"),
+                  ("opin", "chan"), ("opin", "out_on"), ("opin", "out_b"),
                   ("ipin", "tst_en"), ("ipin", "tst_pol"), ("ipin", "mux_sel1"), ("ipin", "mux_sel0")]:
     s.port(kind, net)
 
@@ -18,17 +18,13 @@ s.mos("p", "M5", "gp", "pos_b", "in_hi", "vdd", "2u", "0.13u")
 s.mos("p", "M6", "gn", "pos_b", "in_lo", "vdd", "2u", "0.13u")
 s.newrow()
 
-s.mos("n", "M7", "outp", "out_on", "chan", "vss", "1u", "0.13u", why="channel 01, about 4 ff on outp")
-s.mos("p", "M8", "chan", "out_b", "outp", "vdd", "4u", "0.13u")
-s.mos("n", "M9", "outn", "vss", "vss", "vss", "1u", "0.13u", why="dummy, balances outn")
-s.mos("p", "M10", "vss", "vdd", "outn", "vdd", "4u", "0.13u")
-s.newrow()
 s.mos("n", "M11", "gp", "gate_on", "chan", "vss", "1u", "0.13u", why="channel 10")
 s.mos("p", "M12", "chan", "gate_b", "gp", "vdd", "4u", "0.13u")
 s.mos("n", "M13", "gn", "vss", "vss", "vss", "1u", "0.13u", why="dummy, balances gn")
 s.mos("p", "M14", "vss", "vdd", "gn", "vdd", "4u", "0.13u")
 s.newrow()
 s.wire("C1", "chan", "5f", why="chan wire to comp, estimate")
+s.wire("C2", "chan", "20f", why="route from the tap, 170 um")
 s.newrow()
 
 s.next_mos = 15
