@@ -34,7 +34,7 @@ test:
 
 # the test-block schematics are typed out by the scripts in xschem/typed
 schematics:
-	cd xschem/typed && for cell in ladder mux comp tap; do python3 $$cell.py ..; done
+	cd xschem/typed && for cell in ladder mux comp tap gm cmfb; do python3 $$cell.py ..; done
 
 # crossings beyond the locked corners, run once outside CI
 CROSSINGS := ss_bcs,ff_wcs,tt_low_hot,ss_high_cold

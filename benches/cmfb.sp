@@ -43,9 +43,20 @@ option numdgt=8
 * operating point: common-mode error and branch currents
 op
 let cm_error_mv = 1000 * abs((v(outp) + v(outn)) / 2 - v(vcm))
-let tail_ua = 1e6 * @n.xgm.xm3.nsg13_lv_nmos[ids]
-let load_fixed_ua = 1e6 * abs(@n.xgm.xm4.nsg13_lv_pmos[ids])
-let load_cmfb_ua = 1e6 * abs(@n.xgm.xm6.nsg13_lv_pmos[ids])
+
+* the gain stage is drawn in units, one instance each
+let tail_ua = 0
+foreach unit 1 2 3 4 5 6 7 8
+  let tail_ua = tail_ua + 1e6 * @n.xgm.xm3_{$unit}.nsg13_lv_nmos[ids]
+end
+let load_fixed_ua = 0
+foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+  let load_fixed_ua = load_fixed_ua + 1e6 * abs(@n.xgm.xm4_{$unit}.nsg13_lv_pmos[ids])
+end
+let load_cmfb_ua = 0
+foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
+  let load_cmfb_ua = load_cmfb_ua + 1e6 * abs(@n.xgm.xm6_{$unit}.nsg13_lv_pmos[ids])
+end
 let load_cmfb_pct = 100 * load_cmfb_ua / (load_fixed_ua + load_cmfb_ua)
 print cm_error_mv tail_ua load_fixed_ua load_cmfb_ua load_cmfb_pct
 

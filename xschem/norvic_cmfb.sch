@@ -1,78 +1,334 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.8RC file_version=1.3}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {resistive sense} -260 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -200 -500 0 0 {name=R1 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -200 -530 0 1 {name=l1 lab=outp}
-C {lab_pin.sym} -200 -470 0 1 {name=l2 lab=sense}
-C {sg13g2_pr/rppd.sym} -100 -500 0 0 {name=R2 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 -530 0 1 {name=l3 lab=outn}
-C {lab_pin.sym} -100 -470 0 1 {name=l4 lab=sense}
+C {iopin.sym} -300 100 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 140 0 0 {name=p2 lab=vss}
+C {ipin.sym} -300 180 0 0 {name=p3 lab=outp}
+C {ipin.sym} -300 220 0 0 {name=p4 lab=outn}
+C {ipin.sym} -300 260 0 0 {name=p5 lab=vcm}
+C {iopin.sym} -300 300 0 0 {name=p6 lab=vbp}
+C {opin.sym} -300 340 0 0 {name=p7 lab=vctl}
+T {resistive sense} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 360 0 0 {name=R1
+w=0.5e-6
+l=38e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 100 330 2 0 {name=l1 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 100 390 2 0 {name=l2 sig_type=std_logic lab=sense}
 T {20 kohm each: no sense capacitor on the outputs,
-ten times the output resistance} -260 -440 0 0 0.2 0.2 {}
-T {error amplifier} 100 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -300 0 0 {name=M1 l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -330 0 1 {name=l5 lab=mirror}
-C {lab_pin.sym} 140 -300 0 0 {name=l6 lab=sense}
-C {lab_pin.sym} 180 -270 0 1 {name=l7 lab=ctail}
-C {lab_pin.sym} 180 -300 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -300 0 0 {name=M2 l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 -330 0 1 {name=l9 lab=vctl}
-C {lab_pin.sym} 340 -300 0 0 {name=l10 lab=vcm}
-C {lab_pin.sym} 380 -270 0 1 {name=l11 lab=ctail}
-C {lab_pin.sym} 380 -300 0 1 {name=l12 lab=vss}
+ten times the output resistance} 40 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 360 0 0 {name=R2
+w=0.5e-6
+l=38e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 400 330 2 0 {name=l3 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 400 390 2 0 {name=l4 sig_type=std_logic lab=sense}
+T {error amplifier} 40 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 880 0 0 {name=M1_1
+l=0.5u
+w=0.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 850 2 0 {name=l5 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 80 880 0 0 {name=l6 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 120 910 2 0 {name=l7 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 120 880 2 0 {name=l8 sig_type=std_logic lab=vss}
 T {narrow: enough Vgs to keep ctail below vctl by a
-Vdsat at fast_hot, and a low gm for the loop} 140 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -500 0 0 {name=M3 l=0.2u w=0.95u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 -530 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 140 -500 0 0 {name=l14 lab=mirror}
-C {lab_pin.sym} 180 -470 0 1 {name=l15 lab=mirror}
-C {lab_pin.sym} 180 -500 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 -500 0 0 {name=M4 l=0.2u w=0.95u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 -530 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 340 -500 0 0 {name=l18 lab=mirror}
-C {lab_pin.sym} 380 -470 0 1 {name=l19 lab=vctl}
-C {lab_pin.sym} 380 -500 0 1 {name=l20 lab=vdd}
+Vdsat at fast_hot, and a low gm for the loop.
+Two 0.75 um units a side} 40 930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 880 0 0 {name=M1_2
+l=0.5u
+w=0.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 850 2 0 {name=l9 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 380 880 0 0 {name=l10 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 420 910 2 0 {name=l11 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 420 880 2 0 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=M2_1
+l=0.5u
+w=0.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 850 2 0 {name=l13 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 680 880 0 0 {name=l14 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 720 910 2 0 {name=l15 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 720 880 2 0 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 880 0 0 {name=M2_2
+l=0.5u
+w=0.75u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 850 2 0 {name=l17 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 980 880 0 0 {name=l18 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1020 910 2 0 {name=l19 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 1020 880 2 0 {name=l20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1140 0 0 {name=M3_1
+l=0.2u
+w=0.47u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 1110 2 0 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 1140 0 0 {name=l22 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 120 1170 2 0 {name=l23 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 120 1140 2 0 {name=l24 sig_type=std_logic lab=vdd}
 T {13 uA/um, between the widths that null the
 output common-mode error at slow_cold and at
-fast_hot} 400 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 -100 0 0 {name=M5 l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -130 0 1 {name=l21 lab=ctail}
-C {lab_pin.sym} 240 -100 0 0 {name=l22 lab=vbt}
-C {lab_pin.sym} 280 -70 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 280 -100 0 1 {name=l24 lab=vss}
+fast_hot. 0.95 um as a 0.47 and a 0.48 unit} 40 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1140 0 0 {name=M3_2
+l=0.2u
+w=0.48u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1110 2 0 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 1140 0 0 {name=l26 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 420 1170 2 0 {name=l27 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 420 1140 2 0 {name=l28 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1140 0 0 {name=M4_1
+l=0.2u
+w=0.48u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 1110 2 0 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 1140 0 0 {name=l30 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 720 1170 2 0 {name=l31 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 720 1140 2 0 {name=l32 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1140 0 0 {name=M4_2
+l=0.2u
+w=0.47u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 1110 2 0 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 1140 0 0 {name=l34 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 1020 1170 2 0 {name=l35 sig_type=std_logic lab=vctl}
+C {lab_pin.sym} 1020 1140 2 0 {name=l36 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1400 0 0 {name=M5_1
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 1370 2 0 {name=l37 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 80 1400 0 0 {name=l38 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 120 1430 2 0 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 1400 2 0 {name=l40 sig_type=std_logic lab=vss}
 T {25 uA at low density: saturated with
-0.15 V across it at slow_hot} 300 -60 0 0 0.2 0.2 {}
-T {tail reference} 600 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 -200 0 0 {name=M6 l=0.2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 -230 0 1 {name=l29 lab=vdd}
-C {lab_pin.sym} 640 -200 0 0 {name=l30 lab=vbp}
-C {lab_pin.sym} 680 -170 0 1 {name=l31 lab=vbt}
-C {lab_pin.sym} 680 -200 0 1 {name=l32 lab=vdd}
-T {half a pmos unit, 25 uA} 700 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 -60 0 0 {name=M7 l=0.5u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 -90 0 1 {name=l33 lab=vbt}
-C {lab_pin.sym} 640 -60 0 0 {name=l34 lab=vbt}
-C {lab_pin.sym} 680 -30 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 680 -60 0 1 {name=l36 lab=vss}
-T {equal to the tail} 700 -50 0 0 0.2 0.2 {}
-T {dominant pole} 900 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 960 -480 0 0 {name=C1 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 -510 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 960 -450 0 1 {name=l26 lab=vctl}
-C {sg13g2_pr/cap_cmim.sym} 1060 -480 0 0 {name=C2 model=cap_cmim w=30.0e-6 l=30.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1060 -510 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 1060 -450 0 1 {name=l28 lab=vctl}
+0.15 V across it at slow_hot. Six 2 um units} 40 1450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1400 0 0 {name=M5_2
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1370 2 0 {name=l41 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 380 1400 0 0 {name=l42 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 420 1430 2 0 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 1400 2 0 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1400 0 0 {name=M5_3
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 1370 2 0 {name=l45 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 680 1400 0 0 {name=l46 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 720 1430 2 0 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 1400 2 0 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1400 0 0 {name=M5_4
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 1370 2 0 {name=l49 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 980 1400 0 0 {name=l50 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1020 1430 2 0 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 1400 2 0 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1400 0 0 {name=M5_5
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 1370 2 0 {name=l53 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 1280 1400 0 0 {name=l54 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1320 1430 2 0 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1400 2 0 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1400 0 0 {name=M5_6
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 1370 2 0 {name=l57 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 1580 1400 0 0 {name=l58 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1620 1430 2 0 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 1400 2 0 {name=l60 sig_type=std_logic lab=vss}
+T {tail reference} 40 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1920 0 0 {name=M6_1
+l=0.2u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 1890 2 0 {name=l61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 1920 0 0 {name=l62 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 120 1950 2 0 {name=l63 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 120 1920 2 0 {name=l64 sig_type=std_logic lab=vdd}
+T {half a pmos unit, 25 uA, in two} 40 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1920 0 0 {name=M6_2
+l=0.2u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1890 2 0 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 1920 0 0 {name=l66 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 420 1950 2 0 {name=l67 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 420 1920 2 0 {name=l68 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2180 0 0 {name=M7_1
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 2150 2 0 {name=l69 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 80 2180 0 0 {name=l70 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 120 2210 2 0 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 2180 2 0 {name=l72 sig_type=std_logic lab=vss}
+T {equal to the tail} 40 2230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2180 0 0 {name=M7_2
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 2150 2 0 {name=l73 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 380 2180 0 0 {name=l74 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 420 2210 2 0 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 2180 2 0 {name=l76 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2180 0 0 {name=M7_3
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 2150 2 0 {name=l77 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 680 2180 0 0 {name=l78 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 720 2210 2 0 {name=l79 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 2180 2 0 {name=l80 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2180 0 0 {name=M7_4
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 2150 2 0 {name=l81 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 980 2180 0 0 {name=l82 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1020 2210 2 0 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 2180 2 0 {name=l84 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2180 0 0 {name=M7_5
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 2150 2 0 {name=l85 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1280 2180 0 0 {name=l86 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1320 2210 2 0 {name=l87 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 2180 2 0 {name=l88 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2180 0 0 {name=M7_6
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 2150 2 0 {name=l89 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1580 2180 0 0 {name=l90 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1620 2210 2 0 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 2180 2 0 {name=l92 sig_type=std_logic lab=vss}
+T {dominant pole} 40 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 2700 0 0 {name=C1
+model=cap_cmim
+w=30.0e-6
+l=30.0e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 100 2670 2 0 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 2730 2 0 {name=l94 sig_type=std_logic lab=vctl}
 T {2.7 pF in two 30 um squares, to vdd: the load gates
 follow the loads' sources, so supply ripple does not
-reach the output common mode} 900 -420 0 0 0.2 0.2 {}
-C {iopin.sym} -600 -600 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -600 -570 0 0 {name=p2 lab=vss}
-C {ipin.sym} -600 -540 0 0 {name=p3 lab=outp}
-C {ipin.sym} -600 -510 0 0 {name=p4 lab=outn}
-C {ipin.sym} -600 -480 0 0 {name=p5 lab=vcm}
-C {iopin.sym} -600 -450 0 0 {name=p6 lab=vbp}
-C {opin.sym} -600 -420 0 0 {name=p7 lab=vctl}
+reach the output common mode} 40 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 2700 0 0 {name=C2
+model=cap_cmim
+w=30.0e-6
+l=30.0e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 400 2670 2 0 {name=l95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 2730 2 0 {name=l96 sig_type=std_logic lab=vctl}

@@ -57,9 +57,9 @@ class Sheet:
         if why:
             self.text(x - 60, y + 50, why)
 
-    def res(self, name, p, m, body, w, l, why=""):
-        attributes = f"name={name}\nw={w}\nl={l}\nmodel=rppd\nbody={body}\nspiceprefix=X\nb=0\nm=1\n"
-        self.two_terminal(("sg13g2_pr/rppd.sym", attributes), p, m, why)
+    def res(self, name, p, m, body, w, l, why="", model="rppd"):
+        attributes = f"name={name}\nw={w}\nl={l}\nmodel={model}\nbody={body}\nspiceprefix=X\nb=0\nm=1\n"
+        self.two_terminal((f"sg13g2_pr/{model}.sym", attributes), p, m, why)
 
     def cap(self, name, top, bot, w, l, why=""):
         attributes = f"name={name}\nmodel=cap_cmim\nw={w}\nl={l}\nm=1\nspiceprefix=X"
