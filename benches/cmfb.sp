@@ -60,6 +60,15 @@ end
 let load_cmfb_pct = 100 * load_cmfb_ua / (load_fixed_ua + load_cmfb_ua)
 print cm_error_mv tail_ua load_fixed_ua load_cmfb_ua load_cmfb_pct
 
+* tail reference: pair replicas' margin and the mirror ratio
+let margin_p = @n.xgm.xm10.nsg13_lv_nmos[vds] - @n.xgm.xm10.nsg13_lv_nmos[vdss]
+let margin_n = @n.xgm.xm11.nsg13_lv_nmos[vds] - @n.xgm.xm11.nsg13_lv_nmos[vdss]
+let replica_margin_mv = 500 * (margin_p + margin_n - abs(margin_p - margin_n))
+let reference_ua = 1e6 * @n.xgm.xm8.nsg13_lv_nmos[ids]
+let tail_ratio = tail_ua / reference_ua
+let tail_margin_mv = 1000 * (@n.xgm.xm3_1.nsg13_lv_nmos[vds] - @n.xgm.xm3_1.nsg13_lv_nmos[vdss])
+print replica_margin_mv reference_ua tail_ratio tail_margin_mv
+
 ac dec 50 1k 10g
 wrdata tian_on_v.dat v(vctl_load) i(vinj)
 alter @vinj[acmag] = 0

@@ -48,7 +48,7 @@ chain("R2", "mid", "outn", "shunt_n", 10, "0.5e-6", "13.5e-6", "rsil")
 s.note("references")
 s.mos("n", "M8", "tref", "vbn", "vss", "vss", "2u", "0.3u", why="nmos unit, 50 uA fed in at vbn")
 s.mos("n", "M10", "vbn", "gp", "tref", "vss", "1.2u", "0.2u",
-      why="replica of the pair at its density: holds the\nunit's drain near the tail voltage")
+      why="replica of the pair at its density: holds the\nunit's drain near the tail voltage. It enters triode\nat fast_hot, where vbn is only 95 mV above the tail,\nand the tail ratio moves by under 1%")
 s.mos("n", "M11", "vbn", "gn", "tref", "vss", "1.2u", "0.2u")
 s.mos("p", "M9", "vbp", "vbp", "vdd", "vdd", "2u", "0.2u", why="pmos unit for the conveyors,\n50 uA drawn out at vbp")
 s.mos("p", "M12", "lref", "vbl", "vdd", "vdd", "4u", "0.2u", ng=2,
