@@ -422,3 +422,97 @@ The first reset test held rst_n low from time 0, so the asynchronous reset never
 After the conveyor change the offset row reads 4.04 mV on the schematic (30 samples at typ, `make schematic-run`) and 2.99 mV on the extracted core in the sign-off run. Over 100 samples (`signoff sim signoff/norvic.toml offset --corner typ --samples 100`, with and without `--schematic`) the two are 4.02 and 2.70 mV, so the gap is not sampling noise. The kit's mismatch model scales the threshold and mobility deviations with the device's whole area, but it draws one absolute deviation of length and width for each instance. A schematic device of many fingers therefore takes one length draw for all of them, while the extracted core holds each finger or unit as its own device, and their draws average. With 0.13 um devices in the conveyor's mirrors and follower, the length draw matters. The follower's offset current rose with the shorter R3 (1.3 um instead of 1.8 um), which is what took the schematic figure from 3.93 to 4.04 mV.
 
 The specification names schematic mismatch for this row, and the sign-off judges the netlist that it is configured with, the extracted core. The schematic figure stands in signoff/pending under the project's own key offset_sigma_schematic. A longer follower or larger mirror units would lower it, at a cost in the conveyor's poles, and this has not been tried.
+
+## Output tap at the core's outputs
+
+The mux's channel-01 switch on outp and its dummy on outn now sit in their own leaf cell, norvic_tap, which the core instantiates at its output ports, so the long route to the comparator hangs on chan and not on the outputs (design review, P8). The four devices are unchanged (NMOS 1 um by 0.13 um and PMOS 4 um by 0.13 um, with the dummy pair on outn). The mux hands out_on and out_b to the tap, and its chan carries a 20 fF wire estimate for the route from the tap (170 um at 0.12 fF/um) beside the 5 fF to the comparator. The gain check makes no error at typ and slow_hot (`signoff sim signoff/norvic.toml gaincheck --corner typ,slow_hot --samples 0 -j 2 --schematic --out build/sim-gc`, schematic), with a test-mode gain of 13.94 and 13.38 dB before the gain stage was split into units and 14.11 and 13.51 dB after.
+
+## Gain stage and CMFB in the drawn units
+
+The kit's mismatch model draws one width and one length deviation (agauss of 4 nm and 2 nm) for each instance, so a schematic device of many fingers took one draw where the drawn core averages several. The gain stage and the CMFB are now typed out by xschem/typed/gm.py and cmfb.py, one instance per device that layout/norvic_core.tcl generates, with the same width, length and fingers: the pair as four units of five 3 um fingers a side, the tail as eight units of six 2 um fingers, the loads as 17 and 23 units of two 2 um fingers a side, the shunt as twenty 13.5 um rsil segments, the vcm divider as thirteen 12 um rppd segments and R3 as two 9 um segments. In the CMFB the inputs are two 0.75 um units a side, the mirror a 0.47 and a 0.48 um unit a side, and the tail and its reference six 2 um units each. The drawn dummies are left out. On a copy of the main branch with only these two schematics changed, `signoff run signoff/norvic_core.toml` passes DRC and LVS with 86 devices on both sides after merging.
+
+The unit schematics agree better with the extracted core's gain than the former ones did. The ac bench (`signoff sim signoff/norvic.toml ac --corner typ,fast_hot,slow_hot --samples 0 -j 2 --schematic`) gives the following.
+
+| Corner | Former schematics | Unit schematics | Extracted core (datasheet) |
+|---|---|---|---|
+| typ | 13.98 dB, 1.94 GHz | 14.15 dB, 1.86 GHz | 14.1 dB, 1.46 GHz |
+| fast_hot | 11.36 dB, 1.89 GHz | 11.52 dB, 1.81 GHz | 11.5 dB |
+| slow_hot | 12.89 dB, 1.64 GHz | 13.01 dB, 1.58 GHz | 1.25 GHz |
+
+The cmfb bench read its branch currents from single devices (xm3, xm4, xm6), which no longer exist. It now sums them over the units in a foreach loop. ngspice substitutes the loop variable inside a device's @ name only when it is written in braces (@n.xgm.xm3_{$unit}.nsg13_lv_nmos[ids]); written as xm3_$unit, the name is cut at the variable and every run stops with "no such device".
+
+## Tail reference replicas in triode at fast_hot
+
+The pair replicas (M10 and M11, 1.2 um by 0.2 um on gp and gn) are meant to hold the reference unit's drain at the tail voltage. At fast_hot they are 103 mV into triode. The cmfb bench now prints the replicas' margin, the reference current and the tail ratio from its operating point (`signoff sim signoff/norvic.toml cmfb --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 -j 2 --schematic`, unit schematics). The node voltages come from the same operating point, printed in a scratch copy of the bench's run deck.
+
+| Corner | vbn (V) | tref (V) | tail (V) | Replica Vds less Vdsat (mV) | Tail (uA) | Reference (uA) | Ratio |
+|---|---|---|---|---|---|---|---|
+| typ | 0.556 | 0.295 | 0.323 | 61 | 2311 | 47.3 | 48.85 |
+| slow_hot | 0.584 | 0.281 | 0.306 | 88 | 2032 | 41.6 | 48.89 |
+| slow_cold | 0.612 | 0.243 | 0.264 | 205 | 1953 | 40.1 | 48.71 |
+| fast_cold | 0.527 | 0.311 | 0.342 | 27 | 2591 | 53.1 | 48.82 |
+| fast_hot | 0.484 | 0.343 | 0.389 | -103 | 2355 | 47.8 | 49.22 |
+
+The ratio holds because the reference unit (M8) stays saturated, with 88 mV of margin at fast_hot, and its Vds (tref) sits 46 mV under the tail there against 28 mV at typ. The 18 mV extra difference moves the ratio by 0.8 %. Because the replica in triode conducts the same current, it only lowers tref slightly instead of holding it. No replica size keeps the replicas saturated at fast_hot. vbn is only 95 mV above the tail there, while a replica's Vdsat is 0.24 V at the pair's density and would stay near an estimated 0.1 V even in weak inversion. A narrower replica would lower tref and move the ratio instead. The sizes are therefore kept, and the gain stage's text on M10 says so. With the unit schematics the gain is 11.52 dB and the bandwidth 1.81 GHz at fast_hot, and 13.01 dB and 1.58 GHz at slow_hot.
+
+## Offset on the unit schematics
+
+signoff/norvic_schematic.toml holds the offset row on the leaf schematics (kind models, the locked corners, every leaf cell and norvic_core from spice/norvic_core.spice with no layout). `signoff run signoff/norvic_schematic.toml` passes with 2.33 mV over the row's 30 samples at typ, against 4.04 mV with the former schematics in the same configuration on a copy of the main branch. The first 30 seeds read low with the units. Over 100 samples (`signoff sim signoff/norvic.toml offset --corner typ --samples 100 --schematic -j 2`) the unit schematics give 3.43 mV, and with only the gain stage in units 3.50 mV (a scratch copy), against 4.02 mV before. The conveyor's units are not in these figures.
+
+## Common-mode error in mismatch
+
+With the units drawn, cmfb_cm_error_mismatch reaches 21.1 mV at typ sample 14 and 20.9 mV at fast_cold sample 14 against 20 mV (`signoff sim signoff/norvic.toml cmfb --corner typ,fast_cold --samples 30 -j 2 --schematic`), where the former schematics reached 16.3 mV. The spread has not grown. Over 100 samples at typ (`--corner typ --samples 100`) the former schematics reach 26.4 mV with one sample above 20 mV, and the unit schematics 21.4 mV with three, with a spread of 5.35 and 5.19 mV. The row is therefore marginal by design, and its 30 fixed samples passed before by the draw alone. In scratch runs with the kit's mismatch switched off (mm_ok=0) on both the error amplifier's inputs and its mirror, the worst of the 30 samples at typ falls to 2.1 mV. Switched off on the inputs alone, it falls to 15.0 mV, and on the mirror alone to 16.7 mV. The two parts contribute about equally. The error amplifier was therefore scaled (next section).
+
+## Error amplifier scaled for its random offset
+
+The CMFB's error amplifier now runs at 50 uA and is built of twice as many units as before, each at its former size and current density: four 0.75 um by 0.5 um inputs a side, four 0.475 um by 0.2 um mirror units a side and twelve 2 um by 0.5 um tail units. Every node voltage of the amplifier is therefore unchanged, and so are the inputs' margin against triode at fast_hot and the mirror's null of the systematic error between slow_cold and fast_hot. The tail reference stays at 25 uA from vbp (two 0.5 um PMOS units into six 2 um diodes), so the tail mirrors it by two. The compensation capacitor grows from two to five 30 um squares (6.8 pF) to hold the crossing, because the load gates add a fixed 0.7 pF or so at vctl beside it. All figures below are from the leaf schematics.
+
+With the kit's mismatch model each unit takes its own threshold draw (3.9 mV and 2.2 mV over the square root of the area in um2 for NMOS and PMOS) and its own 4 nm width and 2 nm length draw, so doubling the number of units cuts the input-referred spread by about the square root of two. Over the 30 fixed samples the RMS of the output common-mode error falls from 9.8 to 6.1 mV at typ and from 9.5 to 5.9 mV at fast_cold.
+
+| Figure | Before | After |
+|---|---|---|
+| Worst cm_error_mv, 30 samples at typ | 21.12 (sample 14) | 14.56 (sample 4) |
+| Worst cm_error_mv, 30 samples at fast_cold | 20.90 (sample 14) | 13.81 |
+| Worst pm_deg, 30 samples at typ | 68.57 | 66.61 |
+| Worst pm_deg, 30 samples at fast_cold | 62.48 | 58.95 (sample 1) |
+| Worst cm_error_mv, 100 samples at typ | 21.4 | 16.17 (sample 65), the only one above 15 mV |
+
+The 30-sample figures come from `signoff sim signoff/norvic.toml cmfb --corner typ,fast_cold --samples 30 -j 2 --schematic`, and the 100-sample figures from `signoff sim signoff/norvic.toml cmfb --corner typ --samples 100 -j 2 --schematic` (the figure before is from the design notes, Common-mode error in mismatch). The row cmfb_cm_error_mismatch is met again.
+
+The five corners (`signoff sim signoff/norvic.toml cmfb --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 -j 2 --schematic`) give the following. The phase margin is the worse of cancellation on and off, and the crossing is the one with cancellation off.
+
+| Corner | pm_deg | Crossing (MHz) | dc_loop_gain_db | cm_error_mv | load_cmfb_pct |
+|---|---|---|---|---|---|
+| typ | 67.71 (69.89 before) | 35.2 (37.0) | 41.06 | 0.220 | 55.81 |
+| slow_hot | 75.33 (76.21) | 20.6 (22.2) | 37.18 | 0.256 | 52.25 |
+| slow_cold | 68.41 (70.17) | 30.5 (32.4) | 42.27 | 0.540 | 51.17 |
+| fast_cold | 60.18 (64.06) | 55.2 (56.8) | 43.88 | 0.258 | 58.31 |
+| fast_hot | 75.90 (77.31) | 25.8 (27.1) | 33.06 | 1.008 | 56.02 |
+
+The loop gain, the systematic error and the controlled share are the same as before to the printed digits. The phase margin at fast_cold is 3.9 degrees lower at a slightly lower crossing. The sense node (R1 and R2 in parallel, 10 kohm) drives the inputs' gates, whose capacitance doubles with the units, so the pole there falls to roughly 1 GHz by an estimate from the gate area and costs phase near the crossing. More capacitor does not win it back.
+
+The ac bench (`signoff sim signoff/norvic.toml ac --corner slow_hot,fast_hot --samples 0 -j 2 --schematic`) gives 13.01 dB and 1.58 GHz at slow_hot and 11.52 dB and 1.81 GHz at fast_hot, as before. The startup bench (`signoff sim signoff/norvic.toml startup --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 -j 2 --schematic`) settles at every corner, and its cancel_toggle_cm_step reads 41.2 to 75.1 mV (worst at slow_cold) against 39.1 to 75.9 mV on the former schematics. At typ the eye bench (`signoff sim signoff/norvic.toml eye --corner typ --samples 0 -j 2 --schematic`) gives 7.91 mW against 7.88 mW before, and 32.95 mV of saturation margin on the controlled loads against 32.93 mV. The supply's transfer to the output common mode at 100 MHz, which is reported without a limit (`signoff sim signoff/norvic.toml psrr --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 -j 2 --schematic`), rises from -4.0 to -2.2 dB at typ, and at the worst corner from -2.8 dB (slow_cold) to -1.2 dB (fast_cold), with a peak of +1.2 dB at slow_cold. It comes with the doubled amplifier itself: with four, five, six or eight capacitor squares it stays within 0.2 dB at 100 MHz, and the peak grows with the capacitor. A tail reference doubled with the tail did not change it either (typ and slow_cold).
+
+The error amplifier's area grows by three capacitor squares and by the added units. Its devices are these.
+
+| Device | Units | W (um) | L (um) | Drain | Gate | Source | Bulk |
+|---|---|---|---|---|---|---|---|
+| R1, R2 (rppd) | 1 each | 0.5 | 38 | outp, outn | | sense | vss |
+| M1 (nmos) | 4 | 0.75 | 0.5 | mirror | sense | ctail | vss |
+| M2 (nmos) | 4 | 0.75 | 0.5 | vctl | vcm | ctail | vss |
+| M3 (pmos) | 4 | 0.475 | 0.2 | mirror | mirror | vdd | vdd |
+| M4 (pmos) | 4 | 0.475 | 0.2 | vctl | mirror | vdd | vdd |
+| M5 (nmos) | 12 | 2 | 0.5 | ctail | vbt | vss | vss |
+| M6 (pmos) | 2 | 0.5 | 0.2 | vbt | vbp | vdd | vdd |
+| M7 (nmos) | 6 | 2 | 0.5 | vbt | vbt | vss | vss |
+| C1 to C5 (cap_cmim) | 5 | 30 | 30 | vdd (top) | | vctl (bottom) | |
+
+Every MOS unit has one finger (ng=1).
+
+## Longer mirror devices
+
+To shrink the mirror's share without more current, mirror units 0.4 um and 0.6 um long were tried with the amplifier doubled, in scratch operating points that replaced the CMFB in copies of the cmfb bench's run decks (schematic). A longer PMOS carries more current at the same W/L here, so 0.7 um by 0.4 um units were needed to centre the systematic error at typ, and the error then ran from -1.4 mV at slow_cold to 4.1 mV at fast_hot, with the mirror-side input 29 mV into triode at fast_hot. With 0.9 um by 0.4 um units it ran from -2.8 to -0.7 mV, and 0.6 um long units did worse. A mirror longer than the 0.2 um loads no longer tracks them over the corners, so the mirror stays at 0.2 um.
+
+## Error amplifier scaled by three
+
+Six input units a side, six 0.475 um mirror units a side and eighteen tail units (75 uA) brought the worst of the 30 samples to 10.65 mV at typ and 10.06 mV at fast_cold. With six capacitor squares the phase margin at fast_cold was 53.9 degrees at a 66 MHz crossing. With seven it was 56.0 degrees at 59.7 MHz, and 54.99 degrees at fast_cold sample 1, which misses cmfb_phase_margin_mismatch. With eight it was 57.9 degrees at 54.5 MHz (not run in mismatch). The sense pole falls with every unit added, so the amplifier was scaled by two instead (`signoff sim signoff/norvic.toml cmfb --corner typ,fast_cold --samples 30 -j 2 --schematic` and the same command with `--samples 0`).
