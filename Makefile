@@ -44,7 +44,10 @@ crossings: all
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: netlist
+# the core's assembly sources the shared procedures and the block scripts
+LAYOUT_SCRIPTS := layout/shared.tcl layout/norvic_gm.tcl layout/norvic_cmfb.tcl layout/norvic_vcii.tcl layout/norvic_core.tcl
+
+layout: netlist $(LAYOUT_SCRIPTS)
 	@mkdir -p build/layout
 	$(MAGIC) layout/norvic_core.tcl </dev/null >build/layout/norvic_core.log 2>&1 || (tail -20 build/layout/norvic_core.log; exit 1)
 	$(PYTHON_EXE) layout/extblock.py build/layout/norvic_core.gds

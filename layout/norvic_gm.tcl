@@ -1,0 +1,447 @@
+proc gm_sidepin {name span x1 x2} {
+    pin $name metal3 $x1 [lindex $span 0] $x2 [lindex $span 1]
+}
+
+proc gm_halfwidth {unit} {
+    lassign $unit kind w l nf
+    return [expr {$nf * ($l + 0.38) / 2.0 + 0.15}]
+}
+
+proc gm_rowwidth {units gap} {
+    set total [expr {-$gap}]
+    foreach unit $units {
+        set total [expr {$total + 2 * [gm_halfwidth $unit] + $gap}]
+    }
+    return $total
+}
+
+proc gm_center {y1 y2} {
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+# metal2 stub from (x, yfrom) to a metal3 track, with its via2 on the track
+proc gm_stub {x yfrom track} {
+    set yc [gm_center {*}$track]
+    if {$yc < $yfrom} {
+        rect metal2 [expr {$x - 0.1}] [expr {$yc - 0.15}] [expr {$x + 0.1}] $yfrom
+    } else {
+        rect metal2 [expr {$x - 0.1}] $yfrom [expr {$x + 0.1}] [expr {$yc + 0.15}]
+    }
+    cut via2 $x $yc
+}
+
+# a row of units with their diffusions bottom-aligned at yb; each unit is
+# {kind w l nf gate strip-nets generator-options} or {kind w l nf dummy}. Strips on the rail net
+# drop to the metal1 rail, every other strip and gate goes to its metal3 track,
+# or straight up to a track that runs over the devices. A unit drawn with
+# viasrc 0 gets one via1 per strip from here, at the end of its contacts nearest
+# the strip's track, so that metal2 of nets on opposite sides never runs side by side.
+# Returns the x of every via per net, for the tracks.
+proc gm_row {x0 yb gap units rail tracks gates} {
+    lassign $rail railnet railtop
+    set reach [dict create]
+    set x $x0
+    foreach unit $units {
+        lassign $unit kind w l nf gate nets options
+        set pitch [expr {$l + 0.38}]
+        set half [gm_halfwidth $unit]
+        set cx [expr {$x + $half}]
+        set y0 [expr {$yb + $w / 2.0 + 0.095}]
+        set top [expr {$yb + $w}]
+        place_cell [device $kind w $w l $l nf $nf {*}$options conn_gates 1 botc 0] [snap $cx] [snap $y0]
+        set first [expr {$cx - $nf * $pitch / 2.0}]
+        set gx [expr {$cx - ($nf % 2 ? 0 : $pitch / 2.0)}]
+        if {$gate eq "dummy"} {
+            set nets [lrepeat [expr {$nf + 1}] $railnet]
+            rect metal1 [expr {$first - 0.13}] [expr {$top - 0.45}] \
+                [expr {$cx + $nf * $pitch / 2.0 + 0.13}] [expr {$top + 0.325}]
+            rect metal2 [expr {$gx - 0.15}] [expr {$top + 0.1}] [expr {$gx + 0.15}] [expr {$top + 0.7}]
+        } else {
+            gm_stub $gx [expr {$top + 0.15}] [dict get $gates $gate]
+            dict lappend reach $gate $gx
+        }
+        set ownvia [expr {[dict exists $options viasrc] && [dict get $options viasrc] == 0}]
+        set inset [expr {0.01 * [dict get [concat diffcov 100 $options] diffcov] * ($w - 0.14) / 2.0 - 0.15}]
+        for {set j 0} {$j <= $nf} {incr j} {
+            set sx [expr {$first + $j * $pitch}]
+            set net [lindex $nets $j]
+            if {$net eq $railnet} {
+                rect metal1 [expr {$sx - 0.13}] [expr {$railtop - 0.1}] \
+                    [expr {$sx + 0.13}] [expr {$yb + $w / 2.0}]
+                continue
+            }
+            set track [dict get $tracks $net]
+            set over [expr {[lindex $track 0] > $yb}]
+            set yv [expr {$yb + $w / 2.0 + ($over ? $inset : -$inset)}]
+            if {$ownvia} {rect via1 [expr {$sx - 0.1}] [expr {$yv - 0.1}] [expr {$sx + 0.1}] [expr {$yv + 0.1}]}
+            if {$over} {
+                set yc [gm_center {*}$track]
+                rect metal2 [expr {$sx - 0.1}] [expr {$yv - 0.25}] [expr {$sx + 0.1}] [expr {$yc + 0.15}]
+                gm_lift $sx $yc
+            } else {
+                gm_stub $sx [expr {$yv + 0.15}] $track
+            }
+            dict lappend reach $net $sx
+        }
+        set x [expr {$cx + $half + $gap}]
+    }
+    return $reach
+}
+
+proc gm_layer {net span} {
+    global gm_high
+    if {[info exists gm_high($net)] && $span in $gm_high($net)} {return metal4}
+    return metal3
+}
+
+# via2 and via3 on a strip, with a metal3 pad big enough for the minimum area
+proc gm_lift {x y} {
+    rect metal3 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
+    foreach layer {via2 via3} {
+        rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+}
+
+# metal3 track, or metal4 over the devices, reaching every via on it and
+# the net's spines
+proc gm_track {net span xs} {
+    global gm_width gm_spine gm_tracks
+    if {[info exists gm_spine($net)]} {lappend xs {*}$gm_spine($net)}
+    set lo [expr {max([tcl::mathfunc::min {*}$xs] - 0.3, 0)}]
+    set hi [expr {min([tcl::mathfunc::max {*}$xs] + 0.3, $gm_width)}]
+    rect [gm_layer $net $span] $lo [lindex $span 0] $hi [lindex $span 1]
+    if {![info exists gm_tracks($net)] || $span ni $gm_tracks($net)} {
+        lappend gm_tracks($net) $span
+    }
+}
+
+# stacked tracks from y upward: returns {net {y1 y2} ...} and moves y past them
+proc gm_stack {yvar specs} {
+    upvar $yvar y
+    set tracks [dict create]
+    foreach {net height} $specs {
+        if {$net ne "-"} {
+            dict set tracks $net [list [snap $y] [snap [expr {$y + $height}]]]
+        }
+        set y [expr {$y + $height + 0.35}]
+    }
+    return $tracks
+}
+
+# one row of devices: its rail with a tie strip (none for the row on the
+# block's vss rail), the source and drain tracks below it and the gate tracks
+# above; units are centred and extra ones follow on the right. A bar net gets
+# a metal1 bar just under the devices, which its strips drop onto instead of
+# the rail. Over nets, each with its width, run on metal4 across the top of
+# the devices.
+proc gm_band {yvar units extra gap tie below above {bar {}} {over {}}} {
+    global gm_width gm_bars gm_high
+    upvar $yvar y
+    if {$tie eq ""} {
+        set rail [list vss $y]
+        set y [expr {$y + 0.4}]
+    } else {
+        set y [expr {$y + 0.1}]
+        rect metal1 0.4 $y [expr {$gm_width - 0.4}] [expr {$y + 0.8}]
+        tie $tie 2.2 [expr {$y + 0.15}] [expr {$gm_width - 2.2}] [expr {$y + 0.65}]
+        set rail [list [expr {$tie eq "n" ? "vdd" : "vss"}] [expr {$y + 0.8}]]
+        set y [expr {$y + 1.2}]
+    }
+    set tracks [gm_stack y $below]
+    if {$bar ne ""} {
+        set span [list [snap $y] [snap [expr {$y + 0.7}]]]
+        lappend gm_bars($bar) $span
+        set rail [list $bar [lindex $span 1]]
+        set y [expr {$y + 1.0}]
+    }
+    set yb [expr {$y + 0.15}]
+    set w [tcl::mathfunc::max {*}[lmap unit $units {lindex $unit 1}]]
+    set y [expr {$yb + $w + 0.6}]
+    foreach {net width} $over {
+        set span [list [snap [expr {$yb + $w - 0.2 - $width}]] [snap [expr {$yb + $w - 0.2}]]]
+        dict set tracks $net $span
+        lappend gm_high($net) $span
+        set y [expr {$yb + $w + 1.0}]
+    }
+    set gates [gm_stack y $above]
+    set x0 [expr {($gm_width - [gm_rowwidth $units $gap]) / 2.0}]
+    set reach [gm_row $x0 $yb $gap [concat $units $extra] $rail $tracks $gates]
+    foreach part [list $tracks $gates] {
+        dict for {net span} $part {gm_track $net $span [dict get $reach $net]}
+    }
+    return [list $tracks $gates]
+}
+
+# metal1 bars out to the net's spines; each is lifted to metal3 just inside
+# its spine, clear of the spine's via3
+proc gm_bars {net half} {
+    global gm_bars gm_spine gm_tracks gm_width
+    set xs $gm_spine($net)
+    foreach span $gm_bars($net) {
+        lassign $span y1 y2
+        rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - $half}] $y1 \
+            [expr {[tcl::mathfunc::max {*}$xs] + $half}] $y2
+        foreach x $xs {
+            set s [expr {$x < $gm_width / 2.0 ? 1 : -1}]
+            set edge [expr {$x + $s * $half}]
+            rect metal3 [expr {$x - $s * $half}] $y1 [expr {$edge + $s * 1.25}] $y2
+            rect metal2 $edge $y1 [expr {$edge + $s * 1.25}] $y2
+            rect via1 [expr {$edge + $s * 0.05}] $y1 [expr {$edge + $s * 0.55}] $y2
+            rect via2 [expr {$edge + $s * 0.7}] $y1 [expr {$edge + $s * 1.2}] $y2
+        }
+        lappend gm_tracks($net) $span
+    }
+}
+
+# spines with a via on each of the net's tracks, up to ytop if given; those
+# on metal5 cross the tracks over the devices
+proc gm_spines {net half {ytop {}} {layer metal4}} {
+    global gm_spine gm_tracks
+    set spans $gm_tracks($net)
+    set y1 [tcl::mathfunc::min {*}[lmap span $spans {lindex $span 0}]]
+    set y2 [tcl::mathfunc::max {*}[lmap span $spans {lindex $span 1}]]
+    if {$ytop ne ""} {set y2 $ytop}
+    foreach x $gm_spine($net) {
+        rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+        foreach span $spans {
+            set vias [list via3 via4]
+            if {[gm_layer $net $span] eq "metal4"} {set vias [list via4]}
+            if {$layer eq "metal4"} {set vias [lrange $vias 0 end-1]}
+            foreach via $vias {
+                rect $via [expr {$x - $half}] [lindex $span 0] [expr {$x + $half}] [lindex $span 1]
+            }
+        }
+    }
+}
+
+# serpentine of resistor segments: pads alternate top and bottom, so chain
+# entries listed in order join at the far ends of consecutive segments
+proc gm_chain {kind w l x0 pitch count yc} {
+    set def [device $kind w $w l $l bar 0 guard 0]
+    set ytop [expr {$yc + $l / 2.0 + 0.2}]
+    set ybot [expr {$yc - $l / 2.0 - 0.2}]
+    set pads {}
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$x0 + $i * $pitch}]
+        place_cell $def [snap $x] [snap $yc]
+        lappend pads [list $x [expr {$i % 2 ? $ybot : $ytop}] [expr {$i % 2 ? $ytop : $ybot}]]
+    }
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set xa [lindex $pads $i 0]
+        set xb [lindex $pads [expr {$i + 1}] 0]
+        set y [lindex $pads $i 2]
+        rect metal2 [expr {$xa - 0.18}] [expr {$y - 0.145}] [expr {$xb + 0.18}] [expr {$y + 0.145}]
+    }
+    return [list [lindex $pads 0 0] [lindex $pads 0 1] \
+        [lindex $pads end 0] [lindex $pads end 2]]
+}
+
+proc gm_interleave {first second count} {
+    set units {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend units [expr {$i % 2 ? $second : $first}]
+    }
+    return $units
+}
+
+proc gm_draw {} {
+    global gm_width gm_spine gm_tracks gm_bars gm_high
+    array unset gm_high
+    array unset gm_spine
+    array unset gm_tracks
+    array unset gm_bars
+    load norvic_gm -silent
+    set W 48.0
+    set gm_width $W
+    set c [expr {$W / 2.0}]
+    set gap 0.3
+
+    # spines: outputs in the middle, clear of the bias spines between them;
+    # tail and pair gates mirrored at the sides
+    array set gm_spine [list \
+        outp [expr {$c - 6.0}] outn [expr {$c + 6.0}] \
+        tail [list [expr {$c - 9.2}] [expr {$c + 9.2}]] gp 4.9 gn [expr {$W - 4.9}] \
+        vbn [expr {$c - 7.6}] vsrc [expr {$c - 6.2}] tref [expr {$c - 4.8}] \
+        vctl [expr {$c - 3.4}] vbl [expr {$c - 2.0}] vdd [expr {$c - 0.6}] \
+        vcm [expr {$c + 0.8}] vbp [expr {$c + 2.2}] lref [expr {$c + 3.6}]]
+
+    # vss rail
+    rect metal1 0 0 $W 2.5
+    rect metal2 0 0 $W 2.5
+    tie p 0.3 0.2 [expr {$W - 0.3}] 1.0
+    rect via1 0.3 1.4 [expr {$W - 0.3}] 2.2
+
+    # output common-mode divider and the load reference resistor
+    set y 2.7
+    set below [gm_stack y {vsrc 0.5 vcm 0.5}]
+    set yc [expr {$y + 8.0}]
+    set x0 [expr {$c - 14.5}]
+    lassign [gm_chain rppd 0.5 12 $x0 1.4 13 $yc] xvdd yvdd xvsrc yvsrc
+    lassign [gm_chain rppd 1 9 [expr {$xvsrc + 2.0}] 1.9 2 $yc] xlref ylref xvbl yvbl
+    set y [expr {$yc + 7.6}]
+    set above [gm_stack y {vdd 0.5 lref 0.5 vbl 0.5}]
+    foreach {net x ypad} [list vsrc $xvsrc $yvsrc vcm [expr {$x0 + 6 * 1.4}] [expr {$yc - 6.2}]] {
+        gm_stub $x $ypad [dict get $below $net]
+        gm_track $net [dict get $below $net] $x
+    }
+    foreach {net x ypad} [list vdd $xvdd $yvdd lref $xlref $ylref vbl $xvbl $yvbl] {
+        gm_stub $x $ypad [dict get $above $net]
+        gm_track $net [dict get $above $net] $x
+    }
+
+    # replicas of the pair: vbn reference and source follower
+    set nmos sg13_lv_nmos
+    set bare {viadrn 0}
+    set units [list \
+        [list $nmos 2.3 0.2 1 gp {vsrc vdd}] [list $nmos 1.2 0.2 1 gp {tref vbn}] \
+        [list $nmos 1.2 0.2 1 gn {vbn tref}] [list $nmos 2.3 0.2 1 gn {vdd vsrc}]]
+    gm_band y $units {} 1.0 p {vdd 0.5 vsrc 0.5 vbn 0.5 tref 0.5} {gp 0.6 gn 0.6}
+
+    # tail, with the vbn unit in its centre and the follower's sinks at its ends;
+    # its rail carries the whole 2.4 mA, so it gets metal2 as well
+    set tail [list $nmos 2 0.3 6 vbn {vss tail vss tail vss tail vss} $bare]
+    set sink [list $nmos 2 0.3 1 vbn {vss vsrc} $bare]
+    set dummy [list $nmos 2 0.3 1 dummy {} $bare]
+    set units [concat [list $dummy $sink] [lrepeat 4 $tail] \
+        [list [list $nmos 2 0.3 1 vbn {vss tref} $bare]] [lrepeat 4 $tail] [list $sink $dummy]]
+    set rail [expr {$y + 0.1}]
+    lassign [gm_band y $units {} $gap p {tref 0.5 vsrc 0.5 tail 1.5} {vbn 0.6}] tracks gates
+    rect metal2 0.4 $rail [expr {$W - 0.4}] [expr {$rail + 0.8}]
+    rect via1 2.2 [expr {$rail + 0.15}] [expr {$W - 2.2}] [expr {$rail + 0.65}]
+    gm_track vbn [dict get $gates vbn] 0
+    gm_sidepin vbn [dict get $gates vbn] 0 0.7
+
+    # shunt, outp to mid to outn, under the pair; short tracks take its ends
+    # to the output spines
+    set yc [expr {$y + 8.05}]
+    lassign [gm_chain rsil 0.5 13.5 [expr {$c - 19 * 1.0 / 2.0}] 1.0 20 $yc] xa ya xb yb
+    set span [list [snap [expr {$yc + 7.45}]] [snap [expr {$yc + 7.95}]]]
+    foreach {net x ypad} [list outp $xa $ya outn $xb $yb] {
+        gm_stub $x $ypad $span
+        gm_track $net $span $x
+    }
+    set y [expr {$yc + 8.35}]
+
+    # pair inputs, level with each other at the two sides
+    set span [dict get [gm_stack y {inputs 0.6}] inputs]
+    gm_track gp $span 0
+    gm_track gn $span $W
+    gm_sidepin gp $span 0 0.7
+    gm_sidepin gn $span [expr {$W - 0.7}] $W
+
+    # input pair, ABBA over BAAB; the tail drops to a bar under each row, one
+    # output's track runs below the bar and the other's across the devices.
+    # Contacts cover only half of each strip here and in the loads: the metal1
+    # beside the source strips was the largest part of the outputs' capacitance.
+    set sparse {viadrn 0 viasrc 0 diffcov 50}
+    set a [list $nmos 3 0.2 5 gp {tail outn tail outn tail outn} $sparse]
+    set b [list $nmos 3 0.2 5 gn {tail outp tail outp tail outp} $sparse]
+    set dummy [list $nmos 3 0.2 1 dummy {} $bare]
+    gm_band y [list $dummy $a $b $b $a $dummy] {} $gap p {outp 0.6} {gp 0.6 gn 0.6} tail {outn 0.6}
+    lassign [gm_band y [list $dummy $b $a $a $b $dummy] {} $gap p {outn 0.6} {gn 0.6 gp 0.6} tail {outp 0.6}] heavy
+
+    # vss straps at the sides
+    set y [expr {$y + 0.9}]
+    rect metal1 0.4 0 1.8 [expr {$y - 0.7}]
+    rect metal1 [expr {$W - 1.8}] 0 [expr {$W - 0.4}] [expr {$y - 0.7}]
+
+    # loads, interdigitated, right over the pair; in each row one output's track
+    # runs below the devices and the other's across their tops
+    set pmos sg13_lv_pmos
+    set dummy [list $pmos 2 0.2 1 dummy {} $bare]
+    foreach {gate drain} {vbl outp vbl outn vctl outp vctl outn} {
+        set load($gate,$drain) [list $pmos 2 0.2 2 $gate [list vdd $drain vdd] $sparse]
+    }
+    set m12 [list $pmos 2 0.2 2 vbl {vdd lref vdd} $sparse]
+    set m9 [list $pmos 2 0.2 1 vbp {vdd vbp} $sparse]
+    set wellbottom [expr {$y - 0.5}]
+    set vddbottom [expr {$y + 0.1}]
+    set row 0
+    foreach {gate first second count extra below above} [list \
+        vbl outp outn 17 [list $m12] {lref 0.5 - 0.6 outp 0.3} {vbl 0.6} \
+        vbl outn outp 17 [list $m9] {vbp 0.5 - 0.6 outn 0.3} {vbl 0.6 vbp 0.5} \
+        vctl outp outn 23 {} {outp 0.3} {vctl 0.6} \
+        vctl outn outp 23 {} {outn 0.3} {vctl 0.6}] {
+        set units [gm_interleave $load($gate,$first) $load($gate,$second) $count]
+        set units [concat [list $dummy] $units [list $dummy]]
+        lassign [gm_band y $units $extra 0.25 n $below $above {} [list $second 0.3]] tracks
+        if {[incr row] <= 2} {lappend heavy {*}$tracks}
+        if {$row == 1} {set pins $tracks}
+    }
+    rect nwell 0.4 $wellbottom [expr {$W - 0.4}] [expr {$y - 0.1}]
+    set H [snap [expr {$y + 2.7}]]
+
+    # outputs leave at the sides level with each other, on the first load
+    # row's lower track; outn comes down to it from its track over the devices
+    set span [dict get $pins outp]
+    set high [dict get $pins outn]
+    gm_track outp $span 0
+    gm_track outn $high $W
+    gm_sidepin outp $span 0 0.7
+    gm_sidepin outn $span [expr {$W - 0.7}] $W
+    rect metal4 [expr {$W - 0.7}] [lindex $span 0] $W [lindex $high 1]
+    rect via3 [expr {$W - 0.6}] [lindex $span 0] [expr {$W - 0.1}] [lindex $span 1]
+
+    # vdd rail and straps
+    rect metal1 0 [expr {$H - 2.5}] $W $H
+    rect metal2 0 [expr {$H - 2.5}] $W $H
+    rect via1 0.3 [expr {$H - 2.2}] [expr {$W - 0.3}] [expr {$H - 0.3}]
+    foreach x [list 0.4 [expr {$W - 2.4}]] {
+        rect metal1 $x $vddbottom [expr {$x + 2.0}] $H
+        rect metal2 $x $vddbottom [expr {$x + 2.0}] $H
+        rect via1 $x $vddbottom [expr {$x + 2.0}] [expr {$H - 2.6}]
+    }
+
+    # tail
+    gm_bars tail 0.6
+    gm_spines tail 0.6
+
+    # output spines at the width of their current: the full 1.2 mA only flows
+    # from the second load row down to the second pair row
+    foreach net {outp outn} {
+        gm_spines $net 0.3 {} metal5
+        set ys {}
+        foreach {name span} $heavy {
+            if {$name eq $net} {lappend ys {*}$span}
+        }
+        set x $gm_spine($net)
+        rect metal5 [expr {$x - 0.6}] [tcl::mathfunc::min {*}$ys] \
+            [expr {$x + 0.6}] [tcl::mathfunc::max {*}$ys]
+    }
+
+    # bias spines; those through the pair and the loads are on metal5, and
+    # vdd drops onto the rail
+    foreach net {gp gn vbn tref vsrc} {gm_spines $net 0.3}
+    gm_spines lref 0.3 {} metal5
+    set x $gm_spine(vdd)
+    gm_spines vdd 0.3 [expr {$H - 0.6}] metal5
+    rect metal3 [expr {$x - 0.4}] [expr {$H - 2.2}] [expr {$x + 0.4}] [expr {$H - 0.2}]
+    rect via3 [expr {$x - 0.3}] [expr {$H - 1.4}] [expr {$x + 0.3}] [expr {$H - 0.8}]
+    rect via4 [expr {$x - 0.3}] [expr {$H - 1.4}] [expr {$x + 0.3}] [expr {$H - 0.8}]
+    rect via2 [expr {$x - 0.3}] [expr {$H - 2.1}] [expr {$x + 0.3}] [expr {$H - 1.6}]
+
+    # top-edge pins keep their places; each spine jogs to its pin on metal3, the
+    # two lower jogs passing under the other two
+    foreach {net px low} [list vctl [expr {$c - 4.2}] 1 vbl [expr {$c - 2.8}] 0 \
+        vcm [expr {$c + 2.8}] 0 vbp [expr {$c + 7.0}] 1] {
+        set x $gm_spine($net)
+        set jog [expr {$low ? [list [expr {$H - 2.5}] [expr {$H - 1.9}]] : [list [expr {$H - 1.6}] [expr {$H - 0.9}]]}]
+        gm_spines $net 0.3 [lindex $jog 1] metal5
+        rect metal3 [expr {min($x, $px) - 0.3}] [lindex $jog 0] [expr {max($x, $px) + 0.3}] [lindex $jog 1]
+        rect metal3 [expr {$px - 0.4}] [lindex $jog 0] [expr {$px + 0.4}] $H
+        foreach via {via3 via4} {
+            rect $via [expr {$x - 0.2}] [lindex $jog 0] [expr {$x + 0.2}] [lindex $jog 1]
+        }
+        pin $net metal3 [expr {$px - 0.4}] [expr {$H - 1.6}] [expr {$px + 0.4}] $H
+    }
+
+    box 0 [expr {$H - 2.5}] $W $H
+    label vdd c metal1
+    port make
+    box 0 0 $W 2.5
+    label vss c metal1
+    port make
+    return [list $W $H]
+}
+
+gm_draw
