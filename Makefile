@@ -45,7 +45,7 @@ crossings: all
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # the core's assembly sources the shared procedures and the block scripts
-LAYOUT_SCRIPTS := layout/shared.tcl layout/norvic_gm.tcl layout/norvic_cmfb.tcl layout/norvic_vcii.tcl layout/norvic_core.tcl
+LAYOUT_SCRIPTS := layout/shared.tcl layout/norvic_gm.tcl layout/norvic_cmfb.tcl layout/norvic_vcii.tcl layout/norvic_tap.tcl layout/norvic_core.tcl
 
 layout: netlist $(LAYOUT_SCRIPTS)
 	@mkdir -p build/layout

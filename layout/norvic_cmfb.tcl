@@ -158,14 +158,11 @@ proc cmfb_draw {} {
     rect metal2 [expr {$senseright - 0.2}] 6.3 [expr {$axis + $rend + 0.2}] 6.7
     cmfb_riser $senseleft 4.8 [dict get $ngate sense] 0.4 [list 5.0 [dict get $ngate sense]]
     cmfb_riser $senseright 6.3 [dict get $ngate sense] 0.4 [list 6.5 [dict get $ngate sense]]
-    set piny 5.75
-    foreach end {-1 1} y {6.5 5.0} edge [list 0 $width] {
+    # the outputs leave straight down from the resistor ends
+    foreach end {-1 1} y {6.5 5.0} net {outp outn} {
         set x [expr {$axis + $end * $rend}]
-        set jog [expr {$axis + $end * 20.0}]
         stack $x $y 2 3 0.4 0.2
-        rect metal3 $x [expr {$y - 0.3}] $jog [expr {$y + 0.3}]
-        rect metal3 [expr {$jog - 0.3}] [expr {min($y, $piny) - 0.3}] [expr {$jog + 0.3}] [expr {max($y, $piny) + 0.3}]
-        rect metal3 $jog [expr {$piny - 0.3}] $edge [expr {$piny + 0.3}]
+        pin $net metal3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $y
     }
 
     # risers between the rows
@@ -205,8 +202,6 @@ proc cmfb_draw {} {
     # ports
     port_label vdd metal2 0 [expr {$height - 2.0}] $width $height
     port_label vss metal2 0 0 $width 2.0
-    port_label outp metal3 0 [expr {$piny - 0.3}] 0.6 [expr {$piny + 0.3}]
-    port_label outn metal3 [expr {$width - 0.6}] [expr {$piny - 0.3}] $width [expr {$piny + 0.3}]
     port_label vbp metal3 [expr {$axis - 3.5}] [expr {$height - 0.6}] [expr {$axis - 2.9}] $height
     port_label vcm metal3 [expr {$axis - 0.3}] [expr {$height - 0.6}] [expr {$axis + 0.3}] $height
     port_label vctl metal3 [expr {$axis + 1.3}] [expr {$height - 0.6}] [expr {$axis + 1.9}] $height

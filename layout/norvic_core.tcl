@@ -2,6 +2,7 @@ source layout/shared.tcl
 source layout/norvic_gm.tcl
 source layout/norvic_cmfb.tcl
 source layout/norvic_vcii.tcl
+source layout/norvic_tap.tcl
 
 # a part's pin as {x1 y1 x2 y2} in the part's own coordinates
 proc core_find {cell name} {
@@ -31,32 +32,47 @@ proc core_drop {x y1 y2} {
     stack $x $y2 3 4
 }
 
-# x extent of a layer's paint in a cell, within a horizontal strip
-proc core_extent {cell layer x1 y1 x2 y2} {
-    load $cell
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    select area $layer
-    lassign [select bbox] left bottom right top
-    select clear
-    return [list $left $right]
+# the track of a gain stage output that is the shortest wire away from x, y
+# (in the gain stage's own coordinates), as {y1 y2 layer lo hi}
+proc core_track {net x y} {
+    global gm_tracks gm_reach
+    set best {}
+    foreach span $gm_tracks($net) {
+        lassign $gm_reach($net,$span) lo hi
+        set length [expr {abs(([lindex $span 0] + [lindex $span 1]) / 2.0 - $y) \
+            + max($lo - $x, 0) + max($x - $hi, 0)}]
+        if {$best eq "" || $length < [lindex $best 0]} {
+            set best [list $length {*}$span [gm_layer $net $span] $lo $hi]
+        }
+    }
+    return [lrange $best 1 end]
 }
 
-# a conveyor pin on metal3 across to a column, up or down it on metal4, and
-# along a gain stage track to where that track ends
-proc core_join {xpin ypin xcolumn track xend} {
-    lassign $track y1 y2
+# from x, y on metal4 (or on metal5 when rising from above) along a column to
+# the best track of the net; a track that ends short of the column is met on
+# metal3 at its end
+proc core_join {x y net {layer metal4}} {
+    global gmleft
+    lassign [core_track $net [expr {$x - $gmleft}] $y] y1 y2 tracklayer lo hi
     set ytrack [expr {($y1 + $y2) / 2.0}]
-    rect metal3 $xpin [expr {$ypin - 0.3}] $xcolumn [expr {$ypin + 0.3}]
-    stack $xcolumn $ypin 3 4
-    rect metal4 [expr {$xcolumn - 0.15}] $ypin [expr {$xcolumn + 0.15}] $ytrack
-    rect metal4 $xcolumn $y1 $xend $y2
+    set half [expr {$layer eq "metal4" ? 0.15 : 0.1}]
+    rect $layer [expr {$x - $half}] $y [expr {$x + $half}] $ytrack
+    set covered [expr {$x >= $gmleft + $lo && $x <= $gmleft + $hi}]
+    set level [expr {$layer eq "metal4" ? 4 : 5}]
+    if {$covered && $tracklayer eq $layer} return
+    stack $x $ytrack [expr {$covered && $tracklayer eq "metal4" ? 4 : 3}] $level
+    if {$covered} return
+    set end [expr {$x < $gmleft + $lo ? $gmleft + $lo + 0.3 : $gmleft + $hi - 0.3}]
+    rect metal3 $x $y1 $end $y2
+    if {$tracklayer eq "metal4"} {stack $end $ytrack 3 4}
 }
 
 proc core_draw {} {
-    global gm_high
+    global gmleft
     lassign [core_size norvic_gm] gmwidth gmheight
     lassign [core_size norvic_cmfb] cmfbwidth cmfbheight
     lassign [core_size norvic_vcii_body] bodywidth bodyheight
+    lassign [core_size norvic_tap_channel] tapwidth
     foreach net {outp outn vbn gp gn vbl vcm vctl vbp} {
         set gmpin($net) [core_find norvic_gm $net]
     }
@@ -66,37 +82,24 @@ proc core_draw {} {
     foreach net {outp outn vcm vbp vctl} {
         set cmfbpin($net) [core_find norvic_cmfb $net]
     }
-
-    # the gain stage's output tracks over its loads, and where the CMFB's
-    # output wires turn down from its side pins
-    set gmout [core_centre $gmpin(outp) y]
-    foreach net {outp outn} {
-        foreach band $gm_high($net) {
-            if {[lindex $band 0] < $gmout} continue
-            lappend gmtrack($net) [list $band {*}[core_extent norvic_gm metal4 0 [lindex $band 0] \
-                $gmwidth [lindex $band 1]]]
-        }
+    foreach net {outp chan out_on out_b} {
+        set tappin($net) [core_find norvic_tap_channel $net]
     }
-    set cmfbpiny [core_centre $cmfbpin(outp) y]
-    set cmfbaxis [expr {$cmfbwidth / 2.0}]
-    load norvic_cmfb
-    box values {*}[lmap v $cmfbpin(outp) {um $v}]
-    select chunk metal3
-    set cmfbturn [expr {$cmfbaxis - ([lindex [select bbox] 2] - 0.3)}]
-    select clear
     load norvic_core
 
-    set gap 1.0
+    set gap 5.0
     set margin 2.5
     set width [expr {2 * ($gmwidth / 2.0 + $gap + $bodywidth + $margin)}]
     set axis [expr {$width / 2.0}]
     set gmleft [expr {$axis - $gmwidth / 2.0}]
-    set rows 22.0
-    set bodyy [expr {$gmheight - $rows}]
-    set bodytop [expr {$bodyy + $bodyheight}]
-    set floor [expr {max($gmheight, $bodytop)}]
+    set gmout [core_centre $gmpin(outp) y]
+
+    # the conveyors' tops stand 4 um over the gain stage, which keeps the C1
+    # under each clear of the input pins
+    set bodyy [expr {$gmheight - $bodyheight + 4.0}]
+    set floor [expr {$bodyy + $bodyheight}]
     set pitch 1.2
-    set tracks {vbn cancel_en vbl vctl vcm vbp}
+    set tracks {vbn chan out_on out_b cancel_en vbl vctl vcm vbp}
     set i 0
     foreach net $tracks {
         set track($net) [expr {$floor + 1.0 + $i * $pitch}]
@@ -106,77 +109,87 @@ proc core_draw {} {
     set height [expr {$cmfby + $cmfbheight}]
     set cmfbleft [expr {$axis - $cmfbwidth / 2.0}]
 
-    # gain stage on the axis, CMFB above, conveyors mirrored beside the gain
-    # stage; the conveyors' device rows end in a vdd rail 22 um up, level with
-    # the gain stage's, and their capacitor band rises above it
+    # gain stage on the axis with the CMFB over it, conveyors mirrored beside
+    # the gain stage's output rows, the output tap between them at the outputs
     place_cell norvic_gm $gmleft 0
     place_cell norvic_cmfb $cmfbleft $cmfby
     place_cell norvic_vcii_body [expr {$margin}] $bodyy
     place_cell norvic_vcii_body [expr {$width - $margin}] $bodyy h
+    set tapy [expr {$gmout - [core_centre $tappin(outp) y]}]
 
     # per side: s = -1 on the left (n = outp), +1 on the right (n = outn)
     set c1cell [device cap_cmim w 10 l 10]
     set ypin [expr {$bodyy + [core_centre $bodypin(y) y]}]
     set npin [expr {$bodyy + [core_centre $bodypin(n) y]}]
     set nbpin [expr {$bodyy + [core_centre $bodypin(nb) y]}]
-    foreach s {-1 1} own {outp outn} other {outn outp} {
+    foreach s {-1 1} own {outp outn} other {outn outp} tap {norvic_tap_channel norvic_tap_dummy} {
         set edge [expr {$axis + $s * $gmwidth / 2.0}]
         set inner [expr {$axis + $s * ($gmwidth / 2.0 + $gap)}]
-        set pinx [expr {$inner + $s * 0.6}]
+        set pinx [expr {$inner + $s * 0.3}]
 
-        # n and nb to the nearest of their gain stage tracks, each jogging in
-        # its own column in the gain stage's margin
-        foreach pin [list $npin $nbpin] net [list $own $other] inset {1.0 3.0} {
-            set best {}
-            foreach entry $gmtrack($net) {
-                lassign $entry band lo hi
-                set distance [expr {abs(([lindex $band 0] + [lindex $band 1]) / 2.0 - $pin)}]
-                if {$best eq "" || $distance < [lindex $best 0]} {
-                    set best [list $distance $band [expr {$s < 0 ? $gmleft + $lo : $gmleft + $hi}]]
-                }
-            }
-            lassign $best distance band end
+        # n and nb cross the gap on metal4 to a column each in the gain
+        # stage's margin, then to the nearest track of their output. The
+        # columns step inward from n to nb to C1, so that no wire crosses
+        # another output's column.
+        foreach pin [list $npin $nbpin] net [list $own $other] inset {0.35 1.5} {
             set column [expr {$edge - $s * $inset}]
-            core_join $pinx $pin $column $band $end
-            set reach($net) [list $band $column $end]
+            stack $pinx $pin 3 4
+            rect metal4 $pinx [expr {$pin - 0.3}] $column [expr {$pin + 0.3}]
+            core_join $column $pin $net
         }
 
-        # to the CMFB: a metal5 riser from the own track up to where the
-        # CMFB's output wire turns down, clear of the channel's metal4
-        lassign $reach($own) band column end
-        set riser [expr {$axis + $s * $cmfbturn}]
-        set base [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}]
-        set top [expr {$cmfby + $cmfbpiny}]
-        stack $riser $base 4 5
-        rect metal5 [expr {$riser - 0.1}] $base [expr {$riser + 0.1}] $top
-        stack $riser $top 3 5
-        port_label $own metal4 [expr {min($column, $end)}] [lindex $band 0] \
-            [expr {max($column, $end)}] [lindex $band 1]
+        # tap beside the gain stage's output pin, tied to the conveyor's vss
+        # rail and the gain stage's vdd strap
+        set tapx [expr {$edge + $s * (0.9 + $tapwidth)}]
+        if {$s < 0} {
+            place_cell $tap $tapx $tapy
+        } else {
+            place_cell $tap $tapx $tapy h
+        }
+        set tapin [expr {$edge + $s * 0.9}]
+        rect metal3 $tapin [expr {$gmout - 0.15}] $edge [expr {$gmout + 0.15}]
+        port_label $own metal3 [expr {min($tapin, $edge)}] [expr {$gmout - 0.15}] \
+            [expr {max($tapin, $edge)}] [expr {$gmout + 0.15}]
+        set tie [expr {$tapx - $s * 0.65}]
+        rect metal2 $inner $bodyy [expr {$tie - $s * 0.35}] [expr {$bodyy + 2.0}]
+        rect metal2 [expr {$tie - 0.35}] $bodyy [expr {$tie + 0.35}] [expr {$tapy + 0.6}]
+        rect via1 [expr {$tie - 0.25}] [expr {$tapy + 0.1}] [expr {$tie + 0.25}] [expr {$tapy + 0.5}]
+        rect metal1 [expr {$tapx - $s * 2.7}] [expr {$tapy + 8.2}] [expr {$edge - $s * 1.0}] [expr {$tapy + 8.8}]
 
-        # C1 under the conveyor's end, top plate on TopMetal1 to the gain
-        # stage's side pin, bottom plate up the gap to y
+        # C1 under the conveyor, top plate on TopMetal1 into the gain stage's
+        # margin and on to its output, bottom plate up the gap to y
         set plate 5.6
         set c1x [expr {$inner + $s * ($plate - 0.8)}]
-        place_cell $c1cell $c1x $gmout
-        set landing [expr {$edge - $s * 1.0}]
-        rect metal6 [expr {$c1x - $s * 4.0}] [expr {$gmout - 0.82}] \
-            [expr {$landing - $s * 0.82}] [expr {$gmout + 0.82}]
-        rect metal5 [expr {$landing - 0.5}] [expr {$gmout - 0.5}] [expr {$landing + 0.5}] [expr {$gmout + 0.5}]
-        rect via5 [expr {$landing - 0.31}] [expr {$gmout - 0.31}] [expr {$landing + 0.31}] [expr {$gmout + 0.31}]
-        stack $landing $gmout 3 5
+        set c1y [expr {$bodyy - 0.6 - $plate}]
+        place_cell $c1cell $c1x $c1y
+        set landing [expr {$edge - $s * 2.7}]
+        rect metal6 [expr {$c1x - $s * 4.0}] [expr {$c1y - 0.82}] \
+            [expr {$landing - $s * 0.82}] [expr {$c1y + 0.82}]
+        rect metal5 [expr {$landing - 0.5}] [expr {$c1y - 0.5}] [expr {$landing + 0.5}] [expr {$c1y + 0.5}]
+        rect via5 [expr {$landing - 0.31}] [expr {$c1y - 0.31}] [expr {$landing + 0.31}] [expr {$c1y + 0.31}]
+        stack $landing $c1y 3 5
+        core_join $landing $c1y $own
         set ystack [expr {$inner - $s * 0.5}]
-        rect metal3 $pinx [expr {$ypin - 0.3}] $ystack [expr {$ypin + 0.3}]
+        rect metal3 [expr {$inner + $s * 0.6}] [expr {$ypin - 0.3}] $ystack [expr {$ypin + 0.3}]
         stack $ystack $ypin 3 5
-        rect metal5 [expr {$ystack - 0.3}] [expr {$gmout + $plate}] [expr {$ystack + 0.3}] $ypin
+        rect metal5 [expr {$ystack - 0.3}] [expr {$c1y + $plate}] [expr {$ystack + 0.3}] $ypin
+
+        # to the CMFB: a metal5 riser from the top of the gain stage's own
+        # output rows up to the CMFB's pin
+        set riser [expr {$cmfbleft + [core_centre $cmfbpin($own) x]}]
+        set top [expr {$cmfby + 0.5}]
+        stack $riser $top 3 5
+        core_join $riser $top $own metal5
 
         # rails: vdd joined across the gap, vss and vdd straps at the outer edge
         set outer [expr {$axis + $s * ($width / 2.0 - $margin)}]
         set rim [expr {$axis + $s * $width / 2.0}]
         foreach layer {metal1 metal2} {
             rect $layer $edge [expr {$gmheight - 2.0}] $inner $gmheight
+            rect $layer $inner [expr {$gmheight - 2.0}] [expr {$inner - $s * 2.0}] $floor
             rect $layer $rim 0 [expr {$rim - $s * 2.0}] [expr {$cmfby + 2.0}]
             rect $layer [expr {$rim - $s * 2.0}] $bodyy $outer [expr {$bodyy + 2.0}]
-            rect $layer $outer [expr {$gmheight - 2.0}] [expr {$outer - $s * 2.0}] $height
+            rect $layer $outer [expr {$floor - 2.0}] [expr {$outer - $s * 2.0}] $height
             rect $layer $outer [expr {$height - 2.0}] [expr {$axis + $s * $cmfbwidth / 2.0}] $height
         }
         set tie [expr {$rim - $s * 1.0}]
@@ -204,19 +217,24 @@ proc core_draw {} {
     foreach net {vbn vbp vcm cancel_en} {
         set offset [core_centre $bodypin($net) x]
         foreach x [list [expr {$margin + $offset}] [expr {$width - $margin - $offset}]] {
-            core_drop $x $bodytop $track($net)
+            core_drop $x $floor $track($net)
             lappend span($net) $x
         }
+    }
+    set tapleft [expr {$gmleft - 0.9 - $tapwidth}]
+    foreach net {chan out_on out_b} {
+        set x [expr {$tapleft + [core_centre $tappin($net) x]}]
+        rect metal3 [expr {$x - 0.15}] [expr {$tapy + [lindex $tappin($net) 3]}] [expr {$x + 0.15}] $track($net)
+        stack $x $track($net) 3 4 0.4 0.2
+        lappend span($net) $x
     }
     set rimleft 0.3
     set rimright [expr {$width - 0.3}]
     set lane 1.2
     lappend span(vbn) $lane
-    lappend span(vbl) $rimleft
-    lappend span(vbp) $rimleft
-    lappend span(cancel_en) $rimright
-    lappend span(vcm) $rimright
-    foreach net {vbn cancel_en vbl vctl vcm vbp} {
+    foreach net {vbl vbp chan out_on out_b} {lappend span($net) $rimleft}
+    foreach net {cancel_en vcm} {lappend span($net) $rimright}
+    foreach net $tracks {
         set xs [lsort -real $span($net)]
         rect metal4 [expr {[lindex $xs 0] - 0.3}] [expr {$track($net) - 0.3}] \
             [expr {[lindex $xs end] + 0.3}] [expr {$track($net) + 0.3}]
@@ -239,11 +257,13 @@ proc core_draw {} {
     port_label vss metal2 0 0 $width 2.0
     port_label vdd metal2 $margin [expr {$height - 2.0}] [expr {$margin + 2.0}] $height
     port_label ibn metal3 0 [expr {$vbny - 0.3}] 0.6 [expr {$vbny + 0.3}]
-    port_label ibl metal4 0 [expr {$track(vbl) - 0.3}] 0.6 [expr {$track(vbl) + 0.3}]
-    port_label ibp metal4 0 [expr {$track(vbp) - 0.3}] 0.6 [expr {$track(vbp) + 0.3}]
-    port_label vcm metal4 [expr {$width - 0.6}] [expr {$track(vcm) - 0.3}] $width [expr {$track(vcm) + 0.3}]
-    port_label cancel_en metal4 [expr {$width - 0.6}] [expr {$track(cancel_en) - 0.3}] $width \
-        [expr {$track(cancel_en) + 0.3}]
+    foreach {net name} {vbl ibl vbp ibp chan chan out_on out_on out_b out_b} {
+        port_label $name metal4 0 [expr {$track($net) - 0.3}] 0.6 [expr {$track($net) + 0.3}]
+    }
+    foreach net {vcm cancel_en} {
+        port_label $net metal4 [expr {$width - 0.6}] [expr {$track($net) - 0.3}] $width \
+            [expr {$track($net) + 0.3}]
+    }
     return [list $width $height]
 }
 

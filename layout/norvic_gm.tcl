@@ -103,13 +103,19 @@ proc gm_lift {x y} {
 }
 
 # metal3 track, or metal4 over the devices, reaching every via on it and
-# the net's spines
+# the net's spines; gm_reach keeps each track's x extent for the core
 proc gm_track {net span xs} {
-    global gm_width gm_spine gm_tracks
+    global gm_width gm_spine gm_tracks gm_reach
     if {[info exists gm_spine($net)]} {lappend xs {*}$gm_spine($net)}
     set lo [expr {max([tcl::mathfunc::min {*}$xs] - 0.3, 0)}]
     set hi [expr {min([tcl::mathfunc::max {*}$xs] + 0.3, $gm_width)}]
     rect [gm_layer $net $span] $lo [lindex $span 0] $hi [lindex $span 1]
+    if {[info exists gm_reach($net,$span)]} {
+        lassign $gm_reach($net,$span) before after
+        set lo [expr {min($lo, $before)}]
+        set hi [expr {max($hi, $after)}]
+    }
+    set gm_reach($net,$span) [list $lo $hi]
     if {![info exists gm_tracks($net)] || $span ni $gm_tracks($net)} {
         lappend gm_tracks($net) $span
     }
@@ -245,8 +251,9 @@ proc gm_interleave {first second count} {
 }
 
 proc gm_draw {} {
-    global gm_width gm_spine gm_tracks gm_bars gm_high
+    global gm_width gm_spine gm_tracks gm_bars gm_high gm_reach
     array unset gm_high
+    array unset gm_reach
     array unset gm_spine
     array unset gm_tracks
     array unset gm_bars
