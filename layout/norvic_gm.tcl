@@ -338,9 +338,9 @@ proc gm_draw {} {
 
     # input pair, ABBA over BAAB; the tail drops to a bar under each row, one
     # output's track runs below the bar and the other's across the devices.
-    # Contacts cover only half of each strip here and in the loads: the metal1
+    # Contacts cover only 30 % of each strip here and in the loads: the metal1
     # beside the source strips was the largest part of the outputs' capacitance.
-    set sparse {viadrn 0 viasrc 0 diffcov 50}
+    set sparse {viadrn 0 viasrc 0 diffcov 30}
     set a [list $nmos 3 0.2 5 gp {tail outn tail outn tail outn} $sparse]
     set b [list $nmos 3 0.2 5 gn {tail outp tail outp tail outp} $sparse]
     set dummy [list $nmos 3 0.2 1 dummy {} $bare]

@@ -5,12 +5,12 @@ proc vcii_place {name x y generator args} {
 
 # stripe k of a transistor: x0 is stripe 0, the gate bars sit at yc +/- (w/2 + 0.22)
 # stripes are drawn without metal2, which halves their coupling to each other
-proc vcii_fet {name model w l nf x0 yb strap} {
+proc vcii_fet {name model w l nf x0 yb strap args} {
     global vcii
     set p [expr {$l + 0.38}]
     set yc [expr {$yb + 0.3 + $w / 2.0}]
     vcii_place $name [expr {$x0 + $nf * $p / 2.0}] $yc $model \
-        w $w l $l nf $nf conn_gates 1 viagate 0 viasrc 0 viadrn 0
+        w $w l $l nf $nf conn_gates 1 viagate 0 viasrc 0 viadrn 0 {*}$args
     set vcii($name) [list $x0 $p $nf $yc $w]
     set top [expr {$yc + $w / 2.0}]
     set bottom [expr {$yc - $w / 2.0}]
@@ -229,7 +229,8 @@ proc vcii_body {} {
     # middle row
     vcii_fet M12 $nmos 2.5 0.13 4 28.85 8.4 left
     vcii_fet M9 $nmos 3 0.13 8 32.1 8.4 left
-    vcii_fet M7 $nmos 3 0.13 10 37.4 8.4 right
+    # contacts over half of each M7 strip, which halves the coupling of n to x
+    vcii_fet M7 $nmos 3 0.13 10 37.4 8.4 right diffcov 50
 
     # pmos mirror from pd, gates joined, one dummy at each end
     vcii_fet dummy_pl $pmos 1.5 0.2 1 12.75 17.5 left
@@ -358,8 +359,8 @@ proc vcii_body {} {
     rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] 21.6
 
     # x
-    vcii_track 9.1 [vcii_pick M7 [vcii_stripes M7 0] 9.1]
-    vcii_riser 42.5 0.6 9.1
+    vcii_track 9.7 [vcii_pick M7 [vcii_stripes M7 0] 9.7]
+    vcii_riser 42.5 0.6 9.7
     vcii_track 0.6 {3.7 42.5}
     vcii_via via3 3.7 1.2
     rect metal3 3.55 0.6 3.85 1.2
@@ -400,7 +401,7 @@ proc vcii_body {} {
     vcii_riser 31.0 $ya 16.9
 
     # n
-    vcii_track 11.3 [list {*}[vcii_pick M7 [vcii_stripes M7 1] 11.3] [expr {$width - 0.15}]] 0.6
+    vcii_track 10.7 [list {*}[vcii_pick M7 [vcii_stripes M7 1] 10.7] [expr {$width - 0.15}]] 0.6
 
     # cancel_en
     vcii_via via2 26.08 4.6
@@ -426,7 +427,7 @@ proc vcii_body {} {
     foreach y {3.95 6.0} {rect metal3 [expr {$width - 0.6}] [expr {$y - 0.3}] $width [expr {$y + 0.3}]}
     port_label nb metal3 [expr {$width - 0.6}] 3.65 $width 4.25
     port_label y metal3 [expr {$width - 0.6}] 5.7 $width 6.3
-    port_label n metal3 [expr {$width - 0.6}] 11.0 $width 11.6
+    port_label n metal3 [expr {$width - 0.6}] 10.4 $width 11.0
     port_label vss metal2 0 0 $width 2.0
     port_label vdd metal2 0 [expr {$ceiling - 2.0}] $width $ceiling
 }
@@ -453,7 +454,7 @@ proc vcii_draw {} {
     vcii_via via4 $xb 6.0
     vcii_via via3 $xb 6.0
     rect metal3 $body 5.85 [expr {$xb + 0.15}] 6.15
-    rect metal3 $body 11.0 [expr {$body + 0.6}] 16.9
+    rect metal3 $body 10.4 [expr {$body + 0.6}] 16.9
     rect metal3 $body 16.3 $width 16.9
     rect metal3 $body 3.65 $width 4.25
 
