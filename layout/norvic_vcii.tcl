@@ -432,40 +432,5 @@ proc vcii_body {} {
     port_label vdd metal2 0 [expr {$ceiling - 2.0}] $width $ceiling
 }
 
-proc vcii_draw {} {
-    load norvic_vcii_body
-    vcii_body
-
-    load norvic_vcii
-    box 0 0 0 0
-    select cell [getcell norvic_vcii_body child 0 0 parent 0 0]
-    identify body
-    set body 51.34
-    set ceiling 42.8
-    set width [expr {$body + 12.4}]
-    vcii_rails $body $width $ceiling
-
-    # C1, top plate on n, between the nb and n pins so that they pass beside its plate
-    set xc [expr {$body + 6.4}]
-    vcii_place C1 $xc 10.2 cap_cmim w 10 l 10
-    vcii_top_plate $xc 11.0 $xc 16.6 [expr {$xc + 1.0}] 16.6
-    vcii_via via3 [expr {$xc + 1.0}] 16.6
-    set xb [expr {$xc - 4.3}]
-    vcii_via via4 $xb 6.0
-    vcii_via via3 $xb 6.0
-    rect metal3 $body 5.85 [expr {$xb + 0.15}] 6.15
-    rect metal3 $body 10.4 [expr {$body + 0.6}] 16.9
-    rect metal3 $body 16.3 $width 16.9
-    rect metal3 $body 3.65 $width 4.25
-
-    # ports
-    foreach {name x} {vbn 12.15 cancel_en 34.9 vbp 3.5 vcm 5.5} {
-        pin $name metal3 [expr {$x - 0.3}] [expr {$ceiling - 1.6}] [expr {$x + 0.3}] $ceiling
-    }
-    port_label nb metal3 [expr {$width - 0.6}] 3.65 $width 4.25
-    port_label n metal3 [expr {$width - 0.6}] 16.3 $width 16.9
-    port_label vss metal2 $body 0 $width 2.0
-    port_label vdd metal2 $body [expr {$ceiling - 2.0}] $width $ceiling
-}
-
-vcii_draw
+load norvic_vcii_body
+vcii_body
