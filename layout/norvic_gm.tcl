@@ -31,14 +31,16 @@ proc gm_stub {x yfrom track} {
 }
 
 # a row of units with their diffusions bottom-aligned at yb; each unit is
-# {kind w l nf gate strip-nets generator-options} or {kind w l nf dummy}. Strips on the rail net
-# drop to the metal1 rail, every other strip and gate goes to its metal3 track,
-# or straight up to a track that runs over the devices. A unit drawn with
-# viasrc 0 gets one via1 per strip from here, at the end of its contacts nearest
-# the strip's track, so that metal2 of nets on opposite sides never runs side by side.
-# Returns the x of every via per net, for the tracks.
-proc gm_row {x0 yb gap units rail tracks gates} {
-    lassign $rail railnet railtop
+# {kind w l nf gate strip-nets generator-options} or {kind w l nf dummy}. The
+# rail is {net y}, under or over the row; strips on the rail net run to it on
+# metal1, every other strip goes to its track on metal2, up or down. Gates are
+# contacted on the side given and go to their track, or stay on the gate bar
+# where the track is "bus", or join their own drain (a diode). A unit drawn
+# with viasrc 0 gets one via1 per strip from here, at the end of its contacts
+# nearest the strip's track, so that metal2 of nets on opposite sides never
+# runs side by side. Returns the x of every via (or gate) per net.
+proc gm_row {x0 yb gap units rail tracks gates {gateside top}} {
+    lassign $rail railnet raily
     set reach [dict create]
     set x $x0
     foreach unit $units {
@@ -46,18 +48,35 @@ proc gm_row {x0 yb gap units rail tracks gates} {
         set pitch [expr {$l + 0.38}]
         set half [gm_halfwidth $unit]
         set cx [expr {$x + $half}]
-        set y0 [expr {$yb + $w / 2.0 + 0.095}]
-        set top [expr {$yb + $w}]
-        place_cell [device $kind w $w l $l nf $nf {*}$options conn_gates 1 botc 0] [snap $cx] [snap $y0]
+        set middle [expr {$yb + $w / 2.0}]
+        if {$gateside eq "top"} {
+            set contact {botc 0}
+            set y0 [expr {$middle + 0.095}]
+            set s 1
+            set edge [expr {$yb + $w}]
+        } else {
+            set contact {topc 0}
+            set y0 [expr {$middle - 0.095}]
+            set s -1
+            set edge $yb
+        }
+        place_cell [device $kind w $w l $l nf $nf {*}$options conn_gates 1 {*}$contact] [snap $cx] [snap $y0]
         set first [expr {$cx - $nf * $pitch / 2.0}]
         set gx [expr {$cx - ($nf % 2 ? 0 : $pitch / 2.0)}]
         if {$gate eq "dummy"} {
             set nets [lrepeat [expr {$nf + 1}] $railnet]
-            rect metal1 [expr {$first - 0.13}] [expr {$top - 0.45}] \
-                [expr {$cx + $nf * $pitch / 2.0 + 0.13}] [expr {$top + 0.325}]
-            rect metal2 [expr {$gx - 0.15}] [expr {$top + 0.1}] [expr {$gx + 0.15}] [expr {$top + 0.7}]
+            rect metal1 [expr {$first - 0.13}] [expr {$edge - $s * 0.45}] \
+                [expr {$cx + $nf * $pitch / 2.0 + 0.13}] [expr {$edge + $s * 0.325}]
+            if {[dict get [concat viagate 100 $options] viagate]} {
+                rect metal2 [expr {$gx - 0.15}] [expr {$edge + $s * 0.1}] [expr {$gx + 0.15}] [expr {$edge + $s * 0.7}]
+            }
+        } elseif {[dict exists $gates $gate] && [dict get $gates $gate] eq "bus"} {
+            dict lappend reach $gate $cx
+        } elseif {![dict exists $gates $gate]} {
+            set sx [expr {$first + [lsearch $nets $gate] * $pitch}]
+            rect metal1 [expr {$sx - 0.13}] [expr {$edge + $s * 0.3}] [expr {$sx + 0.13}] $middle
         } else {
-            gm_stub $gx [expr {$top + 0.15}] [dict get $gates $gate]
+            gm_stub $gx [expr {$edge + $s * 0.15}] [dict get $gates $gate]
             dict lappend reach $gate $gx
         }
         set ownvia [expr {[dict exists $options viasrc] && [dict get $options viasrc] == 0}]
@@ -66,20 +85,20 @@ proc gm_row {x0 yb gap units rail tracks gates} {
             set sx [expr {$first + $j * $pitch}]
             set net [lindex $nets $j]
             if {$net eq $railnet} {
-                rect metal1 [expr {$sx - 0.13}] [expr {$railtop - 0.1}] \
-                    [expr {$sx + 0.13}] [expr {$yb + $w / 2.0}]
+                rect metal1 [expr {$sx - 0.13}] [expr {$raily + ($raily > $middle ? 0.1 : -0.1)}] \
+                    [expr {$sx + 0.13}] $middle
                 continue
             }
             set track [dict get $tracks $net]
-            set over [expr {[lindex $track 0] > $yb}]
-            set yv [expr {$yb + $w / 2.0 + ($over ? $inset : -$inset)}]
+            set yc [gm_center {*}$track]
+            set d [expr {$yc > $middle ? 1 : -1}]
+            set yv [expr {$middle + $d * $inset}]
             if {$ownvia} {rect via1 [expr {$sx - 0.1}] [expr {$yv - 0.1}] [expr {$sx + 0.1}] [expr {$yv + 0.1}]}
-            if {$over} {
-                set yc [gm_center {*}$track]
-                rect metal2 [expr {$sx - 0.1}] [expr {$yv - 0.25}] [expr {$sx + 0.1}] [expr {$yc + 0.15}]
+            if {[gm_layer $net $track] eq "metal4"} {
+                rect metal2 [expr {$sx - 0.1}] [expr {$yv - $d * 0.25}] [expr {$sx + 0.1}] [expr {$yc + $d * 0.15}]
                 gm_lift $sx $yc
             } else {
-                gm_stub $sx [expr {$yv + 0.15}] $track
+                gm_stub $sx [expr {$yv - $d * 0.15}] $track
             }
             dict lappend reach $net $sx
         }
@@ -178,6 +197,81 @@ proc gm_band {yvar units extra gap tie below above {bar {}} {over {}}} {
     return [list $tracks $gates]
 }
 
+# two load rows facing each other: each has its n-well tie rail on its far
+# side and its gates contacted on the near side, joined there by a metal1 bus.
+# The first output's track runs on metal3 over the top of the lower row, the
+# second's on metal4 over the bottom of the upper row, so that one track of
+# each output serves both rows. The upper row is one unit further right, so
+# that the drains in every column belong to one output. far is {below above}
+# tracks for the extra units, and the lower rail is drawn unless given.
+proc gm_facing {yvar lower upper gap gate first second far {rail {}}} {
+    global gm_width gm_high gm_spine gm_bus
+    upvar $yvar y
+    lassign $far belowspecs abovespecs
+    if {$rail eq ""} {
+        set y [expr {$y + 0.1}]
+        rect metal1 0.4 $y [expr {$gm_width - 0.4}] [expr {$y + 0.8}]
+        tie n 2.2 [expr {$y + 0.15}] [expr {$gm_width - 2.2}] [expr {$y + 0.65}]
+        set rail [expr {$y + 0.8}]
+    }
+    set y [expr {$rail + 0.4}]
+    set below [gm_stack y $belowspecs]
+    set yb [expr {$y + 0.15}]
+    set w [tcl::mathfunc::max {*}[lmap unit [concat $lower $upper] {lindex $unit 1}]]
+    set top [expr {$yb + $w}]
+    set ybupper [expr {$top + 1.0}]
+    set firstspan [list [snap [expr {$top - 0.5}]] [snap [expr {$top - 0.2}]]]
+    set secondspan [list [snap [expr {$ybupper + 0.2}]] [snap [expr {$ybupper + 0.5}]]]
+    lappend gm_high($second) $secondspan
+    set outputs [dict create $first $firstspan $second $secondspan]
+    set y [expr {$ybupper + $w + 0.6}]
+    set above [gm_stack y $abovespecs]
+    set upperrail [expr {$y + 0.1}]
+    rect metal1 0.4 $upperrail [expr {$gm_width - 0.4}] [expr {$upperrail + 0.8}]
+    tie n 2.2 [expr {$upperrail + 0.15}] [expr {$gm_width - 2.2}] [expr {$upperrail + 0.65}]
+    set y [expr {$upperrail + 1.2}]
+
+    set unit [expr {2 * [gm_halfwidth [lindex $lower 1]] + $gap}]
+    set span [expr {max([gm_rowwidth $lower $gap], [gm_rowwidth $upper $gap] + $unit)}]
+    set x0 [expr {($gm_width - $span) / 2.0}]
+    set buses [dict create $gate bus]
+    set reach [gm_row $x0 $yb $gap $lower [list vdd $rail] [dict merge $outputs $below] $buses top]
+    set more [gm_row [expr {$x0 + $unit}] $ybupper $gap $upper [list vdd $upperrail] \
+        [dict merge $outputs $above] $buses bottom]
+    set gates [dict get $reach $gate]
+    dict unset reach $gate
+    dict for {net xs} $more {dict lappend reach $net {*}$xs}
+
+    # gate buses, joined and taken up to the gate's spine between two drain columns
+    set columns [concat [dict get $reach $first] [dict get $reach $second]]
+    set lowbus [list [expr {$top + 0.14}] [expr {$top + 0.3}]]
+    set highbus [list [expr {$ybupper - 0.3}] [expr {$ybupper - 0.14}]]
+    foreach bus [list $lowbus $highbus] xs [list $gates [dict get $more $gate]] {
+        rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.58}] [lindex $bus 0] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.58}] [lindex $bus 1]
+    }
+    set xspine $gm_spine($gate)
+    set xs $xspine
+    if {[tcl::mathfunc::min {*}[lmap column $columns {expr {abs($column - $xspine)}}]] < 0.5} {
+        set left [tcl::mathfunc::max {*}[lmap column $columns {expr {$column < $xspine ? $column : -1e9}}]]
+        set xs [expr {$left + $unit / 2.0}]
+    }
+    set ymid [expr {($top + $ybupper) / 2.0}]
+    rect metal1 [expr {$xs - 0.15}] [lindex $lowbus 0] [expr {$xs + 0.15}] [lindex $highbus 1]
+    stack $xs $ymid 1 5 0.3 0.2
+    foreach layer {metal2 metal3 metal4} {
+        rect $layer [expr {$xs - 0.15}] [expr {$ymid - 0.25}] [expr {$xs + 0.15}] [expr {$ymid + 0.25}]
+    }
+    rect metal5 [expr {min($xs, $xspine) - 0.15}] [expr {$ymid - 0.15}] \
+        [expr {max($xs, $xspine) + 0.15}] [expr {$ymid + 0.15}]
+    lappend gm_bus($gate) [list [snap [expr {$ymid - 0.15}]] [snap [expr {$ymid + 0.15}]]]
+
+    foreach part [list $outputs $below $above] {
+        dict for {net span} $part {gm_track $net $span [dict get $reach $net]}
+    }
+    return [list $outputs [expr {$upperrail + 0.8}]]
+}
+
 # metal1 bars out to the net's spines; each is lifted to metal3 just inside
 # its spine, clear of the spine's via3
 proc gm_bars {net half} {
@@ -202,10 +296,11 @@ proc gm_bars {net half} {
 # spines with a via on each of the net's tracks, up to ytop if given; those
 # on metal5 cross the tracks over the devices
 proc gm_spines {net half {ytop {}} {layer metal4}} {
-    global gm_spine gm_tracks
-    set spans $gm_tracks($net)
-    set y1 [tcl::mathfunc::min {*}[lmap span $spans {lindex $span 0}]]
-    set y2 [tcl::mathfunc::max {*}[lmap span $spans {lindex $span 1}]]
+    global gm_spine gm_tracks gm_bus
+    set spans [concat [lindex [array get gm_tracks $net] 1]]
+    set reached [concat $spans [lindex [array get gm_bus $net] 1]]
+    set y1 [tcl::mathfunc::min {*}[lmap span $reached {lindex $span 0}]]
+    set y2 [tcl::mathfunc::max {*}[lmap span $reached {lindex $span 1}]]
     if {$ytop ne ""} {set y2 $ytop}
     foreach x $gm_spine($net) {
         rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
@@ -251,8 +346,9 @@ proc gm_interleave {first second count} {
 }
 
 proc gm_draw {} {
-    global gm_width gm_spine gm_tracks gm_bars gm_high gm_reach
+    global gm_width gm_spine gm_tracks gm_bars gm_high gm_reach gm_bus
     array unset gm_high
+    array unset gm_bus
     array unset gm_reach
     array unset gm_spine
     array unset gm_tracks
@@ -352,28 +448,31 @@ proc gm_draw {} {
     rect metal1 0.4 0 1.8 [expr {$y - 0.7}]
     rect metal1 [expr {$W - 1.8}] 0 [expr {$W - 0.4}] [expr {$y - 0.7}]
 
-    # loads, interdigitated, right over the pair; in each row one output's track
-    # runs below the devices and the other's across their tops
+    # loads, interdigitated, right over the pair, in two pairs of facing rows
     set pmos sg13_lv_pmos
-    set dummy [list $pmos 2 0.2 1 dummy {} $bare]
+    set facing {viadrn 0 viasrc 0 viagate 0 diffcov 30}
+    set dummy [list $pmos 2 0.2 1 dummy {} {viadrn 0 viasrc 0 viagate 0}]
     foreach {gate drain} {vbl outp vbl outn vctl outp vctl outn} {
-        set load($gate,$drain) [list $pmos 2 0.2 2 $gate [list vdd $drain vdd] $sparse]
+        set load($gate,$drain) [list $pmos 2 0.2 2 $gate [list vdd $drain vdd] $facing]
     }
-    set m12 [list $pmos 2 0.2 2 vbl {vdd lref vdd} $sparse]
-    set m9 [list $pmos 2 0.2 1 vbp {vdd vbp} $sparse]
+    set m12 [list $pmos 2 0.2 2 vbl {vdd lref vdd} $facing]
+    set m9 [list $pmos 2 0.2 1 vbp {vdd vbp} $facing]
     set wellbottom [expr {$y - 0.5}]
     set vddbottom [expr {$y + 0.1}]
+    set rail {}
     set row 0
-    foreach {gate first second count extra below above} [list \
-        vbl outp outn 17 [list $m12] {lref 0.5 - 0.6 outp 0.3} {vbl 0.6} \
-        vbl outn outp 17 [list $m9] {vbp 0.5 - 0.6 outn 0.3} {vbl 0.6 vbp 0.5} \
-        vctl outp outn 23 {} {outp 0.3} {vctl 0.6} \
-        vctl outn outp 23 {} {outn 0.3} {vctl 0.6}] {
-        set units [gm_interleave $load($gate,$first) $load($gate,$second) $count]
-        set units [concat [list $dummy] $units [list $dummy]]
-        lassign [gm_band y $units $extra 0.25 n $below $above {} [list $second 0.3]] tracks
-        if {[incr row] <= 2} {lappend heavy {*}$tracks}
-        if {$row == 1} {set pins $tracks}
+    foreach {gate first second count lowerend upperend far spacing} [list \
+        vbl outp outn 17 [list $m12 $dummy] [list $dummy $m9] {{lref 0.5} {vbp 0.5}} 0.25 \
+        vctl outn outp 23 [list $dummy] [list $dummy] {{} {}} 0.21] {
+        set lower [gm_interleave $load($gate,$first) $load($gate,$second) $count]
+        set upper [gm_interleave $load($gate,$second) $load($gate,$first) $count]
+        set lower [concat [list $dummy] $lower $lowerend]
+        set upper [concat [list $dummy] $upper $upperend]
+        lassign [gm_facing y $lower $upper $spacing $gate $first $second $far $rail] tracks rail
+        if {[incr row] == 1} {
+            lappend heavy {*}$tracks
+            set pins $tracks
+        }
     }
     rect nwell 0.4 $wellbottom [expr {$W - 0.4}] [expr {$y - 0.1}]
     set H [snap [expr {$y + 2.7}]]
@@ -404,7 +503,7 @@ proc gm_draw {} {
     gm_spines tail 0.6
 
     # output spines at the width of their current: the full 1.2 mA only flows
-    # from the second load row down to the second pair row
+    # from the first pair of load rows down to the second pair row
     foreach net {outp outn} {
         gm_spines $net 0.3 {} metal5
         set ys {}
