@@ -56,6 +56,10 @@ proc core_join {x y net {layer metal4}} {
     lassign [core_track $net [expr {$x - $gmleft}] $y] y1 y2 tracklayer lo hi
     set ytrack [expr {($y1 + $y2) / 2.0}]
     set half [expr {$layer eq "metal4" ? 0.15 : 0.1}]
+    if {abs($ytrack - $y) < 1.0} {
+        set half 0.3
+        rect metal3 [expr {$x - $half}] $y [expr {$x + $half}] $ytrack
+    }
     rect $layer [expr {$x - $half}] $y [expr {$x + $half}] $ytrack
     set covered [expr {$x >= $gmleft + $lo && $x <= $gmleft + $hi}]
     set level [expr {$layer eq "metal4" ? 4 : 5}]
@@ -94,10 +98,9 @@ proc core_draw {} {
     set gmleft [expr {$axis - $gmwidth / 2.0}]
     set gmout [core_centre $gmpin(outp) y]
 
-    # the conveyors' tops stand 4 um over the gain stage, which keeps the C1
-    # under each clear of the input pins
-    set bodyy [expr {$gmheight - $bodyheight + 4.0}]
-    set floor [expr {$bodyy + $bodyheight}]
+    # each conveyor's n pin level with the gain stage's output pins
+    set bodyy [expr {$gmout - [core_centre $bodypin(n) y]}]
+    set floor [expr {max($bodyy + $bodyheight, $gmheight)}]
     set pitch 1.2
     set tracks {vbn chan out_on out_b cancel_en vbl vctl vcm vbp}
     set i 0
