@@ -434,8 +434,9 @@ proc gm_draw {} {
 
     # input pair, ABBA over BAAB; the tail drops to a bar under each row, one
     # output's track runs below the bar and the other's across the devices.
-    # Contacts cover only 30 % of each strip here and in the loads: the metal1
-    # beside the source strips was the largest part of the outputs' capacitance.
+    # Contacts cover only 30 % of each strip here and 20 % in the loads: the
+    # metal1 beside the source strips was the largest part of the outputs'
+    # capacitance.
     set sparse {viadrn 0 viasrc 0 diffcov 30}
     set a [list $nmos 3 0.2 5 gp {tail outn tail outn tail outn} $sparse]
     set b [list $nmos 3 0.2 5 gn {tail outp tail outp tail outp} $sparse]
@@ -450,7 +451,7 @@ proc gm_draw {} {
 
     # loads, interdigitated, right over the pair, in two pairs of facing rows
     set pmos sg13_lv_pmos
-    set facing {viadrn 0 viasrc 0 viagate 0 diffcov 30}
+    set facing {viadrn 0 viasrc 0 viagate 0 diffcov 20}
     set dummy [list $pmos 2 0.2 1 dummy {} {viadrn 0 viasrc 0 viagate 0}]
     foreach {gate drain} {vbl outp vbl outn vctl outp vctl outn} {
         set load($gate,$drain) [list $pmos 2 0.2 2 $gate [list vdd $drain vdd] $facing]
