@@ -159,19 +159,17 @@ proc core_draw {} {
         rect via1 [expr {$tie - 0.25}] [expr {$tapy + 0.1}] [expr {$tie + 0.25}] [expr {$tapy + 0.5}]
         rect metal1 [expr {$tapx - $s * 2.7}] [expr {$tapy + 8.2}] [expr {$edge - $s * 1.0}] [expr {$tapy + 8.8}]
 
-        # C1 under the conveyor, top plate on TopMetal1 into the gain stage's
-        # margin and on to its output, bottom plate up the gap to y
+        # C1 under the conveyor, top plate up the gap on TopMetal1 to n's route,
+        # bottom plate up the gap to y
         set plate 5.6
         set c1x [expr {$inner + $s * ($plate - 0.8)}]
         set c1y [expr {$bodyy - 0.6 - $plate}]
         place_cell $c1cell $c1x $c1y
-        set landing [expr {$edge - $s * 2.7}]
-        rect metal6 [expr {$c1x - $s * 4.0}] [expr {$c1y - 0.82}] \
-            [expr {$landing - $s * 0.82}] [expr {$c1y + 0.82}]
-        rect metal5 [expr {$landing - 0.5}] [expr {$c1y - 0.5}] [expr {$landing + 0.5}] [expr {$c1y + 0.5}]
-        rect via5 [expr {$landing - 0.31}] [expr {$c1y - 0.31}] [expr {$landing + 0.31}] [expr {$c1y + 0.31}]
-        stack $landing $c1y 3 5
-        core_join $landing $c1y $own
+        set strap [expr {$inner - $s * 0.52}]
+        rect metal6 [expr {$strap - 0.82}] $c1y [expr {$strap + 0.82}] [expr {$npin + 0.82}]
+        rect metal5 [expr {$strap - 0.5}] [expr {$npin - 0.5}] [expr {$strap + 0.5}] [expr {$npin + 0.5}]
+        rect via5 [expr {$strap - 0.31}] [expr {$npin - 0.31}] [expr {$strap + 0.31}] [expr {$npin + 0.31}]
+        stack $strap $npin 4 5
         set ystack [expr {$inner - $s * 0.5}]
         rect metal3 [expr {$inner + $s * 0.6}] [expr {$ypin - 0.3}] $ystack [expr {$ypin + 0.3}]
         stack $ystack $ypin 3 5
