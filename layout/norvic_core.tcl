@@ -131,9 +131,8 @@ proc core_draw {} {
         set pinx [expr {$inner + $s * 0.3}]
 
         # n and nb cross the gap on metal4 to a column each in the gain
-        # stage's margin, then to the nearest track of their output. The
-        # columns step inward from n to nb to C1, so that no wire crosses
-        # another output's column.
+        # stage's margin, then to the nearest track of their output. n's
+        # column is the outer one, so that nb's route never crosses it.
         foreach pin [list $npin $nbpin] net [list $own $other] inset {0.35 1.5} {
             set column [expr {$edge - $s * $inset}]
             stack $pinx $pin 3 4
