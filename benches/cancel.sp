@@ -8,10 +8,13 @@ norvic cancel: antiphase output admittance, cancellation on and off
 .param vdd=1.2
 .param cancel=1
 
-xdut vdd 0 inp inn outp outn ibias cancel_en 0 0 0 0 0 0 comp_q norvic_top
+xdut vdd 0 inp inn outp outn ibias cancel_en ratio_code2 ratio_code1 ratio_code0 0 0 0 0 0 0 comp_q norvic_top
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 vcancel cancel_en 0 {cancel*vdd}
+vcode2 ratio_code2 0 {vdd}
+vcode1 ratio_code1 0 0
+vcode0 ratio_code0 0 0
 
 * input at rest behind 50 ohm
 vsp sp 0 0.9

@@ -13,8 +13,8 @@ norvic cmfb: common-mode loop gain at the load gates, loop closed
 xbias vdd 0 ibias ibn ibp ibl norvic_bias
 xgm vdd 0 gp gn outp outn ibn ibp ibl vctl_load vcm norvic_gm
 xcmfb vdd 0 outp outn vcm ibp vctl_amp norvic_cmfb
-xvciip vdd 0 outp outn ibp ibn vcm cancel_en norvic_vcii
-xvciin vdd 0 outn outp ibp ibn vcm cancel_en norvic_vcii
+xvciip vdd 0 outp outn ibp ibn vcm cancel_en ratio_code2 ratio_code1 ratio_code0 norvic_vcii
+xvciin vdd 0 outn outp ibp ibn vcm cancel_en ratio_code2 ratio_code1 ratio_code0 norvic_vcii
 xtest vdd 0 inp inn gp gn outp outn 0 0 0 0 0 0 comp_q norvic_test
 vinj vctl_load vctl_amp dc 0 ac 1
 iinj 0 vctl_load dc 0 ac 0
@@ -22,6 +22,9 @@ iinj 0 vctl_load dc 0 ac 0
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 vcancel cancel_en 0 {cancel*vdd}
+vcode2 ratio_code2 0 {vdd}
+vcode1 ratio_code1 0 0
+vcode0 ratio_code0 0 0
 
 * input at rest behind 50 ohm
 vsp sp 0 0.9

@@ -7,9 +7,12 @@ norvic core alone: gain and bandwidth into 150 fF per side, bias from ideal curr
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
 
-xdut vdd 0 gp gn outp outn ibn ibp ibl vcm cancel_en norvic_core
+xdut vdd 0 gp gn outp outn ibn ibp ibl vcm cancel_en ratio_code2 ratio_code1 ratio_code0 norvic_core
 vdd vdd 0 {vdd}
 vcancel cancel_en 0 {vdd}
+vcode2 ratio_code2 0 {vdd}
+vcode1 ratio_code1 0 0
+vcode0 ratio_code0 0 0
 
 * the bias block's three currents
 iibn vdd ibn 50u

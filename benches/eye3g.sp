@@ -8,10 +8,13 @@ norvic eye: PRBS7, 100 bits at 3 Gb/s, 100 mV peak-to-peak from 50 ohm
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
 
-xdut vdd 0 inp inn outp outn ibias cancel_en 0 0 0 0 0 0 comp_q norvic_top
+xdut vdd 0 inp inn outp outn ibias cancel_en ratio_code2 ratio_code1 ratio_code0 0 0 0 0 0 0 comp_q norvic_top
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 vcancel cancel_en 0 {vdd}
+vcode2 ratio_code2 0 {vdd}
+vcode1 ratio_code1 0 0
+vcode0 ratio_code0 0 0
 
 * pattern behind 50 ohm
 xsource sp sn prbs7_3g

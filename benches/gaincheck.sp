@@ -23,7 +23,7 @@ coutn outn 0 150f
 
 iref vdd ibias 50u
 
-xdut vdd 0 inp inn outp outn ibias cancel_en tst_en tst_pol tst_hold mux_sel1 mux_sel0 comp_clk comp_q norvic_top
+xdut vdd 0 inp inn outp outn ibias cancel_en ratio_code2 ratio_code1 ratio_code0 tst_en tst_pol tst_hold mux_sel1 mux_sel0 comp_clk comp_q norvic_top
 
 * controller and tester
 * the wrapper makes its own 100 MHz clock, and the deck drives rst_n
@@ -43,6 +43,7 @@ actl [cancel_en_d tst_en_d tst_pol_d tst_hold_d mux_sel1_d mux_sel0_d comp_clk_d
 
 xinv_cancel_en_a cancel_en_b cancel_en_a vdd 0 sg13g2_inv_1
 xinv_cancel_en_b cancel_en cancel_en_b vdd 0 sg13g2_inv_1
+
 xinv_tst_en_a tst_en_b tst_en_a vdd 0 sg13g2_inv_1
 xinv_tst_en_b tst_en tst_en_b vdd 0 sg13g2_inv_1
 xinv_tst_pol_a tst_pol_b tst_pol_a vdd 0 sg13g2_inv_1
@@ -59,6 +60,11 @@ xinv_comp_clk_b comp_clk comp_clk_b vdd 0 sg13g2_inv_1
 * comparator decision, buffered as at the controller input
 xinv_comp_q_a comp_b comp_q vdd 0 sg13g2_inv_1
 xinv_comp_q_b comp_a comp_b vdd 0 sg13g2_inv_1
+
+* ratio code 100 until the controller writes it
+vcode2 ratio_code2 0 {vdd}
+vcode1 ratio_code1 0 0
+vcode0 ratio_code0 0 0
 
 * tester results as 0 V and 1 V
 ares [ended3_d ended2_d ended1_d ended0_d done3_d done2_d done1_d done0_d

@@ -7,10 +7,13 @@ norvic noise: output and input-referred noise of the stage, and the kit's poly r
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
 
-xdut vdd 0 inp inn outp outn ibias cancel_en 0 0 0 0 0 0 comp_q norvic_top
+xdut vdd 0 inp inn outp outn ibias cancel_en ratio_code2 ratio_code1 ratio_code0 0 0 0 0 0 0 comp_q norvic_top
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 vcancel cancel_en 0 {vdd}
+vcode2 ratio_code2 0 {vdd}
+vcode1 ratio_code1 0 0
+vcode0 ratio_code0 0 0
 
 * 50 ohm source each side. vsp alone is the noise input, so the input-referred
 * density is referred to the differential input and holds both 50 ohm resistors

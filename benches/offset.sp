@@ -7,7 +7,7 @@ norvic offset: input-referred offset at rest, one mismatch sample a run
 .lib cornerCAP.lib cap_typ_mismatch
 .param vdd=1.2
 
-xdut vdd 0 inp inn outp outn ibias vdd 0 0 0 0 0 0 comp_q norvic_top
+xdut vdd 0 inp inn outp outn ibias vdd vdd 0 0 0 0 0 0 0 0 comp_q norvic_top
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 

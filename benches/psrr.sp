@@ -7,10 +7,13 @@ norvic psrr: supply ripple to the output common mode and to the differential out
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
 
-xdut vdd 0 inp inn outp outn ibias cancel_en 0 0 0 0 0 0 comp_q norvic_top
+xdut vdd 0 inp inn outp outn ibias cancel_en ratio_code2 ratio_code1 ratio_code0 0 0 0 0 0 0 comp_q norvic_top
 vdd vdd 0 dc {vdd} ac 1
 ibias vdd ibias 50u
 vcancel cancel_en 0 {vdd}
+vcode2 ratio_code2 0 {vdd}
+vcode1 ratio_code1 0 0
+vcode0 ratio_code0 0 0
 
 * input at rest behind 50 ohm, held from ground rather than from vdd
 vsp sp 0 0.9

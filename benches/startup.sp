@@ -7,13 +7,19 @@ norvic startup: supply ramp from 0, then cancel_en off and on, with the common m
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
 
-xdut vdd 0 inp inn outp outn ibias cancel_en 0 0 0 0 0 0 comp_q norvic_top
+xdut vdd 0 inp inn outp outn ibias cancel_en ratio_code2 ratio_code1 ratio_code0 0 0 0 0 0 0 comp_q norvic_top
 vdd vdd 0 pwl(0 0 100n {vdd})
 ibias vdd ibias 50u
 
 * cancel_en follows the supply, falls at 1.5 us, rises at 3 us
 vcancel cancel_drive 0 pwl(0 0 100n {vdd} 1.5u {vdd} 1.5001u 0 3u 0 3.0001u {vdd})
 rcancel cancel_drive cancel_en 200
+
+* ratio code 100, following the supply
+vcode2 code2_drive 0 pwl(0 0 100n {vdd})
+rcode2 code2_drive ratio_code2 200
+rcode1 ratio_code1 0 200
+rcode0 ratio_code0 0 200
 
 * input at rest behind 50 ohm
 vsp sp 0 0.9

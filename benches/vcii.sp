@@ -8,10 +8,13 @@ norvic vcii: one conveyor cell, y input, y-to-z transimpedance and follower
 .param rout=560
 
 xbias vdd 0 ibias ibn ibp ibl norvic_bias
-xdut vdd 0 nport nbport ibp ibn vcm cancel_en norvic_vcii
+xdut vdd 0 nport nbport ibp ibn vcm cancel_en ratio_code2 ratio_code1 ratio_code0 norvic_vcii
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 vcancel cancel_en 0 {vdd}
+vcode2 ratio_code2 0 {vdd}
+vcode1 ratio_code1 0 0
+vcode0 ratio_code0 0 0
 
 * the gain stage holds the reference units and makes vcm, as in the core
 * its outputs are held at vcm, so none of its current reaches the cell
@@ -45,8 +48,8 @@ print v(vcm)
 
 * branch currents in uA
 let y_ua = 1e6*@n.xdut.xm1.nsg13_lv_pmos[ids]
-let z_ua = 1e6*@n.xdut.xm3.nsg13_lv_nmos[ids]
-let y1_ua = 1e6*@n.xdut.xm4.nsg13_lv_nmos[ids]
+let z_ua = 1e6*(@n.xdut.xm3_0.nsg13_lv_nmos[ids] + @n.xdut.xm3_1.nsg13_lv_nmos[ids])
+let y1_ua = 1e6*(@n.xdut.xm4_0.nsg13_lv_nmos[ids] + @n.xdut.xm4_1.nsg13_lv_nmos[ids])
 let follower_ua = 1e6*@n.xdut.xm7.nsg13_lv_nmos[ids]
 let follower_bias_ua = 1e6*@n.xdut.xm8.nsg13_lv_pmos[ids]
 let reference_ua = 1e6*@n.xdut.xm10.nsg13_lv_nmos[ids]

@@ -5,10 +5,13 @@ norvic model conveyor: one vcii- cell's terminal gains and poles
 .include wiring.spice
 
 xbias vdd 0 ibias ibn ibp ibl norvic_bias
-xdut vdd 0 nport nbport ibp ibn vcm cancel_en norvic_vcii
+xdut vdd 0 nport nbport ibp ibn vcm cancel_en ratio_code2 ratio_code1 ratio_code0 norvic_vcii
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 vcancel cancel_en 0 {vdd}
+vcode2 ratio_code2 0 {vdd}
+vcode1 ratio_code1 0 0
+vcode0 ratio_code0 0 0
 
 * the gain stage holds the reference units and makes vcm, as in the core
 xgm vdd 0 gin gin stagep stagen ibn ibp ibl ibl vcm norvic_gm

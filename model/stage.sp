@@ -5,10 +5,13 @@ norvic model stage: whole stage for the model's fit and the transistor bandwidth
 .include hierarchy.spice
 .param cancel=1 drive=1 probe=0
 
-xdut vdd 0 inp inn outp outn ibias cancel_en 0 0 0 0 0 0 comp_q norvic_top
+xdut vdd 0 inp inn outp outn ibias cancel_en ratio_code2 ratio_code1 ratio_code0 0 0 0 0 0 0 comp_q norvic_top
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 vcancel cancel_en 0 {cancel*vdd}
+vcode2 ratio_code2 0 {vdd}
+vcode1 ratio_code1 0 0
+vcode0 ratio_code0 0 0
 
 * 50 ohm source
 vsp sp 0 dc 0.9 ac {0.5*drive}

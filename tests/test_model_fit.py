@@ -120,13 +120,13 @@ def test_stage_runs_on_other_points_fail():
 
 # netlists
 
-SCHEMATIC_CORE = """.subckt norvic_core vdd vss gp gn outp outn ibn ibp ibl vcm cancel_en
-xvciip vdd vss outp outn ibp ibn vcm cancel_en norvic_vcii
-xvciin vdd vss outn outp ibp ibn vcm cancel_en norvic_vcii
+SCHEMATIC_CORE = """.subckt norvic_core vdd vss gp gn outp outn ibn ibp ibl vcm cancel_en ratio_code2 ratio_code1 ratio_code0
+xvciip vdd vss outp outn ibp ibn vcm cancel_en ratio_code2 ratio_code1 ratio_code0 norvic_vcii
+xvciin vdd vss outn outp ibp ibn vcm cancel_en ratio_code2 ratio_code1 ratio_code0 norvic_vcii
 .ends
 """
 
-EXTRACTED_CORE = """.subckt norvic_core vdd vss gp gn outp outn ibn ibp ibl vcm cancel_en
+EXTRACTED_CORE = """.subckt norvic_core vdd vss gp gn outp outn ibn ibp ibl vcm cancel_en ratio_code2 ratio_code1 ratio_code0
 X1 xvciip_z xvciip_y xvciip_zs vss sg13_lv_nmos w=2.5u l=0.13u
 Cw1 xvciip_y vss 10f
 Cw2 xvciin_y outp 6e-15

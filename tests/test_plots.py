@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import prbs7  # noqa: E402
 
-EXTRACTED = ".subckt norvic_core vdd vss gp gn outp outn ibn ibp ibl vcm cancel_en\nX0 a b c d sg13_lv_nmos w=2u l=0.3u\n.ends\n"
-SCHEMATIC = ".subckt norvic_core vdd vss gp gn outp outn ibn ibp ibl vcm cancel_en\nxgm vdd vss gp gn outp outn ibn ibp ibl vctl vcm norvic_gm\n.ends\n"
+EXTRACTED = ".subckt norvic_core vdd vss gp gn outp outn ibn ibp ibl vcm cancel_en ratio_code2 ratio_code1 ratio_code0\nX0 a b c d sg13_lv_nmos w=2u l=0.3u\n.ends\n"
+SCHEMATIC = ".subckt norvic_core vdd vss gp gn outp outn ibn ibp ibl vcm cancel_en ratio_code2 ratio_code1 ratio_code0\nxgm vdd vss gp gn outp outn ibn ibp ibl vctl vcm norvic_gm\n.ends\n"
 LEAVES = ".subckt norvic_gm vdd vss gp gn outp outn vbn vbp vbl vctl vcm\n.ends\n"
 LOADS = [50, 100, 150, 200, 250, 300]
 

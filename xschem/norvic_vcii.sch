@@ -19,40 +19,7 @@ T {three times the local reference M11, 300 uA: 1.7 times the C1 current
 of a full data edge. More current here costs gain,
 because the y1 copy's drain sits on nb} 100 -560 0 0 0.2 0.2 {}
 T {y to z mirror and y1 copy} -260 -360 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -250 0 0 {name=M2 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 -280 0 1 {name=l7 lab=y}
-C {lab_pin.sym} -220 -250 0 0 {name=l8 lab=y}
-C {lab_pin.sym} -180 -220 0 1 {name=l9 lab=vss}
-C {lab_pin.sym} -180 -250 0 1 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=M3 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -280 0 1 {name=l11 lab=z}
-C {lab_pin.sym} -20 -250 0 0 {name=l12 lab=y}
-C {lab_pin.sym} 20 -220 0 1 {name=l13 lab=zs}
-C {lab_pin.sym} 20 -250 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -250 0 0 {name=M4 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 -280 0 1 {name=l15 lab=nb}
-C {lab_pin.sym} 180 -250 0 0 {name=l17 lab=y}
-C {lab_pin.sym} 220 -220 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} 220 -250 0 1 {name=l19 lab=vss}
-T {minimum length, equal fingers:
-y1 must copy the C1 current exactly} -200 -190 0 0 0.2 0.2 {}
-T {z copy at twice M2, into half of R2} 40 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M6 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -130 0 1 {name=l16 lab=zs}
-C {lab_pin.sym} -20 -100 0 0 {name=l46 lab=cancel_en}
-C {lab_pin.sym} 20 -70 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 20 -100 0 1 {name=l48 lab=vss}
-T {cancellation off: the switch sits in the z copy's source,
-where its capacitance loads no signal node} 40 -90 0 0 0.2 0.2 {}
 T {z} 400 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 460 -500 0 0 {name=R2 w=1e-6 l=2.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 -530 0 1 {name=l20 lab=vdd}
-C {lab_pin.sym} 460 -470 0 1 {name=l22 lab=z}
-T {R2, 0.6 kohm to vdd. With the z copy at twice M2 it keeps
-the first 1.2 kohm's transimpedance and doubles the z pole,
-which the drawn wiring on z had set. It carries the z copy's dc,
-so no pmos source loads z and the follower's ac
-coupling keeps the drop off the outputs} 480 -560 0 0 0.2 0.2 {}
 T {x follower} 400 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -200 0 0 {name=M7 l=0.13u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -230 0 1 {name=l30 lab=n}
@@ -75,13 +42,6 @@ T {follower gate} 400 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 460 40 0 0 {name=C5 model=cap_cmim w=16.0e-6 l=16.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 460 10 0 1 {name=l42 lab=g}
 C {lab_pin.sym} 460 70 0 1 {name=l43 lab=z}
-C {sg13g2_pr/rppd.sym} 660 40 0 0 {name=R4 w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 660 10 0 1 {name=l44 lab=gb}
-C {lab_pin.sym} 660 70 0 1 {name=l45 lab=g}
-T {ac coupled, 384 fF and 31 kohm, corner near 13 MHz, so mirror
-mismatch at z does not reach the outputs. Bottom plate on z, and
-a short R4: neither puts capacitance on g that would cut the
-coupling ratio (R4 adds about 3 fF against 384 fF)} 480 90 0 0 0.2 0.2 {}
 T {follower bias} -260 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 300 0 0 {name=M8 l=0.2u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 270 0 1 {name=l90 lab=vdd}
@@ -122,42 +82,7 @@ C {lab_pin.sym} 200 810 0 1 {name=l69 lab=vdd}
 T {holds pd to vdd: without it y couples
 into pd through M1's gate-drain overlap} 220 790 0 0 0.2 0.2 {}
 T {z held with cancellation off} 400 660 0 0 0.3 0.3 {}
-T {M13 only lifts zs and M18's gate, so 4 um is
-enough, and its zs junction and well load z less} 500 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 780 0 0 {name=M13 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 750 0 1 {name=l70 lab=z}
-C {lab_pin.sym} 440 780 0 0 {name=l71 lab=cancel_en}
-C {lab_pin.sym} 480 810 0 1 {name=l72 lab=zs}
-C {lab_pin.sym} 480 780 0 1 {name=l73 lab=z}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 780 0 0 {name=M12 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 750 0 1 {name=l74 lab=z}
-C {lab_pin.sym} 740 780 0 0 {name=l75 lab=yr}
-C {lab_pin.sym} 780 810 0 1 {name=l76 lab=zo}
-C {lab_pin.sym} 780 780 0 1 {name=l77 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 900 0 0 {name=M18 l=0.13u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 870 0 1 {name=l86 lab=zo}
-C {lab_pin.sym} 740 900 0 0 {name=l87 lab=zs}
-C {lab_pin.sym} 780 930 0 1 {name=l88 lab=vss}
-C {lab_pin.sym} 780 900 0 1 {name=l89 lab=vss}
-T {M12 copies M3 with its gate at yr, and M18 stands for M6.
-With cancel_en low, M13 lifts zs to z, which cuts M3 off
-and turns M18 on, so M12 draws the z copy's dc from R2.
-z and the follower gate keep their level and the outputs
-do not move. zs itself hands the current over, so no
-inverter delay opens a gap} 800 820 0 0 0.2 0.2 {}
 T {dc level of y} -260 1060 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 1180 0 0 {name=M16 l=0.2u w=4.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 1150 0 1 {name=l104 lab=vdd}
-C {lab_pin.sym} -220 1180 0 0 {name=l105 lab=pd}
-C {lab_pin.sym} -180 1210 0 1 {name=l106 lab=yr}
-C {lab_pin.sym} -180 1180 0 1 {name=l107 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 1300 0 0 {name=M17 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 1270 0 1 {name=l108 lab=yr}
-C {lab_pin.sym} -220 1300 0 0 {name=l109 lab=yr}
-C {lab_pin.sym} -180 1330 0 1 {name=l110 lab=vss}
-C {lab_pin.sym} -180 1300 0 1 {name=l111 lab=vss}
-T {three fingers of M1 into half a finger of M2, 75 uA:
-M12 then matches the z copy at twice M2} -150 1310 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -570 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -540 0 0 {name=p3 lab=n}
@@ -166,3 +91,151 @@ C {ipin.sym} -600 -480 0 0 {name=p5 lab=vbp}
 C {ipin.sym} -600 -450 0 0 {name=p6 lab=vbn}
 C {ipin.sym} -600 -420 0 0 {name=p7 lab=vcm}
 C {ipin.sym} -600 -390 0 0 {name=p8 lab=cancel_en}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -250 0 0 {name=M2_0 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 -280 0 1 {name=l_M2_0_d lab=y}
+C {lab_pin.sym} -220 -250 0 0 {name=l_M2_0_g lab=y}
+C {lab_pin.sym} -180 -220 0 1 {name=l_M2_0_s lab=vss}
+C {lab_pin.sym} -180 -250 0 1 {name=l_M2_0_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -130 0 0 {name=M2_1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 -160 0 1 {name=l_M2_1_d lab=y}
+C {lab_pin.sym} -220 -130 0 0 {name=l_M2_1_g lab=y}
+C {lab_pin.sym} -180 -100 0 1 {name=l_M2_1_s lab=vss}
+C {lab_pin.sym} -180 -130 0 1 {name=l_M2_1_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -250 0 0 {name=M3_0 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -280 0 1 {name=l_M3_0_d lab=z}
+C {lab_pin.sym} -20 -250 0 0 {name=l_M3_0_g lab=y}
+C {lab_pin.sym} 20 -220 0 1 {name=l_M3_0_s lab=zs}
+C {lab_pin.sym} 20 -250 0 1 {name=l_M3_0_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -130 0 0 {name=M3_1 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -160 0 1 {name=l_M3_1_d lab=z}
+C {lab_pin.sym} -20 -130 0 0 {name=l_M3_1_g lab=y}
+C {lab_pin.sym} 20 -100 0 1 {name=l_M3_1_s lab=zs}
+C {lab_pin.sym} 20 -130 0 1 {name=l_M3_1_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -250 0 0 {name=M4_0 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -280 0 1 {name=l_M4_0_d lab=nb}
+C {lab_pin.sym} 180 -250 0 0 {name=l_M4_0_g lab=y}
+C {lab_pin.sym} 220 -220 0 1 {name=l_M4_0_s lab=vss}
+C {lab_pin.sym} 220 -250 0 1 {name=l_M4_0_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -130 0 0 {name=M4_1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -160 0 1 {name=l_M4_1_d lab=nb}
+C {lab_pin.sym} 180 -130 0 0 {name=l_M4_1_g lab=y}
+C {lab_pin.sym} 220 -100 0 1 {name=l_M4_1_s lab=vss}
+C {lab_pin.sym} 220 -130 0 1 {name=l_M4_1_b lab=vss}
+T {mirror units as drawn, 2.5 um fingers: two of M2, two
+M3 units of four fingers (the z copy at twice M2), two of M4} -200 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=M6 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -10 0 1 {name=l_M6_d lab=zs}
+C {lab_pin.sym} -20 20 0 0 {name=l_M6_g lab=c}
+C {lab_pin.sym} 20 50 0 1 {name=l_M6_s lab=vss}
+C {lab_pin.sym} 20 20 0 1 {name=l_M6_b lab=vss}
+T {z copy source switch, on with cancellation} 40 30 0 0 0.2 0.2 {}
+T {R2 and ratio trim} 1100 -620 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1160 -540 0 0 {name=RS0 w=2e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 -570 0 1 {name=l_RS0_a lab=vdd}
+C {lab_pin.sym} 1160 -510 0 1 {name=l_RS0_b lab=s1}
+C {sg13g2_pr/rppd.sym} 1160 -440 0 0 {name=RS1 w=2e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 -470 0 1 {name=l_RS1_a lab=s1}
+C {lab_pin.sym} 1160 -410 0 1 {name=l_RS1_b lab=s2a}
+C {sg13g2_pr/rppd.sym} 1160 -360 0 0 {name=RS2 w=2e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 -390 0 1 {name=l_RS2_a lab=s2a}
+C {lab_pin.sym} 1160 -330 0 1 {name=l_RS2_b lab=s2}
+C {sg13g2_pr/rppd.sym} 1160 -260 0 0 {name=RS3 w=2e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 -290 0 1 {name=l_RS3_a lab=s2}
+C {lab_pin.sym} 1160 -230 0 1 {name=l_RS3_b lab=s3a}
+C {sg13g2_pr/rppd.sym} 1160 -180 0 0 {name=RS4 w=2e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 -210 0 1 {name=l_RS4_a lab=s3a}
+C {lab_pin.sym} 1160 -150 0 1 {name=l_RS4_b lab=s3b}
+C {sg13g2_pr/rppd.sym} 1160 -100 0 0 {name=RS5 w=2e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 -130 0 1 {name=l_RS5_a lab=s3b}
+C {lab_pin.sym} 1160 -70 0 1 {name=l_RS5_b lab=s3c}
+C {sg13g2_pr/rppd.sym} 1160 -20 0 0 {name=RS6 w=2e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 -50 0 1 {name=l_RS6_a lab=s3c}
+C {lab_pin.sym} 1160 10 0 1 {name=l_RS6_b lab=s3}
+C {sg13g2_pr/rppd.sym} 1160 80 0 0 {name=R2 w=4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1160 50 0 1 {name=l_R2_a lab=s3}
+C {lab_pin.sym} 1160 110 0 1 {name=l_R2_b lab=z}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -540 0 0 {name=M23 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -570 0 1 {name=l_M23_s lab=vdd}
+C {lab_pin.sym} 1380 -540 0 0 {name=l_M23_g lab=ratio_code0}
+C {lab_pin.sym} 1420 -510 0 1 {name=l_M23_d lab=s1}
+C {lab_pin.sym} 1420 -540 0 1 {name=l_M23_b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=M24 l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -430 0 1 {name=l_M24_s lab=s1}
+C {lab_pin.sym} 1380 -400 0 0 {name=l_M24_g lab=ratio_code1}
+C {lab_pin.sym} 1420 -370 0 1 {name=l_M24_d lab=s2}
+C {lab_pin.sym} 1420 -400 0 1 {name=l_M24_b lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -220 0 0 {name=M25 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -250 0 1 {name=l_M25_s lab=s2}
+C {lab_pin.sym} 1380 -220 0 0 {name=l_M25_g lab=ratio_code2}
+C {lab_pin.sym} 1420 -190 0 1 {name=l_M25_d lab=s3}
+C {lab_pin.sym} 1420 -220 0 1 {name=l_M25_b lab=vdd}
+T {seven equal 2 um units in three segments of one, two and four
+at the vdd end, above the fixed part. A low bit closes its pmos
+across the segment. The switches are wider towards vdd, where
+their junctions sit on the least resistance, so they cost the
+z pole least} 1460 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 660 40 0 0 {name=R4_0 w=0.5e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 10 0 1 {name=l_R4_0_a lab=gb}
+C {lab_pin.sym} 660 70 0 1 {name=l_R4_0_b lab=g1}
+C {sg13g2_pr/rppd.sym} 760 40 0 0 {name=R4_1 w=0.5e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 760 10 0 1 {name=l_R4_1_a lab=g1}
+C {lab_pin.sym} 760 70 0 1 {name=l_R4_1_b lab=g2}
+C {sg13g2_pr/rppd.sym} 860 40 0 0 {name=R4_2 w=0.5e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 10 0 1 {name=l_R4_2_a lab=g2}
+C {lab_pin.sym} 860 70 0 1 {name=l_R4_2_b lab=g3}
+C {sg13g2_pr/rppd.sym} 960 40 0 0 {name=R4_3 w=0.5e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 10 0 1 {name=l_R4_3_a lab=g3}
+C {lab_pin.sym} 960 70 0 1 {name=l_R4_3_b lab=g}
+T {ac coupled, 384 fF and four 15 um segments (31 kohm), corner
+near 13 MHz, so mirror mismatch at z does not reach the outputs.
+Bottom plate on z, so the plate adds nothing to g} 480 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 780 0 0 {name=M12 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 750 0 1 {name=l_M12_d lab=z}
+C {lab_pin.sym} 740 780 0 0 {name=l_M12_g lab=yr}
+C {lab_pin.sym} 780 810 0 1 {name=l_M12_s lab=zo}
+C {lab_pin.sym} 780 780 0 1 {name=l_M12_b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 900 0 0 {name=M18 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 870 0 1 {name=l_M18_d lab=zo}
+C {lab_pin.sym} 740 900 0 0 {name=l_M18_g lab=h}
+C {lab_pin.sym} 780 930 0 1 {name=l_M18_s lab=vss}
+C {lab_pin.sym} 780 900 0 1 {name=l_M18_b lab=vss}
+T {M12 and M18 stand for the z copy and M6 with cancellation off,
+so R2 keeps its current and z its level. M18 is a copy of M6} 800 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 1000 0 0 {name=M19 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 970 0 1 {name=l_M19_s lab=vdd}
+C {lab_pin.sym} 440 1000 0 0 {name=l_M19_g lab=cancel_en}
+C {lab_pin.sym} 480 1030 0 1 {name=l_M19_d lab=h}
+C {lab_pin.sym} 480 1000 0 1 {name=l_M19_b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1120 0 0 {name=M20 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 1090 0 1 {name=l_M20_d lab=h}
+C {lab_pin.sym} 440 1120 0 0 {name=l_M20_g lab=cancel_en}
+C {lab_pin.sym} 480 1150 0 1 {name=l_M20_s lab=vss}
+C {lab_pin.sym} 480 1120 0 1 {name=l_M20_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 1000 0 0 {name=M21 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 970 0 1 {name=l_M21_s lab=vdd}
+C {lab_pin.sym} 640 1000 0 0 {name=l_M21_g lab=h}
+C {lab_pin.sym} 680 1030 0 1 {name=l_M21_d lab=c}
+C {lab_pin.sym} 680 1000 0 1 {name=l_M21_b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1120 0 0 {name=M22 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 1090 0 1 {name=l_M22_d lab=c}
+C {lab_pin.sym} 640 1120 0 0 {name=l_M22_g lab=h}
+C {lab_pin.sym} 680 1150 0 1 {name=l_M22_s lab=vss}
+C {lab_pin.sym} 680 1120 0 1 {name=l_M22_b lab=vss}
+T {h turns M18 on as soon as cancel_en falls, and c follows h.
+The strong pull-down of h and pull-up of c turn M6 on before
+M18 lets go, so neither edge leaves z without its current} 720 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 1180 0 0 {name=M16 l=0.2u w=9u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 1150 0 1 {name=l_M16_s lab=vdd}
+C {lab_pin.sym} -220 1180 0 0 {name=l_M16_g lab=pd}
+C {lab_pin.sym} -180 1210 0 1 {name=l_M16_d lab=yr}
+C {lab_pin.sym} -180 1180 0 1 {name=l_M16_b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 1300 0 0 {name=M17 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 1270 0 1 {name=l_M17_d lab=yr}
+C {lab_pin.sym} -220 1300 0 0 {name=l_M17_g lab=yr}
+C {lab_pin.sym} -180 1330 0 1 {name=l_M17_s lab=vss}
+C {lab_pin.sym} -180 1300 0 1 {name=l_M17_b lab=vss}
+T {six fingers of M1 into one finger of M2, 150 uA: yr sits at
+twice the density of y, as M12 at half the z copy's width needs} -150 1310 0 0 0.2 0.2 {}
+C {ipin.sym} -600 -360 0 0 {name=p9 lab=ratio_code2}
+C {ipin.sym} -600 -330 0 0 {name=p10 lab=ratio_code1}
+C {ipin.sym} -600 -300 0 0 {name=p11 lab=ratio_code0}

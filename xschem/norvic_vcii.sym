@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 0 60 0 {}
-L 4 -60 180 60 180 {}
-L 4 -60 0 -60 180 {}
-L 4 60 0 60 180 {}
+L 4 -60 240 60 240 {}
+L 4 -60 0 -60 240 {}
+L 4 60 0 60 240 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=vdd dir=inout}
 L 4 -80 20 -60 20 {}
 T {vdd} -55 14 0 0 0.2 0.2 {}
@@ -35,5 +35,14 @@ T {vcm} -55 134 0 0 0.2 0.2 {}
 B 5 -82.5 157.5 -77.5 162.5 {name=cancel_en dir=in}
 L 4 -80 160 -60 160 {}
 T {cancel_en} -55 154 0 0 0.2 0.2 {}
-T {@symname} 0 185 0 0 0.25 0.25 {hcenter=true}
+B 5 -82.5 177.5 -77.5 182.5 {name=ratio_code2 dir=in}
+L 4 -80 180 -60 180 {}
+T {ratio_code2} -55 174 0 0 0.2 0.2 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=ratio_code1 dir=in}
+L 4 -80 200 -60 200 {}
+T {ratio_code1} -55 194 0 0 0.2 0.2 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=ratio_code0 dir=in}
+L 4 -80 220 -60 220 {}
+T {ratio_code0} -55 214 0 0 0.2 0.2 {}
+T {@symname} 0 245 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -20 0 0 0.25 0.25 {hcenter=true}
