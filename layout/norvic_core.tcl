@@ -80,7 +80,7 @@ proc core_draw {} {
     foreach net {outp outn vbn gp gn vbl vcm vctl vbp} {
         set gmpin($net) [core_find norvic_gm $net]
     }
-    foreach net {n nb y vbn vbp vcm cancel_en} {
+    foreach net {n nb y vbn vbp vcm cancel_en ratio_code2 ratio_code1 ratio_code0} {
         set bodypin($net) [core_find norvic_vcii_body $net]
     }
     foreach net {outp outn vcm vbp vctl} {
@@ -102,7 +102,7 @@ proc core_draw {} {
     set bodyy [expr {$gmout - [core_centre $bodypin(n) y]}]
     set floor [expr {max($bodyy + $bodyheight, $gmheight)}]
     set pitch 1.2
-    set tracks {vbn chan out_on out_b cancel_en vbl vctl vcm vbp}
+    set tracks {vbn chan out_on out_b cancel_en ratio_code2 ratio_code1 ratio_code0 vbl vctl vcm vbp}
     set i 0
     foreach net $tracks {
         set track($net) [expr {$floor + 1.0 + $i * $pitch}]
@@ -221,6 +221,15 @@ proc core_draw {} {
             lappend span($net) $x
         }
     }
+    # the code pins sit 0.7 um apart, so their drops are narrow
+    foreach net {ratio_code2 ratio_code1 ratio_code0} {
+        set offset [core_centre $bodypin($net) x]
+        foreach x [list [expr {$margin + $offset}] [expr {$width - $margin - $offset}]] {
+            rect metal3 [expr {$x - 0.15}] $floor [expr {$x + 0.15}] $track($net)
+            stack $x $track($net) 3 4 0.4 0.2
+            lappend span($net) $x
+        }
+    }
     set tapleft [expr {$gmleft - 0.9 - $tapwidth}]
     foreach net {chan out_on out_b} {
         set x [expr {$tapleft + [core_centre $tappin($net) x]}]
@@ -233,7 +242,7 @@ proc core_draw {} {
     set lane 1.2
     lappend span(vbn) $lane
     foreach net {vbl vbp chan out_on out_b} {lappend span($net) $rimleft}
-    foreach net {cancel_en vcm} {lappend span($net) $rimright}
+    foreach net {cancel_en ratio_code2 ratio_code1 ratio_code0 vcm} {lappend span($net) $rimright}
     foreach net $tracks {
         set xs [lsort -real $span($net)]
         rect metal4 [expr {[lindex $xs 0] - 0.3}] [expr {$track($net) - 0.3}] \
@@ -260,7 +269,7 @@ proc core_draw {} {
     foreach {net name} {vbl ibl vbp ibp chan chan out_on out_on out_b out_b} {
         port_label $name metal4 0 [expr {$track($net) - 0.3}] 0.6 [expr {$track($net) + 0.3}]
     }
-    foreach net {vcm cancel_en} {
+    foreach net {vcm cancel_en ratio_code2 ratio_code1 ratio_code0} {
         port_label $net metal4 [expr {$width - 0.6}] [expr {$track($net) - 0.3}] $width \
             [expr {$track($net) + 0.3}]
     }

@@ -175,11 +175,106 @@ proc vcii_rails {x0 x1 height} {
     rect psc [expr {$x0 + 0.4}] 0.92 [expr {$x1 - 0.4}] 1.08
 }
 
+# the R2 trim and the cancel_en inverters: h and c run from the inverters'
+# nmos in the bottom row up the left to their pmos in the band over the vdd
+# rail, beside the trim switches; the trim segments sit above them with R2
+# against C5, whose bottom plate is z
+proc vcii_trim {ceiling} {
+    set nmos sg13_lv_nmos
+    set pmos sg13_lv_pmos
+
+    # h, c and cancel_en in the bottom row
+    vcii_track 5.3 [list {*}[vcii_pick M18 g 5.3] {*}[vcii_pick M20 [vcii_stripes M20 1] 5.3] {*}[vcii_pick M22 g 5.3]]
+    vcii_riser 21.6 5.3 7.4
+    vcii_track 7.4 {8.0 21.6}
+    vcii_track 4.6 [list {*}[vcii_pick M22 1 4.6] {*}[vcii_pick M6 g 4.6]]
+    vcii_riser 25.5 4.6 8.0
+    vcii_track 8.0 {8.7 25.5}
+    vcii_track 6.6 [list 7.3 {*}[vcii_pick M20 g 6.6]]
+
+    # pmos row over the vdd rail: inverters, then the switches
+    set yb 22.25
+    vcii_fet dummy_tl $pmos 4 0.13 1 3.0 $yb left
+    vcii_fet M19 $pmos 4 0.13 1 4.7 $yb left
+    vcii_fet M21 $pmos 4 0.13 8 6.6 $yb left
+    vcii_fet dummy_tm $pmos 4 0.13 1 11.2 $yb right
+    vcii_fet M23 $pmos 4 0.13 8 13.5 $yb left
+    vcii_fet M24 $pmos 4 0.13 5 18.8 $yb left
+    vcii_fet M25 $pmos 4 0.13 4 22.6 $yb left
+    vcii_fet dummy_tr $pmos 4 0.13 1 25.3 $yb right
+    rect nwell 1.9 21.7 27.0 27.0
+    foreach device {M19 M21 M23} {vcii_to_rail $device 0 21.0}
+    foreach dummy {dummy_tl dummy_tm dummy_tr} {
+        vcii_to_rail $dummy all 21.0
+        set xg [vcii_gx $dummy]
+        rect metal1 [expr {$xg - 0.15}] 21.0 [expr {$xg + 0.15}] 22.4
+        rect metal2 [expr {$xg - 0.15}] 21.0 [expr {$xg + 0.15}] 22.4
+    }
+
+    # inverter tracks; the three risers come up from the bottom row
+    vcii_track 24.7 [list {*}[vcii_pick M19 1 24.7] {*}[vcii_pick M21 g 24.7] 8.0]
+    vcii_riser 8.0 7.4 24.7
+    vcii_track 25.35 [list {*}[vcii_pick M21 [vcii_stripes M21 1] 25.35] 8.7]
+    vcii_riser 8.7 8.0 25.35
+    vcii_track 26.0 [list {*}[vcii_pick M19 g 26.0] 7.3]
+    vcii_riser 7.3 6.6 [expr {$ceiling - 0.8}]
+    vcii_via via3 7.3 26.0
+
+    # trim segments: seven units and their end dummies in a serpentine whose
+    # taps s1, s2 and s3 face the switches, then R2 from s3 to z
+    set yr 28.2
+    set x 6.7
+    foreach name {dummy_rl RS0 RS1 RS2 RS3 RS4 RS5 RS6 dummy_rr} {
+        vcii_res $name 2 0.6 $x $yr
+        set x [expr {$x + 2.3}]
+    }
+    vcii_res R2 4 0.5 29.4 $yr
+    set low [expr {$yr - 0.58}]
+    set high [expr {$yr + 0.58}]
+    foreach {a b y} [list RS0 RS1 $low RS1 RS2 $high RS2 RS3 $low RS3 RS4 $high RS4 RS5 $low RS5 RS6 $high] {
+        lassign [vcii_rb $a] xa
+        lassign [vcii_rb $b] xb
+        rect metal2 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
+    }
+    lassign [vcii_rb RS6] xa
+    lassign [vcii_rb R2] xb
+    rect metal2 $xa [expr {$low - 0.15}] $xb [expr {$low + 0.2}]
+    rect metal2 25.7 $low 26.0 $high
+
+    # vdd to the end of RS0 and to the left dummy
+    lassign [vcii_rt RS0] x
+    rect metal2 0 [expr {$high - 0.15}] $x [expr {$high + 0.15}]
+    rect metal2 0 [expr {$low - 0.15}] 6.7 [expr {$low + 0.15}]
+
+    # taps down to the switch tracks
+    foreach {net x y} {s1 10.9 24.7 s2 15.5 25.35 s3 24.13 26.0} {
+        vcii_stub $x $low $y
+        vcii_drops $y $x
+        set tap($net) $x
+    }
+    vcii_track 24.7 [list $tap(s1) {*}[vcii_pick M23 [vcii_stripes M23 1] 24.7] {*}[vcii_pick M24 [vcii_stripes M24 0] 24.7]]
+    vcii_track 25.35 [list $tap(s2) {*}[vcii_pick M24 [vcii_stripes M24 1] 25.35] {*}[vcii_pick M25 [vcii_stripes M25 0] 25.35]]
+    vcii_track 26.0 [list {*}[vcii_pick M25 [vcii_stripes M25 1] 26.0] $tap(s3)]
+
+    # ratio code gates up between C9 and C5 to their pins
+    foreach device {M23 M24 M25} net {ratio_code0 ratio_code1 ratio_code2} y {22.75 23.4 24.05} x {29.4 28.7 28.0} {
+        vcii_track $y [list {*}[vcii_pick $device g $y] $x]
+        vcii_via via3 $x $y
+        rect metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$ceiling - 0.65}]
+        cut via3 $x [expr {$ceiling - 0.8}]
+    }
+
+    # z: R2's far end into C5's bottom plate
+    lassign [vcii_rt R2] x y
+    foreach via {via2 via3 via4} {vcii_via $via 31.0 $y}
+    rect metal5 30.7 [expr {$y - 0.3}] 31.8 [expr {$y + 0.3}]
+}
+
 proc vcii_body {} {
     global vcii
     set width 51.34
     set height 22.0
-    set ceiling 42.8
+    set ceiling 45.0
     vcii_rails 0 $width $height
     vcii_rails 0 $width $ceiling
 
@@ -191,13 +286,14 @@ proc vcii_body {} {
     set nmos sg13_lv_nmos
     set pmos sg13_lv_pmos
     vcii_fet M10 $nmos 2 0.3 2 12.75 2.4 left
-    vcii_fet M17 $nmos 1.25 0.13 1 15.41 2.4 left
-    vcii_fet M18 $nmos 4 0.13 16 16.72 2.4 right
+    vcii_fet M17 $nmos 2.5 0.13 1 15.41 2.4 left
+    vcii_fet M18 $nmos 4 0.13 4 16.72 2.4 right
+    vcii_fet M20 $nmos 4 0.13 4 20.6 2.4 left
+    vcii_fet M22 $nmos 4 0.13 2 24.0 2.4 left
     vcii_fet M6 $nmos 4 0.13 4 26.68 2.4 left
     vcii_to_rail M10 0 1.0
     vcii_to_rail M17 1 1.0
-    vcii_to_rail M18 0 1.0
-    vcii_to_rail M6 0 1.0
+    foreach device {M18 M20 M22 M6} {vcii_to_rail $device 0 1.0}
 
     # y mirror: M2 (a), M3 (b), M4 (c) as a b c c b a, one dummy at each end;
     # each M3 unit has twice the fingers of the others
@@ -236,10 +332,10 @@ proc vcii_body {} {
     vcii_fet dummy_pl $pmos 1.5 0.2 1 12.75 17.5 left
     vcii_fet M11 $pmos 1.5 0.2 4 14.63 17.5 left
     vcii_fet M8 $pmos 1.5 0.2 4 17.75 17.5 none
-    vcii_fet M16 $pmos 1.5 0.2 3 20.87 17.5 none
-    vcii_fet M1 $pmos 1.5 0.2 12 23.41 17.5 none
-    vcii_fet dummy_pr $pmos 1.5 0.2 1 31.17 17.5 right
-    foreach y {17.5 19.44} {rect metal1 14.63 $y 30.37 [expr {$y + 0.16}]}
+    vcii_fet M16 $pmos 1.5 0.2 6 20.87 17.5 none
+    vcii_fet M1 $pmos 1.5 0.2 12 25.15 17.5 none
+    vcii_fet dummy_pr $pmos 1.5 0.2 1 32.91 17.5 right
+    foreach y {17.5 19.44} {rect metal1 14.63 $y 32.11 [expr {$y + 0.16}]}
     set rail [expr {$height - 1.0}]
     foreach device {M11 M8 M16 M1} {vcii_to_rail $device 0 $rail}
     foreach dummy {dummy_pl dummy_pr} {
@@ -248,27 +344,16 @@ proc vcii_body {} {
         rect metal1 [expr {$xg - 0.15}] 19.0 [expr {$xg + 0.15}] $rail
         rect metal2 [expr {$xg - 0.15}] 19.0 [expr {$xg + 0.15}] $rail
     }
-    rect nwell 12.2 17.45 32.9 [expr {$height - 0.3}]
-    rect ntapdiff 12.5 20.7 32.6 21.3
-    rect ntapdiffcont 12.6 20.92 32.5 21.08
-
-    # z holding switch in its own well, tied to z
-    vcii_fet M13 $pmos 2 0.13 2 35.5 17.0 left
-    rect nwell 35.04 16.99 40.35 19.61
-    rect ntapdiff 39.5 17.4 40.1 19.2
-    rect ntapdiffcont 39.72 17.6 39.88 19.0
-    rect metal1 39.65 17.5 39.95 19.1
-    vcii_via via1 39.8 17.9
+    rect nwell 12.2 17.45 34.64 [expr {$height - 0.3}]
+    rect ntapdiff 12.5 20.7 34.34 21.3
+    rect ntapdiffcont 12.6 20.92 34.24 21.08
 
     # resistors
-    vcii_res R2 1 2.1 41.75 13.85
     vcii_res R3 2 1.3 4.6 3.55
     vcii_res R5 2 13.5 1.8 9.75
     foreach segment {0 1 2 3} {
         vcii_res R4_$segment 0.5 15 [expr {46.04 + 1.3 * $segment}] 11.0
     }
-    lassign [vcii_rt R2] x y
-    vcii_stub $x $y [expr {$height - 1.0}]
     foreach r {R3 R5} {
         lassign [vcii_rb $r] x y
         vcii_stub $x $y 1.0
@@ -281,13 +366,13 @@ proc vcii_body {} {
 
     # bias capacitors, C7 over the resistors and C9 in the capacitor band
     vcii_place C7 8.7 11.0 cap_cmim w 16 l 16
-    vcii_place C9 21.3 31.4 cap_cmim w 12 l 12
+    vcii_place C9 21.3 35.9 cap_cmim w 12 l 12
     vcii_top_plate 2.52 4.0 2.52 1.2 3.7 1.2
     vcii_bottom_plate 10.0 1.4 10.0 2.4
     vcii_via via3 10.0 1.4
     vcii_via via2 10.0 1.4
-    vcii_top_plate 16.0 26.0 16.0 21.6 13.43 21.6
-    vcii_bottom_plate 26.8 21.0 26.8 24.8
+    vcii_top_plate 16.0 30.5 16.0 21.6 13.43 21.6
+    vcii_bottom_plate 26.8 21.0 26.8 29.3
     vcii_via via3 26.8 21.0
     vcii_via via2 26.8 21.0
 
@@ -298,9 +383,8 @@ proc vcii_body {} {
     vcii_via via3 46.04 21.6
 
     # y mirror tracks
-    vcii_track 3.3 [list 25.48 {*}[vcii_pick M3_0 [vcii_stripes M3_0 0] 3.3] {*}[vcii_pick M3_1 [vcii_stripes M3_1 0] 3.3]]
-    vcii_drops 3.3 25.48
-    vcii_pick M6 {1 3} 3.3
+    vcii_track 3.3 [list {*}[vcii_pick M6 {1 3} 3.3] {*}[vcii_pick M3_0 [vcii_stripes M3_0 0] 3.3] \
+        {*}[vcii_pick M3_1 [vcii_stripes M3_1 0] 3.3]]
     vcii_track 3.95 [list {*}[vcii_pick M4_0 1 3.95] {*}[vcii_pick M4_1 1 3.95] [expr {$width - 0.15}]]
     vcii_track 4.6 [concat [vcii_pick M3_0 [vcii_stripes M3_0 1] 4.6] [vcii_pick M3_1 [vcii_stripes M3_1 1] 4.6]]
     vcii_track $ya [list 31.0 [vcii_sx M2_0 1]]
@@ -313,9 +397,6 @@ proc vcii_body {} {
     vcii_track 9.1 [list 27.5 {*}[vcii_pick M12 [vcii_stripes M12 0] 9.1]]
 
     # yr
-    vcii_reach M17 0 4.5
-    set xg [vcii_gx M17]
-    rect metal2 [expr {$xg - 0.15}] 4.0 [expr {$xg + 0.15}] 4.75
     vcii_track 4.5 [vcii_pick M17 {g 0} 4.5]
     vcii_riser 15.1 4.5 13.95
     vcii_track 13.95 {15.1 28.25}
@@ -380,20 +461,10 @@ proc vcii_body {} {
     vcii_riser 36.8 4.6 15.9
     vcii_track 10.8 [vcii_pick M12 [vcii_stripes M12 1] 10.8]
     vcii_riser 29.87 10.8 15.9
-    foreach k [vcii_stripes M13 0] {vcii_reach M13 $k 15.9}
-    vcii_stub 39.8 17.9 15.9
-    vcii_track 15.9 [list 29.87 {*}[vcii_pick M13 [vcii_stripes M13 0] 15.9] 39.8 41.75]
-    vcii_drops 15.9 39.8
+    vcii_track 15.9 {29.87 39.8}
     vcii_via via3 39.8 15.9
     rect metal4 39.65 15.9 39.95 23.1
     vcii_via via4 39.8 23.1
-    lassign [vcii_rb R2] x y
-    vcii_riser $x $y 15.9
-    vcii_via via2 $x $y
-
-    # zs to the switch
-    vcii_track 18.3 [list 28.8 {*}[vcii_pick M13 [vcii_stripes M13 1] 18.3]]
-    vcii_riser 28.8 3.3 18.3
 
     # y to M1
     foreach k [vcii_stripes M1 1] {vcii_reach M1 $k 16.9}
@@ -403,17 +474,7 @@ proc vcii_body {} {
     # n
     vcii_track 10.7 [list {*}[vcii_pick M7 [vcii_stripes M7 1] 10.7] [expr {$width - 0.15}]] 0.6
 
-    # cancel_en
-    vcii_via via2 26.08 4.6
-    vcii_riser 26.08 4.6 20.2
-    rect metal4 25.93 20.05 35.05 20.35
-    vcii_riser 34.9 17.55 20.2
-    vcii_via via2 34.9 17.55
-
-    # the climb to the pin passes left of C5, clear of the z plate
-    rect metal4 28.45 20.05 28.75 [expr {$ceiling - 0.65}]
-    rect metal4 28.45 [expr {$ceiling - 0.95}] 35.05 [expr {$ceiling - 0.65}]
-    vcii_via via3 34.9 [expr {$ceiling - 0.8}]
+    vcii_trim $ceiling
 
     # vbn
     vcii_via via2 12.15 3.7
@@ -421,8 +482,11 @@ proc vcii_body {} {
 
     # pins
     set pin0 [expr {$ceiling - 1.6}]
-    foreach {name x} {vbn 12.15 cancel_en 34.9 vbp 3.5 vcm 5.5} {
+    foreach {name x} {vbn 12.15 cancel_en 7.3 vbp 3.5 vcm 5.5} {
         pin $name metal3 [expr {$x - 0.3}] $pin0 [expr {$x + 0.3}] $ceiling
+    }
+    foreach {name x} {ratio_code2 28.0 ratio_code1 28.7 ratio_code0 29.4} {
+        pin $name metal3 [expr {$x - 0.15}] $pin0 [expr {$x + 0.15}] $ceiling
     }
     foreach y {3.95 6.0} {rect metal3 [expr {$width - 0.6}] [expr {$y - 0.3}] $width [expr {$y + 0.3}]}
     port_label nb metal3 [expr {$width - 0.6}] 3.65 $width 4.25
