@@ -80,8 +80,9 @@ proc cmfb_draw {} {
     array unset cmfb_track
     load norvic_cmfb
 
-    set width 109.0
+    set width 119.0
     set height 35.0
+    set top [expr {$height + 34.8}]
     set axis [expr {$width / 2.0}]
     set side 31.2
     set capx [expr {0.6 + $side / 2.0}]
@@ -104,8 +105,9 @@ proc cmfb_draw {} {
     set pair {0.75 vss vss vss}
     set m1 {0.75 mirror sense ctail}
     set m2 {0.75 vctl vcm ctail}
-    set nunits [list $tail $m5 $m7 $m5 $m7 $m5 $m7 $tail $pair $m1 $m2 $m2 $m1 $pair \
-                    $tail $m7 $m5 $m7 $m5 $m7 $m5 $tail]
+    set group [list $m5 $m7 $m5 $m5 $m7 $m5 $m5 $m7 $m5]
+    set nunits [concat [list $tail] $group [list $tail $pair $m1 $m2 $m2 $m1 $m1 $m2 $m2 $m1 $pair $tail] \
+                    $group [list $tail]]
     set ybase 13.6
     set tiey [expr {$ybase - 4.0}]
     set nsd [dict create ctail [expr {$ybase - 0.6}] vbt [expr {$ybase - 1.4}] \
@@ -113,8 +115,8 @@ proc cmfb_draw {} {
     set ngate [dict create vcm [expr {$ybase + 1.6}] vbt [expr {$ybase + 2.72}] \
                    sense [expr {$ybase + 3.52}]]
     cmfb_row sg13_lv_nmos 0.5 1.6 $axis $ybase $nunits $ngate $nsd vss $tiey
-    set tieleft [expr {$axis - 21.5}]
-    set tieright [expr {$axis + 21.5}]
+    set tieleft [expr {$axis - 26.5}]
+    set tieright [expr {$axis + 26.5}]
     rect metal1 $tieleft [expr {$tiey - 0.3}] $tieright [expr {$tiey + 0.3}]
     tie p $tieleft [expr {$tiey - 0.3}] $tieright [expr {$tiey + 0.3}]
     foreach x [list $tieleft [expr {$tieright - 1.0}]] {
@@ -122,12 +124,14 @@ proc cmfb_draw {} {
     }
 
     # pmos row: mirror load in ABBA, tail reference split over the ends.
-    # 0.95 um does not halve on the generator's 10 nm grid, so each load is
-    # one 0.47 and one 0.48 unit, mirrored about the axis.
+    # The generator draws widths on a 10 nm grid, so the 0.475 um units are
+    # drawn as 0.47 and 0.48 um pairs, mirrored about the axis, which keep
+    # each side's total.
     set dummy {0.48 vdd vdd vdd}
     set m6 {0.5 vbt vbp vdd}
     set punits [list $m6 $dummy {0.47 mirror mirror vdd} {0.48 vctl mirror vdd} \
-                    {0.47 vctl mirror vdd} {0.48 mirror mirror vdd} $dummy $m6]
+                    {0.47 vctl mirror vdd} {0.48 mirror mirror vdd} {0.48 mirror mirror vdd} \
+                    {0.47 vctl mirror vdd} {0.48 vctl mirror vdd} {0.47 mirror mirror vdd} $dummy $m6]
     set pbottom 29.6
     set pad [expr {$pbottom - 0.22}]
     set ptop [expr {$pbottom + 0.5}]
@@ -135,9 +139,9 @@ proc cmfb_draw {} {
                  vbt [expr {$ptop + 2.2}]]
     set pgate [dict create mirror [expr {$pad - 0.6}] vbp [expr {$pad - 1.4}]]
     cmfb_row sg13_lv_pmos 0.2 1.3 $axis $pbottom $punits $pgate $psd vdd [expr {$height - 1.0}]
-    rect nwell [expr {$axis - 6.0}] [expr {$pad - 0.6}] [expr {$axis + 6.0}] [expr {$height - 0.3}]
-    rect metal1 [expr {$axis - 5.5}] [expr {$height - 1.5}] [expr {$axis + 5.5}] [expr {$height - 0.7}]
-    tie n [expr {$axis - 5.5}] [expr {$height - 1.5}] [expr {$axis + 5.5}] [expr {$height - 0.7}]
+    rect nwell [expr {$axis - 8.6}] [expr {$pad - 0.6}] [expr {$axis + 8.6}] [expr {$height - 0.3}]
+    rect metal1 [expr {$axis - 8.0}] [expr {$height - 1.5}] [expr {$axis + 8.0}] [expr {$height - 0.7}]
+    tie n [expr {$axis - 8.0}] [expr {$height - 1.5}] [expr {$axis + 8.0}] [expr {$height - 0.7}]
 
     # sense resistors side by side between dummies, dummies tied to vss
     set rcell [device rppd w 0.5 l 38 bar 0 guard 0]
@@ -176,13 +180,13 @@ proc cmfb_draw {} {
     cmfb_riser [expr {$axis - 3.2}] 0 $height 0.6 [list [dict get $pgate vbp]]
     cmfb_tracks
 
-    # vctl capacitors to vdd, mirrored about the axis
+    # vctl capacitors to vdd, two mirrored about the axis beside the rows
     set ccell [device cap_cmim w 30 l 30]
     set strapy [expr {$height - 1.2}]
     set linky 22.5
     foreach x [list $capx [expr {$width - $capx}]] inner {1 -1} {
         place_cell $ccell $x $capy
-        rect metal6 [expr {$x - 1.8}] [expr {$capy + 13.0}] [expr {$x + 1.8}] [expr {$height - 0.2}]
+        rect metal6 [expr {$x - 1.8}] [expr {$capy + 13.0}] [expr {$x + 1.8}] [expr {$strapy + 0.85}]
         foreach level {1 2 3 4 5} {
             rect metal$level [expr {$x - 1.4}] [expr {$strapy - 0.6}] [expr {$x + 1.4}] [expr {$strapy + 0.6}]
         }
@@ -199,13 +203,40 @@ proc cmfb_draw {} {
         [expr {$width - $capx - $side / 2.0 - 0.4}] [expr {$linky + 0.3}]
     stack [expr {$axis + 1.6}] $linky 3 4 0.4 0.2
 
+    # three more over the rows, bottom plates bridged and on the vctl riser
+    set cy [expr {$height + 1.0 + $side / 2.0}]
+    set strapy [expr {$top - 1.2}]
+    foreach dx {-32.4 0 32.4} {
+        set x [expr {$axis + $dx}]
+        place_cell $ccell $x $cy
+        rect metal6 [expr {$x - 1.8}] [expr {$cy + 13.0}] [expr {$x + 1.8}] [expr {$top - 0.2}]
+        foreach level {1 2 3 4 5} {
+            rect metal$level [expr {$x - 1.4}] [expr {$strapy - 0.6}] [expr {$x + 1.4}] [expr {$strapy + 0.6}]
+            rect via$level [expr {$x - 1.2}] [expr {$strapy - 0.4}] [expr {$x + 1.2}] [expr {$strapy + 0.4}]
+        }
+    }
+    foreach dx {-16.2 16.2} {
+        set x [expr {$axis + $dx}]
+        rect metal5 [expr {$x - 1.2}] [expr {$cy - 1.0}] [expr {$x + 1.2}] [expr {$cy + 1.0}]
+    }
+    rect metal3 [expr {$axis + 1.3}] [expr {$height - 0.6}] [expr {$axis + 1.9}] [expr {$height + 1.8}]
+    stack [expr {$axis + 1.6}] [expr {$height + 1.5}] 3 5
+
+    # top rail, joined to the row's rail at both sides
+    foreach layer {metal1 metal2} {
+        rect $layer 0 [expr {$top - 2.0}] $width $top
+        rect $layer 0 [expr {$height - 2.0}] 2.0 $top
+        rect $layer [expr {$width - 2.0}] [expr {$height - 2.0}] $width $top
+    }
+    rect via1 0.3 [expr {$top - 0.5}] [expr {$width - 0.3}] [expr {$top - 0.2}]
+
     # ports
-    port_label vdd metal2 0 [expr {$height - 2.0}] $width $height
+    port_label vdd metal2 0 [expr {$top - 2.0}] $width $top
     port_label vss metal2 0 0 $width 2.0
     port_label vbp metal3 [expr {$axis - 3.5}] [expr {$height - 0.6}] [expr {$axis - 2.9}] $height
     port_label vcm metal3 [expr {$axis - 0.3}] [expr {$height - 0.6}] [expr {$axis + 0.3}] $height
     port_label vctl metal3 [expr {$axis + 1.3}] [expr {$height - 0.6}] [expr {$axis + 1.9}] $height
-    return [list $width $height]
+    return [list $width $top]
 }
 
 cmfb_draw
