@@ -82,7 +82,6 @@ proc cmfb_draw {} {
 
     set width 119.0
     set height 35.0
-    set top [expr {$height + 34.8}]
     set axis [expr {$width / 2.0}]
     set side 31.2
     set capx [expr {0.6 + $side / 2.0}]
@@ -180,13 +179,14 @@ proc cmfb_draw {} {
     cmfb_riser [expr {$axis - 3.2}] 0 $height 0.6 [list [dict get $pgate vbp]]
     cmfb_tracks
 
-    # vctl capacitors to vdd, two mirrored about the axis beside the rows
+    # two of the vctl capacitors, mirrored about the axis beside the rows; the
+    # core draws the other three
     set ccell [device cap_cmim w 30 l 30]
     set strapy [expr {$height - 1.2}]
     set linky 22.5
     foreach x [list $capx [expr {$width - $capx}]] inner {1 -1} {
         place_cell $ccell $x $capy
-        rect metal6 [expr {$x - 1.8}] [expr {$capy + 13.0}] [expr {$x + 1.8}] [expr {$strapy + 0.85}]
+        rect metal6 [expr {$x - 1.8}] [expr {$capy + 13.0}] [expr {$x + 1.8}] [expr {$height - 0.2}]
         foreach level {1 2 3 4 5} {
             rect metal$level [expr {$x - 1.4}] [expr {$strapy - 0.6}] [expr {$x + 1.4}] [expr {$strapy + 0.6}]
         }
@@ -203,40 +203,13 @@ proc cmfb_draw {} {
         [expr {$width - $capx - $side / 2.0 - 0.4}] [expr {$linky + 0.3}]
     stack [expr {$axis + 1.6}] $linky 3 4 0.4 0.2
 
-    # three more over the rows, bottom plates bridged and on the vctl riser
-    set cy [expr {$height + 1.0 + $side / 2.0}]
-    set strapy [expr {$top - 1.2}]
-    foreach dx {-32.4 0 32.4} {
-        set x [expr {$axis + $dx}]
-        place_cell $ccell $x $cy
-        rect metal6 [expr {$x - 1.8}] [expr {$cy + 13.0}] [expr {$x + 1.8}] [expr {$top - 0.2}]
-        foreach level {1 2 3 4 5} {
-            rect metal$level [expr {$x - 1.4}] [expr {$strapy - 0.6}] [expr {$x + 1.4}] [expr {$strapy + 0.6}]
-            rect via$level [expr {$x - 1.2}] [expr {$strapy - 0.4}] [expr {$x + 1.2}] [expr {$strapy + 0.4}]
-        }
-    }
-    foreach dx {-16.2 16.2} {
-        set x [expr {$axis + $dx}]
-        rect metal5 [expr {$x - 1.2}] [expr {$cy - 1.0}] [expr {$x + 1.2}] [expr {$cy + 1.0}]
-    }
-    rect metal3 [expr {$axis + 1.3}] [expr {$height - 0.6}] [expr {$axis + 1.9}] [expr {$height + 1.8}]
-    stack [expr {$axis + 1.6}] [expr {$height + 1.5}] 3 5
-
-    # top rail, joined to the row's rail at both sides
-    foreach layer {metal1 metal2} {
-        rect $layer 0 [expr {$top - 2.0}] $width $top
-        rect $layer 0 [expr {$height - 2.0}] 2.0 $top
-        rect $layer [expr {$width - 2.0}] [expr {$height - 2.0}] $width $top
-    }
-    rect via1 0.3 [expr {$top - 0.5}] [expr {$width - 0.3}] [expr {$top - 0.2}]
-
     # ports
-    port_label vdd metal2 0 [expr {$top - 2.0}] $width $top
+    port_label vdd metal2 0 [expr {$height - 2.0}] $width $height
     port_label vss metal2 0 0 $width 2.0
     port_label vbp metal3 [expr {$axis - 3.5}] [expr {$height - 0.6}] [expr {$axis - 2.9}] $height
     port_label vcm metal3 [expr {$axis - 0.3}] [expr {$height - 0.6}] [expr {$axis + 0.3}] $height
     port_label vctl metal3 [expr {$axis + 1.3}] [expr {$height - 0.6}] [expr {$axis + 1.9}] $height
-    return [list $width $top]
+    return [list $width $height]
 }
 
 cmfb_draw

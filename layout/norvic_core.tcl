@@ -203,6 +203,38 @@ proc core_draw {} {
         rect $layer 0 0 $width 2.0
     }
 
+    # three of the CMFB's five vctl capacitors in the lower corners, two on
+    # the left and one on the right: bottom plates on metal5 lanes up the
+    # rims to the vctl track, top plates on TopMetal2 lanes up to the corners
+    # of the top vdd rail
+    set ccell [device cap_cmim w 30 l 30]
+    set side 31.2
+    foreach s {-1 1} count {2 1} {
+        set rim [expr {$axis + $s * $width / 2.0}]
+        set lane [expr {$rim - $s * 0.6}]
+        set top [expr {$rim - $s * 1.0}]
+        set cx [expr {$rim - $s * (3.0 + $side / 2.0)}]
+        set first [expr {3.0 + $side / 2.0}]
+        for {set i 0} {$i < $count} {incr i} {
+            set cy [expr {$first + $i * ($side + 0.6)}]
+            place_cell $ccell $cx $cy
+            rect metal5 $lane [expr {$cy - 1.0}] [expr {$cx + $s * ($side / 2.0 - 0.6)}] [expr {$cy + 1.0}]
+            rect metal6 $rim [expr {$cy - 1.0}] [expr {$cx + $s * ($side / 2.0 - 2.6)}] [expr {$cy + 1.0}]
+            rect via6 [expr {$top - 0.95}] [expr {$cy - 0.95}] [expr {$top + 0.95}] [expr {$cy + 0.95}]
+        }
+        rect metal5 [expr {$lane - 0.3}] [expr {$first - 1.0}] [expr {$lane + 0.3}] $track(vctl)
+        stack $lane $track(vctl) 4 5
+        lappend span(vctl) $lane
+        rect metal7 $rim [expr {$first - 1.0}] [expr {$rim - $s * 2.0}] $height
+        foreach layer {metal1 metal2} {
+            rect $layer $rim [expr {$height - 2.0}] [expr {$axis + $s * ($width / 2.0 - $margin)}] $height
+        }
+        stack $top [expr {$height - 0.9}] 2 5 0.8 0.3
+        rect metal6 $rim [expr {$height - 3.6}] [expr {$rim - $s * 2.0}] $height
+        rect via5 [expr {$top - 0.31}] [expr {$height - 1.21}] [expr {$top + 0.31}] [expr {$height - 0.59}]
+        rect via6 [expr {$top - 0.95}] [expr {$height - 3.55}] [expr {$top + 0.95}] [expr {$height - 1.65}]
+    }
+
     # channel between the gain stage and the CMFB: M3 drops, M4 tracks
     foreach net {vbl vctl vcm vbp} {
         set x [expr {$gmleft + [core_centre $gmpin($net) x]}]
