@@ -130,25 +130,25 @@ C {lab_pin.sym} 20 50 0 1 {name=l_M6_s lab=vss}
 C {lab_pin.sym} 20 20 0 1 {name=l_M6_b lab=vss}
 T {z copy source switch, on with cancellation} 40 30 0 0 0.2 0.2 {}
 T {R2 and ratio trim} 1100 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1160 -540 0 0 {name=RS0 w=2e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 -540 0 0 {name=RS0 w=2e-6 l=0.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -570 0 1 {name=l_RS0_a lab=vdd}
 C {lab_pin.sym} 1160 -510 0 1 {name=l_RS0_b lab=s1}
-C {sg13g2_pr/rppd.sym} 1160 -440 0 0 {name=RS1 w=2e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 -440 0 0 {name=RS1 w=2e-6 l=0.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -470 0 1 {name=l_RS1_a lab=s1}
 C {lab_pin.sym} 1160 -410 0 1 {name=l_RS1_b lab=s2a}
-C {sg13g2_pr/rppd.sym} 1160 -360 0 0 {name=RS2 w=2e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 -360 0 0 {name=RS2 w=2e-6 l=0.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -390 0 1 {name=l_RS2_a lab=s2a}
 C {lab_pin.sym} 1160 -330 0 1 {name=l_RS2_b lab=s2}
-C {sg13g2_pr/rppd.sym} 1160 -260 0 0 {name=RS3 w=2e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 -260 0 0 {name=RS3 w=2e-6 l=0.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -290 0 1 {name=l_RS3_a lab=s2}
 C {lab_pin.sym} 1160 -230 0 1 {name=l_RS3_b lab=s3a}
-C {sg13g2_pr/rppd.sym} 1160 -180 0 0 {name=RS4 w=2e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 -180 0 0 {name=RS4 w=2e-6 l=0.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -210 0 1 {name=l_RS4_a lab=s3a}
 C {lab_pin.sym} 1160 -150 0 1 {name=l_RS4_b lab=s3b}
-C {sg13g2_pr/rppd.sym} 1160 -100 0 0 {name=RS5 w=2e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 -100 0 0 {name=RS5 w=2e-6 l=0.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -130 0 1 {name=l_RS5_a lab=s3b}
 C {lab_pin.sym} 1160 -70 0 1 {name=l_RS5_b lab=s3c}
-C {sg13g2_pr/rppd.sym} 1160 -20 0 0 {name=RS6 w=2e-6 l=0.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 -20 0 0 {name=RS6 w=2e-6 l=0.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -50 0 1 {name=l_RS6_a lab=s3c}
 C {lab_pin.sym} 1160 10 0 1 {name=l_RS6_b lab=s3}
 C {sg13g2_pr/rppd.sym} 1160 80 0 0 {name=R2 w=4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -159,12 +159,12 @@ C {lab_pin.sym} 1420 -570 0 1 {name=l_M23_s lab=vdd}
 C {lab_pin.sym} 1380 -540 0 0 {name=l_M23_g lab=ratio_code0}
 C {lab_pin.sym} 1420 -510 0 1 {name=l_M23_d lab=s1}
 C {lab_pin.sym} 1420 -540 0 1 {name=l_M23_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=M24 l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=M24 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -430 0 1 {name=l_M24_s lab=s1}
 C {lab_pin.sym} 1380 -400 0 0 {name=l_M24_g lab=ratio_code1}
 C {lab_pin.sym} 1420 -370 0 1 {name=l_M24_d lab=s2}
 C {lab_pin.sym} 1420 -400 0 1 {name=l_M24_b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -220 0 0 {name=M25 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -220 0 0 {name=M25 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -250 0 1 {name=l_M25_s lab=s2}
 C {lab_pin.sym} 1380 -220 0 0 {name=l_M25_g lab=ratio_code2}
 C {lab_pin.sym} 1420 -190 0 1 {name=l_M25_d lab=s3}
