@@ -12,9 +12,11 @@ xdut vdd 0 nport nbport ibp ibn vcm cancel_en ratio_code2 ratio_code1 ratio_code
 vdd vdd 0 {vdd}
 ibias vdd ibias 50u
 vcancel cancel_en 0 {vdd}
-vcode2 ratio_code2 0 {vdd}
-vcode1 ratio_code1 0 0
-vcode0 ratio_code0 0 0
+* ratio code 100 unless altered
+.param code=4
+vcode2 ratio_code2 0 {vdd*floor(code/4)}
+vcode1 ratio_code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vcode0 ratio_code0 0 {vdd*(code-2*floor(code/2))}
 
 * the gain stage holds the reference units and makes vcm, as in the core
 * its outputs are held at vcm, so none of its current reaches the cell
@@ -85,6 +87,72 @@ let level = conveyor_gain/sqrt(2)
 meas ac conveyor_f when conveyor=$&level fall=1
 let conveyor_ghz = conveyor_f/1e9
 print conveyor_ghz
+
+* transimpedance at every ratio code
+
+alterparam code=0
+reset
+op
+ac dec 50 10meg 50g
+let zt = mag(v(xdut.z))
+meas ac zt_ohm_code0 find zt at=100meg
+
+alterparam code=1
+reset
+op
+ac dec 50 10meg 50g
+let zt = mag(v(xdut.z))
+meas ac zt_ohm_code1 find zt at=100meg
+
+alterparam code=2
+reset
+op
+ac dec 50 10meg 50g
+let zt = mag(v(xdut.z))
+meas ac zt_ohm_code2 find zt at=100meg
+
+alterparam code=3
+reset
+op
+ac dec 50 10meg 50g
+let zt = mag(v(xdut.z))
+meas ac zt_ohm_code3 find zt at=100meg
+
+alterparam code=5
+reset
+op
+ac dec 50 10meg 50g
+let zt = mag(v(xdut.z))
+meas ac zt_ohm_code5 find zt at=100meg
+
+alterparam code=6
+reset
+op
+ac dec 50 10meg 50g
+let zt = mag(v(xdut.z))
+meas ac zt_ohm_code6 find zt at=100meg
+
+alterparam code=7
+reset
+op
+ac dec 50 10meg 50g
+let zt = mag(v(xdut.z))
+meas ac zt_ohm_code7 find zt at=100meg
+let level = zt_ohm_code7/sqrt(2)
+meas ac zt_f_code7 when zt=$&level fall=1
+let zt_ghz_code7 = zt_f_code7/1e9
+print zt_ghz_code7
+
+alterparam code=4
+reset
+op
+ac dec 50 10meg 50g
+let zt = mag(v(xdut.z))
+meas ac zt_ohm_code4 find zt at=100meg
+let level = zt_ohm_code4/sqrt(2)
+meas ac zt_f_code4 when zt=$&level fall=1
+let zt_ghz_code4 = zt_f_code4/1e9
+print zt_ghz_code4
 
 alter vcancel dc=0
 op
