@@ -201,7 +201,7 @@ C {lab_pin.sym} 780 930 0 1 {name=l_M18_s lab=vss}
 C {lab_pin.sym} 780 900 0 1 {name=l_M18_b lab=vss}
 T {M12 and M18 stand for the z copy and M6 with cancellation off,
 so R2 keeps its current and z its level. M18 is a copy of M6} 800 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 1000 0 0 {name=M19 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 1000 0 0 {name=M19 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 970 0 1 {name=l_M19_s lab=vdd}
 C {lab_pin.sym} 440 1000 0 0 {name=l_M19_g lab=cancel_en}
 C {lab_pin.sym} 480 1030 0 1 {name=l_M19_d lab=h}
