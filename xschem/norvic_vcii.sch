@@ -130,28 +130,28 @@ C {lab_pin.sym} 20 50 0 1 {name=l_M6_s lab=vss}
 C {lab_pin.sym} 20 20 0 1 {name=l_M6_b lab=vss}
 T {z copy source switch, on with cancellation} 40 30 0 0 0.2 0.2 {}
 T {R2 and ratio trim} 1100 -620 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1160 -540 0 0 {name=RS0 w=2e-6 l=0.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 -540 0 0 {name=RS0 w=2e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -570 0 1 {name=l_RS0_a lab=vdd}
 C {lab_pin.sym} 1160 -510 0 1 {name=l_RS0_b lab=s1}
-C {sg13g2_pr/rppd.sym} 1160 -440 0 0 {name=RS1 w=2e-6 l=0.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 -440 0 0 {name=RS1 w=2e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -470 0 1 {name=l_RS1_a lab=s1}
 C {lab_pin.sym} 1160 -410 0 1 {name=l_RS1_b lab=s2a}
-C {sg13g2_pr/rppd.sym} 1160 -360 0 0 {name=RS2 w=2e-6 l=0.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 -360 0 0 {name=RS2 w=2e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -390 0 1 {name=l_RS2_a lab=s2a}
 C {lab_pin.sym} 1160 -330 0 1 {name=l_RS2_b lab=s2}
-C {sg13g2_pr/rppd.sym} 1160 -260 0 0 {name=RS3 w=2e-6 l=0.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 -260 0 0 {name=RS3 w=2e-6 l=0.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -290 0 1 {name=l_RS3_a lab=s2}
 C {lab_pin.sym} 1160 -230 0 1 {name=l_RS3_b lab=s3a}
-C {sg13g2_pr/rppd.sym} 1160 -180 0 0 {name=RS4 w=2e-6 l=0.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 -180 0 0 {name=RS4 w=2e-6 l=0.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -210 0 1 {name=l_RS4_a lab=s3a}
 C {lab_pin.sym} 1160 -150 0 1 {name=l_RS4_b lab=s3b}
-C {sg13g2_pr/rppd.sym} 1160 -100 0 0 {name=RS5 w=2e-6 l=0.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 -100 0 0 {name=RS5 w=2e-6 l=0.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -130 0 1 {name=l_RS5_a lab=s3b}
 C {lab_pin.sym} 1160 -70 0 1 {name=l_RS5_b lab=s3c}
-C {sg13g2_pr/rppd.sym} 1160 -20 0 0 {name=RS6 w=2e-6 l=0.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 -20 0 0 {name=RS6 w=2e-6 l=0.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 -50 0 1 {name=l_RS6_a lab=s3c}
 C {lab_pin.sym} 1160 10 0 1 {name=l_RS6_b lab=s3}
-C {sg13g2_pr/rppd.sym} 1160 80 0 0 {name=R2 w=4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1160 80 0 0 {name=R2 w=6e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1160 50 0 1 {name=l_R2_a lab=s3}
 C {lab_pin.sym} 1160 110 0 1 {name=l_R2_b lab=z}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -540 0 0 {name=M23 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -169,11 +169,12 @@ C {lab_pin.sym} 1420 -250 0 1 {name=l_M25_s lab=s2}
 C {lab_pin.sym} 1380 -220 0 0 {name=l_M25_g lab=ratio_code2}
 C {lab_pin.sym} 1420 -190 0 1 {name=l_M25_d lab=s3}
 C {lab_pin.sym} 1420 -220 0 1 {name=l_M25_b lab=vdd}
-T {seven equal 2 um units in three segments of one, two and four
-at the vdd end, above the fixed part. A low bit closes its pmos
-across the segment. The switches are wider towards vdd, where
-their junctions sit on the least resistance, so they cost the
-z pole least} 1460 -620 0 0 0.2 0.2 {}
+T {segments of one, two and four 2 um units at the vdd end, above
+the fixed part. A low bit closes its pmos across the segment. The
+switches are wider towards vdd, where their junctions sit on the
+least resistance and cost the z pole least. The four-unit segment's
+units are longer: its switch's source moves with the signal, so it
+leaves more of the segment in circuit than its dc resistance says} 1460 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 660 40 0 0 {name=R4_0 w=0.5e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 10 0 1 {name=l_R4_0_a lab=gb}
 C {lab_pin.sym} 660 70 0 1 {name=l_R4_0_b lab=g1}
