@@ -195,14 +195,14 @@ proc vcii_trim {ceiling} {
     # pmos row over the vdd rail: inverters, then the switches
     set yb 22.25
     vcii_fet dummy_tl $pmos 4 0.13 1 3.0 $yb left
-    vcii_fet M19 $pmos 4 0.13 1 4.7 $yb left
-    vcii_fet M21 $pmos 4 0.13 8 6.6 $yb left
-    vcii_fet dummy_tm $pmos 4 0.13 1 11.2 $yb right
-    vcii_fet M23 $pmos 4 0.13 8 13.5 $yb left
-    vcii_fet M24 $pmos 4 0.13 5 18.8 $yb left
-    vcii_fet M25 $pmos 4 0.13 4 22.6 $yb left
-    vcii_fet dummy_tr $pmos 4 0.13 1 25.3 $yb right
-    rect nwell 1.9 21.7 27.0 27.0
+    vcii_fet M19 $pmos 4 0.13 2 4.7 $yb left
+    vcii_fet M21 $pmos 4 0.13 8 7.11 $yb left
+    vcii_fet dummy_tm $pmos 4 0.13 1 11.71 $yb right
+    vcii_fet M23 $pmos 4 0.13 8 14.01 $yb left
+    vcii_fet M24 $pmos 4 0.13 4 19.31 $yb left
+    vcii_fet M25 $pmos 4 0.13 3 23.11 $yb left
+    vcii_fet dummy_tr $pmos 4 0.13 1 25.81 $yb right
+    rect nwell 1.9 21.7 27.5 27.0
     foreach device {M19 M21 M23} {vcii_to_rail $device 0 21.0}
     foreach dummy {dummy_tl dummy_tm dummy_tr} {
         vcii_to_rail $dummy all 21.0
@@ -212,42 +212,42 @@ proc vcii_trim {ceiling} {
     }
 
     # inverter tracks; the three risers come up from the bottom row
-    vcii_track 24.7 [list {*}[vcii_pick M19 1 24.7] {*}[vcii_pick M21 g 24.7] 8.0]
-    vcii_riser 8.0 7.4 24.7
-    vcii_track 25.35 [list {*}[vcii_pick M21 [vcii_stripes M21 1] 25.35] 8.7]
-    vcii_riser 8.7 8.0 25.35
-    vcii_track 26.0 [list {*}[vcii_pick M19 g 26.0] 7.3]
+    vcii_track 24.05 [list {*}[vcii_pick M19 1 24.05] {*}[vcii_pick M21 g 24.05] 8.0]
+    vcii_riser 8.0 7.4 24.05
+    vcii_track 23.4 [list {*}[vcii_pick M21 [vcii_stripes M21 1] 23.4] 8.7]
+    vcii_riser 8.7 8.0 23.4
+    vcii_track 22.75 [list {*}[vcii_pick M19 g 22.75] 7.3]
     vcii_riser 7.3 6.6 [expr {$ceiling - 0.8}]
-    vcii_via via3 7.3 26.0
+    vcii_via via3 7.3 22.75
 
     # trim segments: seven units and their end dummies in a serpentine whose
     # taps s1, s2 and s3 face the switches, then R2 from s3 to z
     set yr 28.2
-    set x 6.7
-    foreach name {dummy_rl RS0 RS1 RS2 RS3 RS4 RS5 RS6 dummy_rr} {
-        vcii_res $name 2 0.6 $x $yr
+    set x 4.4
+    foreach name {dummy_rl RS0 RS1 RS2 RS3 RS4 RS5 RS6 dummy_rr} l {0.5 0.5 0.5 0.5 0.62 0.62 0.62 0.62 0.62} {
+        if {$name eq "RS3"} {set x [expr {$x + 0.4}]}
+        vcii_res $name 2 $l $x $yr
         set x [expr {$x + 2.3}]
     }
-    vcii_res R2 4 0.5 29.4 $yr
-    set low [expr {$yr - 0.58}]
-    set high [expr {$yr + 0.58}]
-    foreach {a b y} [list RS0 RS1 $low RS1 RS2 $high RS2 RS3 $low RS3 RS4 $high RS4 RS5 $low RS5 RS6 $high] {
-        lassign [vcii_rb $a] xa
-        lassign [vcii_rb $b] xb
-        rect metal2 $xa [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
+    vcii_res R2 6 0.5 27.9 $yr
+    foreach {a b end} {RS0 RS1 rb RS1 RS2 rt RS2 RS3 rb RS3 RS4 rt RS4 RS5 rb RS5 RS6 rt RS6 R2 rb} {
+        lassign [vcii_$end $a] xa ya
+        lassign [vcii_$end $b] xb yb
+        rect metal2 $xa [expr {min($ya, $yb) - 0.15}] $xb [expr {max($ya, $yb) + 0.15}]
     }
-    lassign [vcii_rb RS6] xa
-    lassign [vcii_rb R2] xb
-    rect metal2 $xa [expr {$low - 0.15}] $xb [expr {$low + 0.2}]
-    rect metal2 25.7 $low 26.0 $high
+    lassign [vcii_rb dummy_rr] x low
+    lassign [vcii_rt dummy_rr] x high
+    rect metal2 22.4 $low 22.7 $high
 
     # vdd to the end of RS0 and to the left dummy
-    lassign [vcii_rt RS0] x
-    rect metal2 0 [expr {$high - 0.15}] $x [expr {$high + 0.15}]
-    rect metal2 0 [expr {$low - 0.15}] 6.7 [expr {$low + 0.15}]
+    lassign [vcii_rt RS0] x y
+    rect metal2 0 [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+    lassign [vcii_rb dummy_rl] x y
+    rect metal2 0 [expr {$y - 0.15}] $x [expr {$y + 0.15}]
 
-    # taps down to the switch tracks
-    foreach {net x y} {s1 10.9 24.7 s2 15.5 25.35 s3 24.13 26.0} {
+    # taps down to the switch tracks, clear of the drain pads beside them
+    foreach {net unit x y} {s1 RS0 8.13 24.7 s2 RS2 12.3 25.35 s3 RS6 24.64 26.0} {
+        lassign [vcii_rb $unit] xr low
         vcii_stub $x $low $y
         vcii_drops $y $x
         set tap($net) $x
@@ -266,8 +266,8 @@ proc vcii_trim {ceiling} {
 
     # z: R2's far end into C5's bottom plate
     lassign [vcii_rt R2] x y
-    foreach via {via2 via3 via4} {vcii_via $via 31.0 $y}
-    rect metal5 30.7 [expr {$y - 0.3}] 31.8 [expr {$y + 0.3}]
+    foreach via {via2 via3 via4} {vcii_via $via 30.5 $y}
+    rect metal5 30.2 [expr {$y - 0.3}] 31.8 [expr {$y + 0.3}]
 }
 
 proc vcii_body {} {
