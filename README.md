@@ -132,9 +132,9 @@ The layout rules that matter most for this stage, the 20 um limit from any N+ ar
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf schematics and symbols (norvic_gm, norvic_cmfb, norvic_vcii, norvic_bias are hand-written; norvic_ladder, norvic_mux, norvic_comp are typed out by the scripts in xschem/typed, and the symbols by xschem/box_symbol.sh) |
+| xschem | leaf schematics and symbols (norvic_vcii and norvic_bias are hand-written; norvic_gm, norvic_cmfb, norvic_tap, norvic_ladder, norvic_mux and norvic_comp are typed out by the scripts in xschem/typed, `make schematics`, and the symbols by xschem/box_symbol.sh). The gain stage, the CMFB and the conveyor show each drawn unit as its own instance |
 | spice | hand-written levels above the leaves: norvic_core, norvic_test, norvic_top |
-| layout | the core's Magic script (norvic_core.tcl), the step that adds EXTBlock over the rppd bodies (extblock.py) and the script that draws doc/norvic_core_layout.png (plot.py, `make plot`) |
+| layout | the core's Magic scripts, one a block (norvic_gm.tcl, norvic_cmfb.tcl, norvic_vcii.tcl, norvic_tap.tcl) over the shared procedures in shared.tcl, with norvic_core.tcl placing and joining them; the step that adds EXTBlock over the rppd bodies (extblock.py) and the script that draws doc/norvic_core_layout.png (plot.py, `make plot`) |
 | rtl | test controller (norvic_ctrl.sv) and the rule that builds the co-simulation |
 | tb | the controller's self-checking testbench around the model (norvic_ctrl_tb.sv), its reset test (norvic_ctrl_reset_tb.sv) and the rule that runs both (`make logic`) |
 | model | the real-number model (norvic.sv), its small-signal testbench (bandwidth_tb.sv), the block decks it is fitted from (stage.sp, conveyor.sp) and the fit (fit.py) |
