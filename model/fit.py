@@ -15,7 +15,7 @@ from measure import (MeasureError, capacitance_per_side, db, figure,  # noqa: E4
                      measure_ac, measure_cancel, read_wrdata)
 
 MODEL_DIR = os.path.join(ROOT, "model")
-CONVEYOR_NETS = ["y", "z", "zs", "zo", "yr", "x", "g", "gb", "xr", "pd"]
+CONVEYOR_NETS = ["y", "z", "zs", "zo", "yr", "x", "g", "gb", "xr", "pd", "s1", "s2", "s3"]
 CONVEYOR_CELLS = ["xvciip", "xvciin"]
 
 
