@@ -19,7 +19,6 @@ T {three times the local reference M11, 300 uA: 1.7 times the C1 current
 of a full data edge. More current here costs gain,
 because the y1 copy's drain sits on nb} 100 -560 0 0 0.2 0.2 {}
 T {y to z mirror and y1 copy} -260 -360 0 0 0.3 0.3 {}
-T {z} 400 -620 0 0 0.3 0.3 {}
 T {x follower} 400 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -200 0 0 {name=M7 l=0.13u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 -230 0 1 {name=l30 lab=n}
