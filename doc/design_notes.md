@@ -516,3 +516,109 @@ To shrink the mirror's share without more current, mirror units 0.4 um and 0.6 u
 ## Error amplifier scaled by three
 
 Six input units a side, six 0.475 um mirror units a side and eighteen tail units (75 uA) brought the worst of the 30 samples to 10.65 mV at typ and 10.06 mV at fast_cold. With six capacitor squares the phase margin at fast_cold was 53.9 degrees at a 66 MHz crossing. With seven it was 56.0 degrees at 59.7 MHz, and 54.99 degrees at fast_cold sample 1, which misses cmfb_phase_margin_mismatch. With eight it was 57.9 degrees at 54.5 MHz (not run in mismatch). The sense pole falls with every unit added, so the amplifier was scaled by two instead (`signoff sim signoff/norvic.toml cmfb --corner typ,fast_cold --samples 30 -j 2 --schematic` and the same command with `--samples 0`).
+
+## Common-mode move at a cancel_en edge, second look
+
+Figures in this and the next sections are from `signoff sim` on the schematic (`--schematic`) unless an entry says otherwise. Runs named scratch replaced the conveyor subcircuit in a copy of a bench's generated netlist and ran that deck in plain ngspice.
+
+On the schematic as merged, the output common mode moved by 39 to 76 mV after a cancel_en edge (`signoff sim signoff/norvic.toml startup --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 -j 2 --schematic --out build/sim-base5`), worst at slow_cold on the falling edge. Probing z, zs, zo and g in the startup deck at typ showed two causes.
+
+- z did not keep its level between the modes. With cancellation off M12 drew 620 uA against the z copy's 542 uA, so z sat 47 mV lower (the vcii bench's z_step_mv, -47 mV at typ, -40 mV at slow_hot). The step crossed C5 and held the output common mode 48 mV high for several nanoseconds before the follower gate's 13 MHz corner took it away. The z copy loses about 11 % of its current to the 22 mV across M6, while M18, at 64 um with its gate at zs, dropped only 13 mV under M12.
+- The hand-over itself left z without current for about 0.1 ns on the falling edge. M3 stops as soon as zs passes about 0.3 V, but M18 only conducts once zs is well above its threshold and zo, which floats up to about 0.53 V while M12 is idle, has been pulled down again. z rose by 0.1 V and the common mode dipped by 52 mV.
+
+The charge that M13 took from z to lift zs and M18's gate, which the earlier notes named, made the falling edge better, not worse, because it partly filled that gap.
+
+Scratch runs of the startup deck (cm_step_off_mv and cm_step_on_mv, the worse of the corners run):
+
+| Attempt | Corners | Falling edge | Rising edge |
+|---|---|---|---|
+| As merged | all five | 76 mV | 56 mV |
+| M13 ties zs to vdd instead of z | all five | 153 mV | 72 mV |
+| M13 removed, M18 on an inverted cancel_en (2 um, 1 um inverter) | all five | 167 mV | 120 mV |
+| The same with M12 at the z copy's size (20 um), M18 at M6's size, M17 one 2.5 um finger | all five | 118 mV | 67 mV |
+| M13 to vdd, M18 with its gate at zs, matched sizes | typ, slow_cold, fast_cold | 141 mV | 8 mV |
+| The same with a small bleed from zo to vss (a 0.15 or 0.5 um NMOS at vbn) | typ, slow_cold, fast_cold | 123 mV | 8 mV |
+| M6 on c and M18 on h, two inverters in series (cancel_en, h, c), 2 um and 1 um | typ, fast_cold | 34 mV | 117 mV |
+| The same, 4 um and 2 um each | typ, fast_cold | 17 mV | 77 mV |
+| The same, first inverter 4 um and 4 um, second 8 um and 2 um | typ, fast_cold | 19 mV | 46 mV |
+| The same, first 4 um and 8 um, second 16 um and 4 um | all five | 17 mV | 38 mV |
+| The same, first 4 um and 16 um, second 32 um and 8 um | all five | 17 mV | 29 mV |
+
+The inverter widths are PMOS then NMOS, and every row from the fourth on has M12 at 20 um and M17 at one 2.5 um finger.
+
+Matching the two current paths removed the DC step (z_step_mv below 0.1 mV). What was left was timing, and the two inverters order the edges as needed: h turns M18 on as soon as cancel_en falls, and M6 stays on until c has fallen one inverter later, while on the rising edge the strong pull-down of h and the strong pull-up of c, whose threshold sits high, turn M6 on before M18 lets go. Make-before-break on both edges costs less than a gap, because zs and zo must be pulled down from their floating levels before either path conducts.
+
+M12 at the z copy's full 20 um loaded z and took 2 % off the y-to-z corner, which the trim of R2 could not spare. M12 therefore stays at 10 um at twice the z copy's density, with its gate at yr from one 2.5 um finger of M17 (the mirror unit's finger) fed 150 uA by six fingers of M16. M12 then carries 1 % less than the z copy, and z moves by 6.5 mV at typ and 5.6 mV at slow_hot between the modes (vcii bench, z_step_mv). M16's extra 75 uA per cell costs 0.18 mW at typ. With the trim in place the falling edge was worst (37 mV at fast_cold), and M19 went from 4 to 8 um so that h rises sooner.
+
+The result is 24 to 30 mV over the five corners on the schematic (worst 29.7 mV at slow_cold on the rising edge, 28.0 mV at fast_cold on the falling edge), with startup.settled = 1 everywhere (`signoff sim signoff/norvic.toml codestep startup --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 -j 2 --schematic --out build/sim-startup`). On the redrawn core, extracted, the move is 31 to 39 mV (worst at fast_cold), from `signoff sim signoff/norvic.toml startup codestep --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 -j 3`.
+
+## Ratio trim of R2
+
+The code scales the negative capacitance by trimming R2, which sets the y-to-z transimpedance. Code 4 must reproduce the untrimmed ratio, and with equal steps the span of 0.65 to 1.35 in steps of at most 0.12 leaves only 0.1167 to 0.12 of code 4 for the step, because code 7 is three steps above code 4 and must reach 1.35.
+
+Parallel rppd branches switched at vdd make R2's conductance affine in the code. Then R2 = 1 / (G0 + c g), and with code 0 at 0.65 of code 4 the step from 6 to 7 comes out near 0.3 of code 4 against 0.06 from 0 to 1. R2 is therefore built as a series chain: a fixed rppd at z, and above it three segments of one, two and four units, each bypassed by a PMOS whose well is at vdd. A low bit turns its PMOS on and takes its segment out, so code 100 leaves the 4-weight segment in. The 1-weight segment sits at vdd, so its switch, the widest, has its source at vdd and its junctions on the least resistance, and the 4-weight segment sits lowest with the narrowest switch.
+
+A bypassed segment is the unit string in parallel with the switch, R (1 - R / (R + Ron)), not Ron. If each switch's on resistance scales with its segment (widths 32, 16 and 8 um), the three contributions stay binary whatever Ron is, but the step is R^2 / (R + Ron), so it follows Ron over the corners. PMOS on resistance at 0.13 um is about 2 kohm um at typ, 2.9 kohm um at slow_hot and 1.3 kohm um at fast_cold (plain ngspice at 20 mV), so a switch of a few ohms, which would hold the step within 0.1167 to 0.12 at every corner, would be hundreds of microns wide and its junctions would take the z pole.
+
+Two effects that a DC view misses set the sizes.
+
+- The lower switches' sources move with the signal. A PMOS in triode with its gate held at 0 V passes more current as its source rises, which works against its channel conductance, and the body effect adds to it. In the vcii bench at typ the 12 um switch across the 4-weight segment showed about 1.4 times its DC resistance, and at code 3, with the two upper segments in, its source sits 0.18 V lower and its resistance rises further. With 0.58 um units and switches of 32, 16 and 12 um, the chain alone in a scratch deck with the z current forced gave R2 steps of 0.106 to 0.129 of code 4 at typ, while the transimpedance in the vcii bench rose by only 0.029 from code 3 to 4.
+- The transimpedance is compressed. At 100 MHz z is loaded by C5 into the follower gate and by the z copy's output resistance, together about 1.85 kohm, so the transimpedance from code 4 to code 7 rises 1.25 times where R2 rises 1.34 times, and the steps shrink towards the high codes. The same bit gives about 20 % more transimpedance at code 0 than at code 4. With R2's steps equal, the transimpedance steps cannot all be equal, and a code 7 at 1.35 times code 4 would need steps of about 0.145 in R2, which puts the low codes' steps above 0.12.
+
+The switch across the 4-weight segment sets the trade. At 16 um its junctions on s3, next to z, cost about 1.5 % more of the y-to-z corner at code 4 than at 12 um, and at 8 um code 3 read above code 4 at typ. With all seven units equal (0.58 um) and this switch at 12 um, code 3 still read above code 4 at slow_hot and slow_cold. The 4-weight segment's units are therefore 0.62 um long and the others 0.5 um, which gives the 4-weight bit the transimpedance its switch takes away, and the fixed part is 6 um by 0.5 um (0.5 um is the kit generator's shortest rppd) so that code 4 stays at today's transimpedance.
+
+From `signoff sim signoff/norvic.toml vcii --corner typ,slow_hot,slow_cold --samples 0 -j 2 --schematic --out build/sim-vcii3`:
+
+| Figure | typ | slow_hot | slow_cold |
+|---|---|---|---|
+| zt_ohm_code0 | 409 ohm (0.549) | 490 ohm (0.638) | 486 ohm (0.599) |
+| zt_ohm_code1 | 505 ohm (0.679) | 576 ohm (0.751) | 591 ohm (0.729) |
+| zt_ohm_code2 | 580 ohm (0.779) | 639 ohm (0.833) | 668 ohm (0.824) |
+| zt_ohm_code3 | 668 ohm (0.897) | 718 ohm (0.935) | 766 ohm (0.944) |
+| zt_ohm_code4 | 744 ohm (1.000) | 768 ohm (1.000) | 811 ohm (1.000) |
+| zt_ohm_code5 | 808 ohm (1.086) | 824 ohm (1.073) | 879 ohm (1.084) |
+| zt_ohm_code6 | 855 ohm (1.149) | 863 ohm (1.125) | 926 ohm (1.141) |
+| zt_ohm_code7 | 909 ohm (1.222) | 912 ohm (1.188) | 983 ohm (1.212) |
+| Step 0 to 1, of code 4 | 0.129 | 0.112 | 0.130 |
+| Step 1 to 2, of code 4 | 0.101 | 0.082 | 0.095 |
+| Step 2 to 3, of code 4 | 0.118 | 0.102 | 0.121 |
+| Step 3 to 4, of code 4 | 0.103 | 0.065 | 0.056 |
+| Step 4 to 5, of code 4 | 0.086 | 0.073 | 0.084 |
+| Step 5 to 6, of code 4 | 0.064 | 0.051 | 0.057 |
+| Step 6 to 7, of code 4 | 0.073 | 0.063 | 0.071 |
+| zt_ghz_code4 | 3.016 GHz | 2.480 GHz | 2.638 GHz |
+| zt_ghz_code7 | 2.755 GHz | 2.324 GHz | 2.426 GHz |
+| y_ghz | 3.44 GHz | 2.79 GHz | 2.99 GHz |
+| z_step_mv | 6.5 mV | 5.6 mV | 3.9 mV |
+| conveyor_off_gain | 0.020 | 0.031 | 0.027 |
+
+The cell as merged read 3.20 GHz at typ and 2.64 GHz at slow_hot, and the same cell with the mirror units and the cancel_en changes but the old single R2 read 3.21 and 2.64 GHz in a scratch run of the same deck. The corner at code 4 is therefore 5.8 % (typ) and 6.1 % (slow_hot) low, and the loss is the trim's junctions.
+
+At code 7 the eye testbench gives M3 315 mV of saturation margin at slow_hot and 336 mV at slow_cold (400 and 438 mV at code 4), and the follower M7 136 and 44 mV (183 and 127 mV at code 4), from copies of the decks of `signoff sim signoff/norvic.toml eye --corner slow_hot,slow_cold --samples 0 -j 2 --schematic --out build/sim-eye7` with the code sources set to 111 and run in plain ngspice. With cancellation off at code 7, M12 has 0.72 V across it against a Vdsat of 0.23 V at slow_hot and 0.74 V against 0.20 V at slow_cold, and z sits at 0.74 and 0.75 V (operating points of the vcii deck at code 7, same way). M7's 44 mV at slow_cold and code 7 is under the 50 mV that the plan asks of the conveyor at the eye's peaks, so code 7 at slow_cold swings the follower close to triode.
+
+Code 4 reproduces the merged transimpedance within 1 % (744 against 738 ohm at typ), and every code is above the one below at the three corners. Not met: the largest step, 0.130 at slow_cold and 0.129 at typ from code 0 to 1, against 0.12; equal steps (0.051 to 0.130); the span to 1.35 (code 7 reaches 1.19 to 1.22); and the corner at code 4 within 5 %. A bootstrapped gate on the lower switches, or a trim that moves the point where the z copy enters R2 (a switch in series with a current source, whose resistance does not count), would address the steps and the span, and neither was tried.
+
+## Output common mode after a code change
+
+A code change from 4 to 0 moves z's DC by about 0.15 V at typ, which crosses C5 to the follower gates as a start-up-like transient. The codestep bench (benches/codestep.sp, whole stage, input at rest behind 50 ohm, 150 fF per output) changes the code from 4 to 7 at 2 us, back at 4 us, to 0 at 6 us and back at 8 us, and prints the largest common-mode error against vcm from 1 us after each change to the next (cm_error_mv) and, for reference, the largest move within 1 us of a change (cm_kick_mv). The error is 0.08 to 1.1 mV over the five corners (worst at fast_hot), and the kick 143 to 241 mV (worst at fast_cold), from the same run as the startup figures above (`--out build/sim-startup`). On the redrawn core, extracted, the error is 0.22 to 1.0 mV (same run as the extracted startup figures above), against the row ratio_code_cm_settled's 50 mV.
+
+## Units on the schematic
+
+The conveyor schematic now shows the drawn units: M2, M3 and M4 as two instances each (5, 10 and 5 um, two, four and two 2.5 um fingers), and R4 as its four 15 um segments. Every other device was already one generated device in the layout. The offset over 30 samples at typ is 4.20 mV (`signoff sim signoff/norvic.toml offset --corner typ --samples 30 -j 2 --schematic --out build/sim-offset`), against 4.04 mV before. The follower M7 stays one instance of ten fingers, as it is drawn, and the gain stage's units are not part of this branch.
+
+## The R2 fault on the schematic
+
+The planted fault (tests/faults/vcii_r2_halved.patch, formerly vcii_r2_half_length.patch) now enters every rppd of R2 at twice its width, because the trim units are mostly contact resistance and half their length would not halve R2. The model bench on the schematic does not catch it: with the fault, bw_error_pct is 4.96 % at typ and 4.32 % at slow_hot, while the clean design reads 10.22 % and 8.76 % (`signoff sim signoff/norvic.toml model --corner typ,slow_hot --samples 0 -j 2 --schematic`, scratch copies made with git archive, the fault applied with patch -p1). With `--schematic` the whole stage and the model's conveyor both take the faulty schematic, so the model follows the transistors. The fault is meant for the sign-off run, where the stage simulates the drawn R2 and the model fits the schematic's. The clean design's 10.22 % at typ on the schematic is not new: the merged design reads 10.48 % and 8.95 % in the same run.
+
+## The whole stage with the new conveyor
+
+On the schematic at code 4, against the merged design in the same kind of run:
+
+| Figure | This branch | Merged design |
+|---|---|---|
+| Bandwidth, typ / slow_hot / slow_cold | 1.886 / 1.600 / 1.735 GHz | 1.937 / 1.640 / 1.781 GHz |
+| Peaking, typ / slow_hot / slow_cold | 0.90 / 0.85 / 1.40 dB | 0.84 / 0.76 / 1.26 dB |
+| Gain, typ / slow_hot / slow_cold | 13.98 / 12.89 / 14.49 dB | 13.98 / 12.89 / 14.50 dB |
+| Power at typ (eye testbench) | 8.06 mW | 7.88 mW |
+
+This branch: `signoff sim signoff/norvic.toml ac cancel --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 -j 2 --schematic --out build/sim-ac2` and `signoff sim signoff/norvic.toml eye --corner typ --samples 0 -j 2 --schematic --out build/sim-eye2`. Merged design: `signoff sim signoff/norvic.toml ac eye --corner typ,slow_hot,slow_cold --samples 0 -j 2 --schematic` in a scratch copy made with git archive. The lower z pole costs 2.4 to 2.6 % of bandwidth and adds up to 0.15 dB of peaking, and the 0.18 mW is M16's second 75 uA in each cell. The peaking rows are judged on the extracted core, which peaked less than the schematic before.
