@@ -170,8 +170,8 @@ The new common-mode law and the new conveyor were reviewed separately, from the 
    * - D3
      - serious
      - switching cancel_en steps z from 0.669 to 1.2 V, and the output common mode moves -360 and +279 mV for about 25 ns.
-     - With cancel_en low a PMOS ties zs to z, which cuts the z copy off and lets a replica sink carry R2's current, so z keeps its level. On the schematic the largest move was 20 to 45 mV at four corners and 50.1 mV at fast_cold. On the extracted core it is 96 to 139 mV, a move that peaks about 0.5 ns after the edge. zs swings by 0.8 V at each edge and is charged from z, whose dip reaches the followers' gates through C5. Slower edges made it worse, and a fix is not built.
-     - cancel_toggle_cm_step row, in signoff/pending.
+     - cancel_en hands R2's current from the z copy M3 to a matched sink M12 through complementary source switches, M6 and M18, driven by two small inverters in the cell so that the hand-over is make-before-break on both edges, and M12 copies M3's current within 1 %, so z keeps its level. A first fix, a PMOS that tied zs to z, left 96 to 139 mV on the extracted core, because M12 drew 14 % more than the z copy and the hand-over left z without current for about 0.1 ns (design notes, Common-mode move at a cancel_en edge, second look).
+     - cancel_toggle_cm_step row at every corner (31 to 39 mV on the extracted core).
    * - D4
      - moderate
      - the CMFB amplifier's tail is in triode at the slow corners, with 4 to 11 mV of error and 25 to 29 dB of loop gain.
@@ -224,3 +224,51 @@ Three more cases were found by working register sequences and threshold slips th
      - the status was captured when sen fell. After a passing check at 1.2 V, the frame that starts a failing check at 1.08 V captures the old done and pass, and the single frame shifted after the check returns them, so a failing part is accepted.
      - The shift register reloads the status on every edge while sen is low, so a frame reads the status as it stands when the frame starts, and a start clears done and pass.
      - logic_bench row, two successive checks with opposite results (pass then fail, fail then pass), each read by one frame.
+
+Review of the trim and macro plan
+---------------------------------
+
+The plan's sections on the ratio trim and the hard macro were reviewed before any of it was built. The findings that the compact core and the trimmed conveyor touch are below. P2, P3, P4, P9 and P10 concern the capacitance reading, the controller's trim input and the macro, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - P1
+     - serious
+     - a segment of the z copy steered into a dummy takes its DC out of R2, so z moves by about 42 mV a code step and 0.36 V at a cancel_en edge, and the output common mode by 25 to 35 mV a step.
+     - No copy current is steered. The code trims R2 itself, and cancel_en hands R2's current to a matched sink, so only z's DC moves with the code, while the stage is idle.
+     - ratio_code_cm_settled row (codestep bench, four code changes, every corner) and cancel_toggle_cm_step row.
+   * - P5
+     - moderate
+     - one 2.5 um finger of the z copy is 0.125 of it, over the plan's step of 0.12, and code 7 may lift ss_bcs only to 1.18 to 1.22 GHz. Bracketed pin names cannot pass XSPICE bridges.
+     - Binary-weighted rppd segments of R2, each bypassed by a PMOS at vdd's end of the chain, and scalar pins ratio_code2, ratio_code1 and ratio_code0. Three parallel branches, as planned, would make R2's conductance affine in the code, so the steps could not be equal. The segments reach steps of 0.05 to 0.13 of code 4 and a code 7 of 1.19 to 1.22, short of the plan's equal steps of at most 0.12 and span to 1.35 (ratio_code_steps in signoff/pending).
+     - vcii bench, transimpedance at every code at typ, slow_hot and slow_cold (design notes, Ratio trim of R2).
+   * - P6
+     - serious
+     - the drawn core's yr sits 83 to 99 mV above y, so moving a quarter of the copy from y to yr lowered z by 67 mV and kicked the output common mode by 66.7 mV.
+     - Superseded by P7. No gate is steered.
+     - none needed.
+   * - P7
+     - serious
+     - a switch between y and the copy's gates measures kilohms at slow_hot, where y sits at 0.636 V, and cuts the y-to-z corner from 2.1 to about 1.1 GHz and the bandwidth to about 1.07 GHz.
+     - No switch in the copy's gate path. The trim's switches sit in R2's chain at its vdd end, with the whole supply as drive. Their junctions still cost 5.8 % of the y-to-z corner at code 4 at typ and 6.1 % at slow_hot, against the plan's 5 %.
+     - vcii bench, y-to-z corner at codes 4 and 7 (3.02 and 2.76 GHz at typ, 2.48 and 2.32 GHz at slow_hot, schematic), and the bandwidth rows on the extracted core.
+   * - P8
+     - serious
+     - a mux drawn in one piece puts a route of 130 to 170 um on each output, 9 to 20 fF, which takes slow_hot back to 1.25 to 1.28 GHz.
+     - The channel-01 switch and its dummy form their own leaf, norvic_tap, drawn at the core's output ports, so the route to the comparator hangs on chan.
+     - the extracted core's wiring by net (the tap adds 1.5 fF to outp) and the gain_check row.
+   * - P11
+     - moderate
+     - a full copy at today's R2 comes to 8.38 to 8.46 mW, over the 8.33 mW budget.
+     - The trim adds no DC current. The cancel_en hand-over adds 75 uA a cell in the yr reference, 0.18 mW in all.
+     - power row at typ.
+
+The same review found the tail reference's pair replicas in the gain stage (M10 and M11) 103 mV into triode at fast_hot, with the tail ratio still near 49. The replicas cannot be kept saturated there, because vbn sits only 95 mV above the tail while a replica's Vdsat is about 0.24 V. The reference unit M8 stays saturated with 88 mV of margin, and the tail ratio holds between 48.71 and 49.22 over the five corners (cmfb bench's operating point on the schematic, design notes, Tail reference replicas in triode at fast_hot).
+
