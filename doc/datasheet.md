@@ -2,7 +2,7 @@
 
 Norvic is a fully differential post-amplifier for the receive path of an optical link, on IHP SG13G2. An NMOS pair with PMOS current-source loads and an rsil shunt gives 11.5 to 14.8 dB of gain into the next stage's 150 fF per side. Two VCII- cells, each connected as a negative impedance converter with Z1 = 1/sC1, Z2 = R2 and Z3 = R3, present about -Af Am C1 R2/R3 at each output and cancel about half of its capacitance. A common-mode feedback loop holds the output level, a bias block distributes one 50 uA bench current, and a test block with an rppd ladder, an analog mux and a StrongARM comparator lets a tester check the gain through the serial register of a SystemVerilog controller.
 
-Every device is the kit's sg13_lv MOS, rppd, rsil or cap_cmim. The core (gain stage, CMFB and both VCII- cells) is drawn in Magic and carried through DRC, LVS and a capacitance extraction. The bias block, the test block and the controller are delivered as schematics and RTL.
+Every device is the kit's sg13_lv MOS, rppd, rsil or cap_cmim. The core (gain stage, CMFB, both VCII- cells and the mux's tap on the outputs) is drawn in Magic and carried through DRC, LVS and a capacitance extraction. The bias block, the test block and the controller are delivered as schematics and RTL.
 
 ## Block diagram
 
@@ -23,7 +23,9 @@ Every device is the kit's sg13_lv MOS, rppd, rsil or cap_cmim. The core (gain st
                                 --> cancel_en, tst_en, tst_pol, tst_hold, mux_sel[1:0], comp_clk
 ```
 
-Each VCII- cell couples its output n through C1 into the diode input y of an NMOS mirror. The mirror copies the y current to z, where R2 turns it into a voltage, and to a second output that sinks the same current from the other output nb. A source follower, AC-coupled from z, copies the voltage to x, where R3 sets its current, and its drain returns that current to n. For a differential signal the C1 current and the copy from the other cell cancel, and each output sees the follower's current as a negative capacitance. A capacitor across R3 holds the follower's transconductance flat past the stage's bandwidth. With cancel_en low, a PMOS switch ties the z copy's source to z and a replica sink takes over R2's current, so z and every DC current keep their values.
+Each VCII- cell couples its output n through C1 into the diode input y of an NMOS mirror. The mirror copies the y current to z, where R2 turns it into a voltage, and to a second output that sinks the same current from the other output nb. A source follower, AC-coupled from z, copies the voltage to x, where R3 sets its current, and its drain returns that current to n. For a differential signal the C1 current and the copy from the other cell cancel, and each output sees the follower's current as a negative capacitance. A capacitor across R3 holds the follower's transconductance flat past the stage's bandwidth. With cancel_en low, a switch in the z copy's source opens and a matched sink, biased from a replica of the mirror, takes over R2's current through a second switch. Two small inverters in each cell drive the two switches so that the hand-over is make-before-break on both edges, and z and every DC current keep their values.
+
+ratio_code scales the negative capacitance by trimming R2. R2 is a fixed rppd at z in series with three rppd segments of one, two and four units at its vdd end, each bypassed by a PMOS. A code bit at vdd opens its switch and leaves its segment in, so the transimpedance rises with the code, and code 100 gives the untrimmed design's ratio. The trim adds no DC current, but z's DC level moves with the code, so a code should be written while no data is received. The output common mode is settled within 1 us of a code change (ratio_code_cm_settled row).
 
 The output common mode is held at vcm = vsrc + 0.46 (vdd - vsrc), where vsrc is the source voltage of a replica of the input pair, so the pair and its loads share the headroom at every corner.
 
@@ -36,6 +38,7 @@ The output common mode is held at vcm = vsrc + 0.46 (vdd - vsrc), where vsrc is 
 | outp, outn | output | data, vcm common mode, into 150 fF per side |
 | ibias | input | 50 uA sunk from the bench into an NMOS diode |
 | cancel_en | input | load cancellation on when high |
+| ratio_code2, ratio_code1, ratio_code0 | input | cancellation ratio code, msb first; tie to 100 where nothing writes it |
 | tst_en, tst_pol, tst_hold | input | gain check: test mode, input polarity, sampling switches open |
 | mux_sel1, mux_sel0 | input | gain check channel |
 | comp_clk | input | comparator clock, decision on the rising edge |
@@ -205,7 +208,7 @@ Transfer from vdd to the output common mode and to the differential output, inpu
 
 ![Bandwidth and peaking against load](norvic_loadsweep.png)
 
-Bandwidth and peaking against the load per side from 50 to 300 fF, cancellation on, typ and slow_hot.
+Bandwidth and peaking against the load per side from 50 to 300 fF, cancellation on, at typ, at slow_hot and at slow_cold, the corner of the highest cancellation ratio. A load lighter than 150 fF is cancelled harder, so the peaking rises as the load falls. The least load per side for which the peaking stays at most 1.5 dB is the row loadsweep_least_load in the table of the project's rows.
 
 ![Output noise](norvic_noise.png)
 
