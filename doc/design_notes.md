@@ -622,3 +622,55 @@ On the schematic at code 4, against the merged design in the same kind of run:
 | Power at typ (eye testbench) | 8.06 mW | 7.88 mW |
 
 This branch: `signoff sim signoff/norvic.toml ac cancel --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --samples 0 -j 2 --schematic --out build/sim-ac2` and `signoff sim signoff/norvic.toml eye --corner typ --samples 0 -j 2 --schematic --out build/sim-eye2`. Merged design: `signoff sim signoff/norvic.toml ac eye --corner typ,slow_hot,slow_cold --samples 0 -j 2 --schematic` in a scratch copy made with git archive. The lower z pole costs 2.4 to 2.6 % of bandwidth and adds up to 0.15 dB of peaking, and the 0.18 mW is M16's second 75 uA in each cell. The peaking rows are judged on the extracted core, which peaked less than the schematic before.
+
+## The drawn core in one script a block
+
+layout/shared.tcl holds the procedures that every block uses (units, rectangles on the 5 nm grid, pins, generated devices, vias, ties), and layout/norvic_gm.tcl, norvic_cmfb.tcl, norvic_vcii.tcl and norvic_tap.tcl each draw one block. layout/norvic_core.tcl sources them and places and joins the blocks. Before any change of placement, the split wrote a GDS that is geometrically identical to the single script's (flattened XOR in KLayout over every layer and label, no difference), and `signoff run signoff/norvic_core.toml` passed DRC, LVS and the planted pair fault. The unplaced conveyor wrapper cell was dropped, because the core draws C1 itself.
+
+## Output wiring above the 40 fF target
+
+The compact core was to hold each output to 40 fF of wiring. The final core reaches 51.4 fF on outp and 51.2 fF on outn, against 64.2 and 64.8 fF before, with the output tap now included. The figures are the sums of the capacitors on each output in the extracted core (`signoff extract signoff/norvic.toml norvic_core`), taken after each step.
+
+| Step | outp | outn |
+|---|---|---|
+| Core as merged | 64.2 fF | 64.8 fF |
+| Tap drawn at the outputs, CMFB outputs taken straight down from its resistors, conveyors beside the output rows | 63.8 fF | 64.0 fF |
+| Contacts over 30 % of each pair and load strip, over half of each M7 strip | 57.1 fF | 57.4 fF |
+| Loads in two pairs of facing rows that share one track per output | 53.5 fF | 53.0 fF |
+| Conveyors set with n level with the output pins | 52.9 fF | 52.8 fF |
+| One contact a strip in the loads | 51.4 fF | 51.4 fF |
+| C1's top plate straight up the gap to the n join | 51.0 fF | 50.7 fF |
+| Conveyor trim, CMFB redraw and its corner capacitors (final) | 51.4 fF | 51.2 fF |
+
+Scratch extractions of parts of the drawn core show where the rest sits. The gain stage alone carries about 30 fF per output, mostly the drain strips' metal1 beside the source strips, the stubs to the tracks and the tracks themselves. C1's top plate carries 2.3 fF of its own, the conveyor's n and nb pins 8.7 fF, the tap 1.5 fF and the CMFB's sense wiring with its riser about 3 fF. The facing load rows raised the coupling between the outputs from 4.5 to 7.2 fF, because the long stubs of the two outputs cross the space between the rows side by side. That coupling counts twice for a differential signal, so the bandwidth gained far less than the total suggests. At 51.0 fF, before the conveyor and CMFB merges, the extracted core gave 1.284 GHz at slow_hot, 1.499 GHz at typ and 1.392 GHz at slow_cold (`signoff sim signoff/norvic.toml ac --corner typ,slow_hot,slow_cold --samples 0 -j 2 --out build/sim-ac`), against 1.272, 1.485 and 1.380 GHz at 57.1 fF.
+
+Three attempts were not kept. Placing the conveyors so that their tops are level with the gain stage's made the core 16 um lower but put 2 fF more on each output. Running both outputs' first tracks out to both sides of the gain stage changed nothing. A first cut of the facing rows had the gate contacts on the rail side, where they met the source strips' drops to the rail and shorted vbp to vdd in LVS; the gates now sit on the side of the shared tracks, joined by a metal1 bus.
+
+## The output tap
+
+The channel-01 switch and its dummy (norvic_tap) are drawn as two halves in the gap between the gain stage and each conveyor, at the level of the gain stage's output pins, so the tap's output strips join the pins through 0.9 um of metal3. chan, out_on and out_b rise in the gap to three channel tracks and leave at the core's left edge. Each half has its own substrate and well ties, tied to the conveyor's vss rail and the gain stage's vdd strap.
+
+## The conveyor's trim and cancel_en inverters
+
+The devices of the conveyor hand-off are drawn in the conveyor body, with the later sizes of branch conveyor (trim units of 0.5 and 0.62 um, R2 6 um wide, M24 and M25 of four and three fingers, M19 of two). M18 now has four fingers beside M6, and the inverters' nmos M20 and M22 sit between them in the bottom row. The pmos M19 and M21 and the trim switches M23 to M25 form one row of 4 um fingers with end dummies over the device rows' vdd rail, in the well of the pd mirror row. The seven trim units and their end dummies lie above that row in a serpentine whose taps s1, s2 and s3 face the switches, with 0.7 um between units of different length to keep their salicide blocks apart, and R2 lies at its end against C5, whose bottom plate is z, so R2 reaches z through a metal5 tab and no wire of its own. M13 and the old R2 are gone, which shortens z's track. C9 and the body's top edge rose by 2.2 um. cancel_en and the three code pins are at the top edge, and the core takes the codes through three channel tracks to ports on its right edge. LVS passes against the merged schematics. In the final extracted core each conveyor's y carries 18.1 fF, z 18.2 fF and g 8.8 fF of wiring (18.0, 18.7 and 10.0 fF before), and s3 6.6 fF.
+
+## The CMFB's doubled error amplifier
+
+The CMFB hand-off (branch cmfb) doubles the error amplifier and brings five 30 um capacitors. The nmos row holds the twelve tail and six reference units in two mirrored groups of nine around the four input units a side (ABBA ABBA), with dummies. The generator draws a 0.475 um pmos as 0.48 um, so each side of the mirror is drawn as two 0.47 and two 0.48 um units in ABBA, mirrored about the axis, which keeps each side's total of 1.9 um. Two capacitors stay beside the rows. Three capacitors placed above the rows made the core 35 um higher, so they went into the core's empty lower corners instead (two on the left, one on the right). Their bottom plates reach the vctl track on metal5 lanes at the core's edges, and their top plates reach the top vdd rail's corners on TopMetal2, which nothing else in the core uses.
+
+## Figures of the final core
+
+`signoff run signoff/norvic_core.toml` passes: DRC, LVS against the merged schematics (tap, conveyor, CMFB), the extraction (norvic_core.wiring_fF = 1264.5 fF over all nets), core_gain = 11.40 dB (at least 11 dB) and the planted pair fault, which LVS catches. The core is 165.68 by 166.25 um (27544 um2), against 157.68 by 172.95 um before.
+
+| Output | Total | vss | vdd | Other output | Tail | Conveyor x | ibl | vctl | Own y | gn, gp | chan | Other |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| outp | 51.4 fF | 12.3 | 10.9 | 7.2 | 4.3 | 2.9 | 2.3 | 1.9 | 1.4 | 1.8 | 0.9 | 5.5 |
+| outn | 51.2 fF | 13.2 | 10.9 | 7.2 | 4.4 | 2.9 | 1.6 | 1.9 | 1.4 | 1.7 | 0 | 6.0 |
+
+The bandwidth on the extracted core (`signoff sim signoff/norvic.toml ac --corner typ,slow_hot,slow_cold --samples 0 -j 2 --out build/sim-ac`, the other blocks on their schematics) misses the 1.32 GHz target at slow_hot. It fell from 1.284 to 1.263 GHz at slow_hot with the merges of the conveyor and the CMFB, whose effects were not simulated apart. Peaking stays under 0.6 dB.
+
+| Corner | gain_db | bw_ghz | peaking_db | step_settled |
+|---|---|---|---|---|
+| typ | 14.149 | 1.472 | 0.23 | 1 |
+| slow_hot | 13.012 | 1.263 | 0.26 | 1 |
+| slow_cold | 14.673 | 1.366 | 0.57 | 1 |
