@@ -441,8 +441,8 @@ proc gm_draw {} {
     set a [list $nmos 3 0.2 5 gp {tail outn tail outn tail outn} $sparse]
     set b [list $nmos 3 0.2 5 gn {tail outp tail outp tail outp} $sparse]
     set dummy [list $nmos 3 0.2 1 dummy {} $bare]
-    gm_band y [list $dummy $a $b $b $a $dummy] {} $gap p {outp 0.6} {gp 0.6 gn 0.6} tail {outn 0.6}
-    lassign [gm_band y [list $dummy $b $a $a $b $dummy] {} $gap p {outn 0.6} {gn 0.6 gp 0.6} tail {outp 0.6}] heavy
+    gm_band y [list $dummy $a $b $b $a $dummy] {} $gap p {outp 0.3} {gp 0.6 gn 0.6} tail {outn 0.3}
+    lassign [gm_band y [list $dummy $b $a $a $b $dummy] {} $gap p {outn 0.3} {gn 0.6 gp 0.6} tail {outp 0.3}] heavy
 
     # vss straps at the sides
     set y [expr {$y + 0.9}]
