@@ -136,7 +136,7 @@ proc core_draw {} {
         foreach pin [list $npin $nbpin] net [list $own $other] inset {0.35 1.5} {
             set column [expr {$edge - $s * $inset}]
             stack $pinx $pin 3 4
-            rect metal4 $pinx [expr {$pin - 0.3}] $column [expr {$pin + 0.3}]
+            rect metal4 $pinx [expr {$pin - 0.15}] $column [expr {$pin + 0.15}]
             core_join $column $pin $net
         }
 

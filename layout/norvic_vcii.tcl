@@ -472,7 +472,7 @@ proc vcii_body {} {
     vcii_riser 31.0 $ya 16.9
 
     # n
-    vcii_track 10.7 [list {*}[vcii_pick M7 [vcii_stripes M7 1] 10.7] [expr {$width - 0.15}]] 0.6
+    vcii_track 10.7 [list {*}[vcii_pick M7 [vcii_stripes M7 1] 10.7] [expr {$width - 0.15}]] 0.3
 
     vcii_trim $ceiling
 
