@@ -158,8 +158,8 @@ proc gm_stack {yvar specs} {
 # above; units are centred and extra ones follow on the right. A bar net gets
 # a metal1 bar just under the devices, which its strips drop onto instead of
 # the rail. Over nets, each with its width, run on metal4 across the top of
-# the devices.
-proc gm_band {yvar units extra gap tie below above {bar {}} {over {}}} {
+# the devices, and under nets across their bottom.
+proc gm_band {yvar units extra gap tie below above {bar {}} {over {}} {under {}}} {
     global gm_width gm_bars gm_high
     upvar $yvar y
     if {$tie eq ""} {
@@ -182,6 +182,11 @@ proc gm_band {yvar units extra gap tie below above {bar {}} {over {}}} {
     set yb [expr {$y + 0.15}]
     set w [tcl::mathfunc::max {*}[lmap unit $units {lindex $unit 1}]]
     set y [expr {$yb + $w + 0.6}]
+    foreach {net width} $under {
+        set span [list [snap [expr {$yb + 0.2}]] [snap [expr {$yb + 0.2 + $width}]]]
+        dict set tracks $net $span
+        lappend gm_high($net) $span
+    }
     foreach {net width} $over {
         set span [list [snap [expr {$yb + $w - 0.2 - $width}]] [snap [expr {$yb + $w - 0.2}]]]
         dict set tracks $net $span
@@ -432,8 +437,9 @@ proc gm_draw {} {
     gm_sidepin gp $span 0 0.7
     gm_sidepin gn $span [expr {$W - 0.7}] $W
 
-    # input pair, ABBA over BAAB; the tail drops to a bar under each row, one
-    # output's track runs below the bar and the other's across the devices.
+    # input pair, ABBA over BAAB; the tail drops to a bar under each row, and
+    # the outputs' tracks run on metal4 across the top and the bottom of the
+    # devices, so that no output stub crosses the tail bar.
     # Contacts cover only 30 % of each strip here and 20 % in the loads: the
     # metal1 beside the source strips was the largest part of the outputs'
     # capacitance.
@@ -441,8 +447,8 @@ proc gm_draw {} {
     set a [list $nmos 3 0.2 5 gp {tail outn tail outn tail outn} $sparse]
     set b [list $nmos 3 0.2 5 gn {tail outp tail outp tail outp} $sparse]
     set dummy [list $nmos 3 0.2 1 dummy {} $bare]
-    gm_band y [list $dummy $a $b $b $a $dummy] {} $gap p {outp 0.3} {gp 0.6 gn 0.6} tail {outn 0.3}
-    lassign [gm_band y [list $dummy $b $a $a $b $dummy] {} $gap p {outn 0.3} {gn 0.6 gp 0.6} tail {outp 0.3}] heavy
+    gm_band y [list $dummy $a $b $b $a $dummy] {} $gap p {} {gp 0.6 gn 0.6} tail {outn 0.3} {outp 0.3}
+    lassign [gm_band y [list $dummy $b $a $a $b $dummy] {} $gap p {} {gn 0.6 gp 0.6} tail {outp 0.3} {outn 0.3}] heavy
 
     # vss straps at the sides
     set y [expr {$y + 0.9}]
@@ -479,11 +485,13 @@ proc gm_draw {} {
     set H [snap [expr {$y + 2.7}]]
 
     # outputs leave at the sides level with each other, on the first load
-    # row's lower track; outn comes down to it from its track over the devices
+    # row's lower track; outn comes down to it from its track over the devices,
+    # which also runs out to the left margin to meet the left conveyor's nb
     set span [dict get $pins outp]
     set high [dict get $pins outn]
     gm_track outp $span 0
     gm_track outn $high $W
+    gm_track outn $high 1.2
     gm_sidepin outp $span 0 0.7
     gm_sidepin outn $span [expr {$W - 0.7}] $W
     rect metal4 [expr {$W - 0.7}] [lindex $span 0] $W [lindex $high 1]
