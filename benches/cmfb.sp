@@ -37,8 +37,8 @@ cloadp outp 0 150f
 cloadn outn 0 150f
 
 * drawn wiring of the core from its extraction, to the rails, since the leaf schematics carry none
-xwirep outp 0 cparasitic c=44f
-xwiren outn 0 cparasitic c=44f
+xwirep outp 0 cparasitic c=43f
+xwiren outn 0 cparasitic c=43f
 xwirectl vctl_amp 0 cparasitic c=155f
 
 .option method=gear reltol=1e-4
