@@ -658,19 +658,39 @@ The devices of the conveyor hand-off are drawn in the conveyor body, with the la
 
 The CMFB hand-off (branch cmfb) doubles the error amplifier and brings five 30 um capacitors. The nmos row holds the twelve tail and six reference units in two mirrored groups of nine around the four input units a side (ABBA ABBA), with dummies. The generator draws a 0.475 um pmos as 0.48 um, so each side of the mirror is drawn as two 0.47 and two 0.48 um units in ABBA, mirrored about the axis, which keeps each side's total of 1.9 um. Two capacitors stay beside the rows. Three capacitors placed above the rows made the core 35 um higher, so they went into the core's empty lower corners instead (two on the left, one on the right). Their bottom plates reach the vctl track on metal5 lanes at the core's edges, and their top plates reach the top vdd rail's corners on TopMetal2, which nothing else in the core uses.
 
+## Output wiring after the second pass
+
+The second pass over the drawn core takes each output from 51.4 fF (outp) and 51.2 fF (outn) of extracted wiring to 50.2 and 49.6 fF. The 40 fF target is still missed. Branch conveyor was merged first (its R2 fault patch, the z label and the model fit), which left the wiring unchanged. Every figure below is the sum of the capacitors on each output in the extracted core (`signoff extract signoff/norvic.toml norvic_core`, build/extracted/norvic_core.spice), taken after each step. The steps went into three commits, and each commit passed `signoff run -j 2 signoff/norvic_core.toml` (DRC, LVS, extraction, core_gain and the planted pair fault) before it was made.
+
+| Step | outp | outn |
+|---|---|---|
+| Core as merged, with branch conveyor | 51.4 fF | 51.2 fF |
+| Pair rows' output tracks 0.3 um wide instead of 0.6 | 51.0 fF | 50.8 fF |
+| n and nb crossings of the gap at 0.3 um instead of 0.6 | 50.9 fF | 50.7 fF |
+| Conveyor's n track at 0.3 um, the width of x | 50.8 fF | 50.5 fF |
+| outn's first load track out to the left margin, so the left conveyor's nb meets it without a metal3 jog | 50.7 fF | 50.4 fF |
+| Pair rows' output tracks both on metal4 over the devices, one across their top and one across their bottom (final) | 50.2 fF | 49.6 fF |
+
+The last step removes the track under each pair row's tail bar, so that no output stub crosses the bar. It lowered the coupling to vss by 0.5 fF and to the tail by 0.4 fF, and it made the core 1.3 um lower. It raised the coupling between the outputs from 6.9 to 7.3 fF, so the differential load (each output's total plus the coupling) fell by only 0.1 fF on outp and 0.4 fF on outn.
+
+The extraction rules explain why the first steps gained so little. The fringe capacitance to the substrate is 25 to 40 aF per um of edge on every layer from metal2 to TopMetal2, while the area term is 3 to 18 aF/um2. A wire of 0.2 to 0.6 um thus costs about 55 to 75 aF per um of length whatever its layer or width, and only a shorter wire saves much.
+
+Scratch extractions (Magic on the flattened core GDS, no LVS) show where the rest of the wiring sits. The gain stage alone carries 30.0 fF on outp and 30.2 fF on outn, of which 9.6 fF is to vdd (the load rows in their n-well) and 6.1 fF to the other output. Each conveyor body carries 4.0 fF on n (2.75 fF of it to x through M7) and 4.1 fF on nb (2.0 fF of it to the substrate). Removing both n and nb routes took 15.1 fF off each output, removing C1 and its strap 4.1 fF, and removing the metal5 riser to the CMFB 4.3 fF, of which 2.9 fF is to vss. The riser is 41 um long because the CMFB sits above the conveyors, which are taller than the gain stage, so it cannot be shorter without a new floorplan.
+
+Three attempts were not kept. The riser to the CMFB on TopMetal1 (1.64 um wide) raised each output by 1.7 fF, to 52.5 and 52.3 fF. A gap of 0.8 um instead of 1.0 um between the facing load rows saved 0.2 fF a side but failed DRC (GatPoly spacing, Gat.b, between the two rows' gate contacts), so 1.0 um is the least. The output spines at 0.6 um instead of 1.2 um where the full current flows saved 0.2 to 0.3 fF, which is not worth the current density.
+
 ## Figures of the final core
 
-`signoff run signoff/norvic_core.toml` passes: DRC, LVS against the merged schematics (tap, conveyor, CMFB), the extraction (norvic_core.wiring_fF = 1264.5 fF over all nets), core_gain = 11.40 dB (at least 11 dB) and the planted pair fault, which LVS catches. The core is 165.68 by 166.25 um (27544 um2), against 157.68 by 172.95 um before.
+`signoff run -j 2 signoff/norvic_core.toml` passes: DRC, LVS, the extraction (norvic_core.wiring_fF = 1262.4 fF over all nets), core_gain = 11.40 dB and the planted pair fault, which LVS catches. The core is 165.68 by 164.35 um (27230 um2), against 165.68 by 166.25 um before.
 
 | Output | Total | vss | vdd | Other output | Tail | Conveyor x | ibl | vctl | Own y | gn, gp | chan | Other |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| outp | 51.4 fF | 12.3 | 10.9 | 7.2 | 4.3 | 2.9 | 2.3 | 1.9 | 1.4 | 1.8 | 0.9 | 5.5 |
-| outn | 51.2 fF | 13.2 | 10.9 | 7.2 | 4.4 | 2.9 | 1.6 | 1.9 | 1.4 | 1.7 | 0 | 6.0 |
+| outp | 50.2 fF | 11.6 | 11.0 | 7.3 | 3.9 | 2.8 | 2.3 | 1.9 | 1.4 | 1.7 | 0.9 | 5.4 |
+| outn | 49.6 fF | 12.5 | 10.9 | 7.3 | 3.9 | 2.8 | 1.6 | 1.9 | 1.4 | 1.5 | 0 | 5.9 |
 
-The bandwidth on the extracted core (`signoff sim signoff/norvic.toml ac --corner typ,slow_hot,slow_cold --samples 0 -j 2 --out build/sim-ac`, the other blocks on their schematics) misses the 1.32 GHz target at slow_hot. It fell from 1.284 to 1.263 GHz at slow_hot with the merges of the conveyor and the CMFB, whose effects were not simulated apart. Peaking stays under 0.6 dB.
+The ac bench on the extracted core (`signoff sim signoff/norvic.toml ac --corner slow_hot,typ --samples 0 -j 2 --out build/sim-ac`, the other blocks on their schematics) still misses the 1.32 GHz target at slow_hot, rising from 1.263 to 1.267 GHz.
 
 | Corner | gain_db | bw_ghz | peaking_db | step_settled |
 |---|---|---|---|---|
-| typ | 14.149 | 1.472 | 0.23 | 1 |
-| slow_hot | 13.012 | 1.263 | 0.26 | 1 |
-| slow_cold | 14.673 | 1.366 | 0.57 | 1 |
+| typ | 14.149 | 1.476 | 0.24 | 1 |
+| slow_hot | 13.012 | 1.267 | 0.27 | 1 |
