@@ -216,7 +216,7 @@ Differential output noise density with 50 ohm at each input, 150 fF per side, ca
 
 ![Layout of the core](norvic_core_layout.png)
 
-The drawn core, 157.7 by 173.0 um: gain stage on the vertical axis with the CMFB above it and the two conveyors left and right.
+The drawn core, 165.7 by 164.4 um: gain stage on the vertical axis with the CMFB above it, each conveyor beside the output that it cancels, the mux's tap beside the output pins, and three of the CMFB's capacitors in the lower corners.
 
 ### Noise
 

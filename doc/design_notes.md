@@ -694,3 +694,17 @@ The ac bench on the extracted core (`signoff sim signoff/norvic.toml ac --corner
 |---|---|---|---|---|
 | typ | 14.149 | 1.476 | 0.24 | 1 |
 | slow_hot | 13.012 | 1.267 | 0.27 | 1 |
+
+## Matching in the compact core
+
+The compact core keeps the first drawn core's matching, with these changes.
+
+| Block | Matching |
+|---|---|
+| Input pair | unchanged: two rows, a common centroid in two dimensions with dummies, five 3 um fingers a unit |
+| Loads | fixed and controlled parts in two pairs of facing rows of two-finger units with end dummies, each pair sharing one track per output; the upper row of each pair has its gate contacts on its lower side |
+| Conveyor mirror | unchanged: M2 M3 M4 M4 M3 M2 with end dummies on one gate bar |
+| Conveyor switches | M18 beside M6 with the same four fingers, the inverters' NMOS between them; the inverters' PMOS and the trim switches in one row of 4 um fingers with end dummies |
+| R2 trim | the seven rppd units and their end dummies in one serpentine, taps facing the switches, R2's fixed part at its end against C5 |
+| CMFB | inputs and mirror in ABBA with dummies, mirrored about the axis; tail and reference in two mirrored groups; two of the five capacitors beside the rows and three in the core's lower corners |
+| Output tap | the channel-01 switch and its dummy as two halves beside the output pins |
