@@ -23,7 +23,7 @@ Every device is the kit's sg13_lv MOS, rppd, rsil or cap_cmim. Leaf cells are xs
                                 --> cancel_en, tst_en, tst_pol, tst_hold, mux_sel[1:0], comp_clk
 ```
 
-Each VCII- cell couples its output n through C1 into the diode input y of an NMOS mirror. The mirror copies the y current to z, where R2 turns it into a voltage, and to a second output that sinks the same current from the other output nb. A source follower, AC-coupled from z and biased by its own replica, copies the voltage to x, where R3 sets its current, and its drain returns that current to n. For a differential signal each output then sees about -Af C1 R2/R3. With cancel_en low, a PMOS switch ties the z copy's source to z, which cuts the copy off, and a replica sink takes over R2's current, so z and every DC current keep their values.
+Each VCII- cell couples its output n through C1 into the diode input y of an NMOS mirror. The mirror copies the y current to z, where R2 turns it into a voltage, and to a second output that sinks the same current from the other output nb. A source follower, AC-coupled from z and biased by its own replica, copies the voltage to x, where R3 sets its current, and its drain returns that current to n. For a differential signal each output then sees about -Af C1 R2/R3. With cancel_en low, a switch in the z copy's source opens and a matched sink takes over R2's current through a second switch, with two small inverters in each cell ordering the hand-over make-before-break, so z and every DC current keep their values. ratio_code2 to ratio_code0 trim R2, a fixed rppd at z in series with segments of one, two and four units at its vdd end, each bypassed by a PMOS, so the negative capacitance rises with the code. Code 100 is the untrimmed design, and every testbench ties the code to 100.
 
 The output common mode is held at vcm = vsrc + 0.46 (vdd - vsrc), where vsrc is the source voltage of a replica of the input pair. The outputs therefore sit between the pair's source and vdd, with the pair and its loads sharing the headroom at every corner. Bias enters the core as three currents (ibn, ibp, ibl), each into its reference device beside its mirrors, and each conveyor has its own local reference.
 
@@ -75,7 +75,7 @@ The project's own rows in the same run:
 | Input-referred noise at 100 MHz (reported) | | 5.7 to 7.8 nV/sqrt(Hz) | | typ 6.9 |
 | Output noise, 1 MHz to 1.5 GHz (reported) | | 0.83 to 1.04 mV rms | | typ 1.04 |
 
-signoff/norvic_core.toml judges the drawn core alone: the kit's DRC, LVS against spice/norvic_core.spice, the capacitance extraction, and one row, the core's gain into 150 fF with ideal bias currents (at least 11 dB at every corner). doc/norvic_core_layout.png shows the core (157.7 by 173.0 um).
+signoff/norvic_core.toml judges the drawn core alone: the kit's DRC, LVS against spice/norvic_core.spice, the capacitance extraction, and one row, the core's gain into 150 fF with ideal bias currents (at least 11 dB at every corner). doc/norvic_core_layout.png shows the core (165.7 by 164.4 um). signoff/norvic_schematic.toml holds the offset row on the leaf schematics, where the specification judges it, with the gain stage, the CMFB and the conveyors drawn as the layout's units, so that each unit takes its own mismatch draw.
 
 Everything not met or not built yet is listed in signoff/pending, with its reason.
 
@@ -140,6 +140,6 @@ The layout rules that matter most for this stage, the 20 um limit from any N+ ar
 | model | the real-number model (norvic.sv), its small-signal testbench (bandwidth_tb.sv), the block decks it is fitted from (stage.sp, conveyor.sp) and the fit (fit.py) |
 | flow | the controller's ORFS configuration (config.mk, constraint.sdc, track and routing scripts, the filler step), run.sh, the after-route timing (timing.tcl) and the figures' reader (figures.py) |
 | benches | ngspice decks, the co-simulation wrapper and tester, the PRBS7 generator with its generated patterns, and measure.py |
-| signoff | sign-off configuration, copies of the locked limits, pending list |
+| signoff | sign-off configurations (norvic.toml, norvic_core.toml, norvic_schematic.toml), copies of the locked limits, the records of the attempts behind the out_of_reach rows (attempts/), pending list |
 | tests | tests of the measurement code, known-answer decks (tests/cases) and planted faults (tests/faults) |
 | doc | datasheet, design review table, design notes, the picture of the drawn core, the datasheet plots with their script (plots.py) and the script that types the datasheet's tables (tables.py, `make datasheet`) |
