@@ -421,7 +421,7 @@ The first reset test held rst_n low from time 0, so the asynchronous reset never
 
 After the conveyor change the offset row reads 4.04 mV on the schematic (30 samples at typ, `make schematic-run`) and 2.99 mV on the extracted core in the sign-off run. Over 100 samples (`signoff sim signoff/norvic.toml offset --corner typ --samples 100`, with and without `--schematic`) the two are 4.02 and 2.70 mV, so the gap is not sampling noise. The kit's mismatch model scales the threshold and mobility deviations with the device's whole area, but it draws one absolute deviation of length and width for each instance. A schematic device of many fingers therefore takes one length draw for all of them, while the extracted core holds each finger or unit as its own device, and their draws average. With 0.13 um devices in the conveyor's mirrors and follower, the length draw matters. The follower's offset current rose with the shorter R3 (1.3 um instead of 1.8 um), which is what took the schematic figure from 3.93 to 4.04 mV.
 
-The specification names schematic mismatch for this row, and the sign-off judges the netlist that it is configured with, the extracted core. The schematic figure stands in signoff/pending under the project's own key offset_sigma_schematic. A longer follower or larger mirror units would lower it, at a cost in the conveyor's poles, and this has not been tried.
+The specification names schematic mismatch for this row, and the sign-off judges the netlist that it is configured with, the extracted core. The schematic figure stands in signoff/pending under the project's own key offset_sigma_schematic. A longer follower or larger mirror units would lower it, at a cost in the conveyor's poles, and this has not been tried. The leaf schematics were later redrawn in the layout's units, and the schematic figure came to 2.91 mV (see Offset on the unit schematics and Conveyor units on the schematic).
 
 ## Output tap at the core's outputs
 
@@ -602,9 +602,9 @@ Code 4 reproduces the merged transimpedance within 1 % (744 against 738 ohm at t
 
 A code change from 4 to 0 moves z's DC by about 0.15 V at typ, which crosses C5 to the follower gates as a start-up-like transient. The codestep bench (benches/codestep.sp, whole stage, input at rest behind 50 ohm, 150 fF per output) changes the code from 4 to 7 at 2 us, back at 4 us, to 0 at 6 us and back at 8 us, and prints the largest common-mode error against vcm from 1 us after each change to the next (cm_error_mv) and, for reference, the largest move within 1 us of a change (cm_kick_mv). The error is 0.08 to 1.1 mV over the five corners (worst at fast_hot), and the kick 143 to 241 mV (worst at fast_cold), from the same run as the startup figures above (`--out build/sim-startup`). On the redrawn core, extracted, the error is 0.22 to 1.0 mV (same run as the extracted startup figures above), against the row ratio_code_cm_settled's 50 mV.
 
-## Units on the schematic
+## Conveyor units on the schematic
 
-The conveyor schematic now shows the drawn units: M2, M3 and M4 as two instances each (5, 10 and 5 um, two, four and two 2.5 um fingers), and R4 as its four 15 um segments. Every other device was already one generated device in the layout. The offset over 30 samples at typ is 4.20 mV (`signoff sim signoff/norvic.toml offset --corner typ --samples 30 -j 2 --schematic --out build/sim-offset`), against 4.04 mV before. The follower M7 stays one instance of ten fingers, as it is drawn, and the gain stage's units are not part of this branch.
+The conveyor schematic now shows the drawn units: M2, M3 and M4 as two instances each (5, 10 and 5 um, two, four and two 2.5 um fingers), and R4 as its four 15 um segments. Every other device was already one generated device in the layout. The offset over 30 samples at typ is 4.20 mV (`signoff sim signoff/norvic.toml offset --corner typ --samples 30 -j 2 --schematic --out build/sim-offset`), against 4.04 mV before. The follower M7 stays one instance of ten fingers, as it is drawn. With the gain stage, the CMFB (scaled error amplifier) and the conveyor all in their units, the offset is 2.91 mV over the row's 30 samples at typ (`signoff run signoff/norvic_schematic.toml`), and the row offset_sigma_schematic holds.
 
 ## The R2 fault on the schematic
 
