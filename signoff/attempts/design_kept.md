@@ -4,10 +4,10 @@ The design kept: loads and load unit at half their first density (12 to 13 uA/um
 
 | Corner | Pair | Fixed load | Controlled load |
 |---|---|---|---|
-| typ | -8.5 mV | 31.5 mV | 39.4 mV |
-| slow_hot | -62.6 mV | -33.6 mV | -5.3 mV |
-| slow_cold | -11.8 mV | 38.5 mV | 65.5 mV |
-| fast_cold | 56.1 mV | 105.6 mV | 100.4 mV |
-| fast_hot | -84.4 mV | -65.1 mV | -58.5 mV |
+| typ | -8.8 mV | 31.3 mV | 39.2 mV |
+| slow_hot | -62.8 mV | -33.8 mV | -5.4 mV |
+| slow_cold | -12.0 mV | 38.2 mV | 65.3 mV |
+| fast_cold | 55.9 mV | 105.4 mV | 100.1 mV |
+| fast_hot | -84.5 mV | -65.2 mV | -58.6 mV |
 
 At fast_hot the pair's and the fixed load's margins together stay 196 to 263 mV short of 100 mV in every attempt. Under the estimate the pair's margin does not depend on its width or current, and the sum at the two peaks of one output is vdd less the output's swing, the pair's gate voltage less its threshold, and the loads' overdrive. Meeting 50 mV on both at 1.08 V would take loads of about 1 mm of PMOS per output, roughly 1 pF more on each output, or a lower input common mode than the specification's 0.9 V.
