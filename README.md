@@ -29,51 +29,53 @@ The output common mode is held at vcm = vsrc + 0.46 (vdd - vsrc), where vsrc is 
 
 ## Results
 
-Sign-off run of `signoff run signoff/norvic.toml` at the corners typ (tt, 1.2 V, 25 C), slow_hot (ss, 1.08 V, 95 C), slow_cold (ss, 1.08 V, -40 C), fast_cold (ff, 1.32 V, -40 C) and fast_hot (ff, 1.08 V, 95 C), with the mismatch samples the rows name, made on the design as landed and repeated by .ci/run on a clean clone. Every bench that instantiates the whole stage simulates the extracted core (capacitance only) with the bias and test blocks on the schematic. The cmfb bench, whose rows the specification judges on the schematic, opens the loop between the leaf cells and so simulates their schematics. The verdict of that run is SIGNOFF OPEN, with only the project's own rows in signoff/pending open. signoff/pending also lists two figures outside the sign-off run: the offset on the schematic (4.04 mV) and the bandwidth at the crossing ss_bcs (1.16 GHz, from `make crossings`). The datasheet (doc/datasheet.md) gives every row with the model's, the schematic's and the extracted core's figures side by side.
+Sign-off run of `signoff run signoff/norvic.toml` at the corners typ (tt, 1.2 V, 25 C), slow_hot (ss, 1.08 V, 95 C), slow_cold (ss, 1.08 V, -40 C), fast_cold (ff, 1.32 V, -40 C) and fast_hot (ff, 1.08 V, 95 C), with the mismatch samples the rows name, made on the design as landed and repeated by .ci/run on a clean clone. Every bench that instantiates the whole stage simulates the extracted core (capacitance only) with the bias and test blocks on the schematic. The cmfb bench, whose rows the specification judges on the schematic, opens the loop between the leaf cells and so simulates their schematics. The verdict of that run is SIGNOFF OPEN, with only the project's three saturation rows open, each printed as unmet with its out_of_reach records. signoff/pending also lists figures outside the sign-off run: the steps and span of the ratio code (vcii bench, schematic), the outputs' wiring and the slow_hot bandwidth against the compact core's aims, and the peaking at the crossing ff_wcs in mismatch. The offset on the schematic is held by signoff/norvic_schematic.toml (2.91 mV over 30 samples). The datasheet (doc/datasheet.md) gives every row with the model's, the schematic's and the extracted core's figures side by side.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Differential gain | at least 11 dB | 11.52 dB | fast_hot | met, extracted core |
-| Bandwidth, cancellation on | at least 1.2 GHz | 1.249 GHz | slow_hot | met, extracted core (1.355 GHz at slow_cold, 1.457 GHz at typ) |
-| Peaking | at most 1.5 dB | 0.33 dB | slow_cold | met, extracted core |
+| Bandwidth, cancellation on | at least 1.2 GHz | 1.267 GHz | slow_hot | met, extracted core (1.366 GHz at slow_cold, 1.476 GHz at typ) |
+| Peaking | at most 1.5 dB | 0.58 dB | slow_cold | met, extracted core |
 | Settled 20 mV step | 1 | 1 | every corner | met, extracted core |
-| Peaking, 20 mismatch samples | at most 1.5 dB | 0.32 dB | typ | met, extracted core |
+| Peaking, 20 mismatch samples | at most 1.5 dB | 0.41 dB | typ | met, extracted core |
 | Settled step, 20 mismatch samples | 1 | 1 | typ | met, extracted core |
-| Cancellation ratio, worst from 20 MHz to 5 GHz | at most 0.99 | 0.54 | slow_cold | met, extracted core |
-| CMFB phase margin, cancellation on and off | at least 55 deg | 64.2 deg | fast_cold | met, schematic |
+| Cancellation ratio, worst from 20 MHz to 5 GHz | at most 0.99 | 0.57 | slow_cold | met, extracted core |
+| CMFB phase margin, cancellation on and off | at least 55 deg | 60.0 deg | fast_cold | met, schematic |
 | Start-up and cancel_en toggle | 1 | 1 | every corner | met, extracted core |
-| Input offset sigma, 30 samples | at most 4 mV | 2.99 mV | typ | met, extracted core (4.04 mV on the schematic, pending) |
-| Power at 1.2 V | at most 8.5 mW | 7.88 mW | typ | met, extracted core |
-| Eye at 2 Gb/s, typical | at least 0.70 | 0.982 | typ | met, extracted core |
+| Input offset sigma, 30 samples | at most 4 mV | 2.69 mV | typ | met, extracted core (2.91 mV on the unit schematics, signoff/norvic_schematic.toml) |
+| Power at 1.2 V | at most 8.5 mW | 8.09 mW | typ | met, extracted core |
+| Eye at 2 Gb/s, typical | at least 0.70 | 0.983 | typ | met, extracted core |
 | Eye open at 2 Gb/s | at least 0.01 | 0.980 | fast_cold | met, extracted core |
 | Gain check decisions | 0 errors | 0 | every corner | met, extracted core |
-| Model bandwidth against transistors | at most 10 % | 8.0 % | slow_cold | met, model against the extracted core (model 1.18 to 1.53 GHz) |
+| Model bandwidth against transistors | at most 10 % | 9.6 % | slow_cold | met, model against the extracted core |
 | Controller bench failures | at most 0 | 0 | Icarus | met, around the model |
 | Controller outputs unknown after reset | at most 0 | 0 | Icarus | met |
 | Controller setup slack after routing, 5 % derate | at least 0 ns | 1.79 ns | slow | met, routed controller |
 | Controller hold slack after routing, 5 % derate | at least 0 ns | 0.11 ns | fast | met, routed controller |
 | Controller routing violations | at most 0 | 0 | | met, routed controller |
-| Bandwidth, cancellation off (reported) | | 0.68 GHz | slow_hot | |
-| Stretch: bandwidth at typical | at least 1.8 GHz | 1.46 GHz | typ | missed (stretch) |
-| Stretch: eye open at 3 Gb/s | at least 0.01 | 0.843 | slow_hot | met (stretch) |
+| Bandwidth, cancellation off (reported) | | 0.70 GHz | slow_hot | |
+| Stretch: bandwidth at typical | at least 1.8 GHz | 1.48 GHz | typ | missed (stretch) |
+| Stretch: eye open at 3 Gb/s | at least 0.01 | 0.851 | slow_hot | met (stretch) |
 
 The project's own rows in the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Cancellation ratio at 100 MHz | at most 0.99 | 0.54 | slow_cold | met |
-| CMFB loop gain | at least 30 dB | 32.9 dB | fast_hot | met, schematic |
-| Output common-mode error | at most 2 mV | 1.09 mV | fast_hot | met, schematic |
-| CMFB phase margin, 30 samples at typ and fast_cold | at least 55 deg | 62.3 deg | fast_cold | met, schematic |
-| Output common-mode error, 30 samples at typ and fast_cold | at most 20 mV | 16.3 mV | typ | met, schematic |
-| Common-mode move at a cancel_en edge | at most 50 mV | 139 mV | fast_cold | missed, pending |
-| Saturation margin of the input pair on the eye | at least 50 mV | -83 mV | fast_hot | missed, pending |
-| Saturation margin of the fixed loads | at least 50 mV | -64 mV | fast_hot | missed, pending |
-| Saturation margin of the controlled loads | at least 50 mV | -57 mV | fast_hot | missed, pending |
-| Supply to output common mode at 100 MHz (reported) | | -3.1 dB | slow_cold | |
-| Supply to differential output at 100 MHz, 20 samples (reported) | | -30.7 dB | typ | |
-| Input-referred noise at 100 MHz (reported) | | 5.7 to 7.8 nV/sqrt(Hz) | | typ 6.9 |
-| Output noise, 1 MHz to 1.5 GHz (reported) | | 0.83 to 1.04 mV rms | | typ 1.04 |
+| Cancellation ratio at 100 MHz | at most 0.99 | 0.57 | slow_cold | met, extracted core |
+| CMFB loop gain | at least 30 dB | 33.1 dB | fast_hot | met, schematic |
+| Output common-mode error | at most 2 mV | 1.01 mV | fast_hot | met, schematic |
+| CMFB phase margin, 30 samples at typ and fast_cold | at least 55 deg | 58.6 deg | fast_cold | met, schematic |
+| Output common-mode error, 30 samples at typ and fast_cold | at most 20 mV | 15.0 mV | typ | met, schematic |
+| Common-mode move at a cancel_en edge | at most 50 mV | 39.0 mV | fast_cold | met, extracted core |
+| Output common mode from 1 us after a ratio code change | at most 50 mV | 1.0 mV | fast_hot | met, extracted core |
+| Saturation margin of the input pair on the eye | at least 50 mV | -84.5 mV | fast_hot | missed, out of reach (three records), extracted core |
+| Saturation margin of the fixed loads | at least 50 mV | -65.2 mV | fast_hot | missed, out of reach (three records), extracted core |
+| Saturation margin of the controlled loads | at least 50 mV | -58.6 mV | fast_hot | missed, out of reach (three records), extracted core |
+| Supply to output common mode at 100 MHz (reported) | | -2.6 dB | slow_cold | |
+| Supply to differential output at 100 MHz, 20 samples (reported) | | -28.8 dB | typ | |
+| Lightest load per side with at most 1.5 dB of peaking (reported) | | 80.6 fF | slow_cold | typ 53.1 fF, slow_hot 50 fF or less |
+| Input-referred noise at 100 MHz (reported) | | 5.8 to 7.8 nV/sqrt(Hz) | | typ 7.0 |
+| Output noise, 1 MHz to 1.5 GHz (reported) | | 0.84 to 1.05 mV rms | | typ 1.05 |
 
 signoff/norvic_core.toml judges the drawn core alone: the kit's DRC, LVS against spice/norvic_core.spice, the capacitance extraction, and one row, the core's gain into 150 fF with ideal bias currents (at least 11 dB at every corner). doc/norvic_core_layout.png shows the core (165.7 by 164.4 um). signoff/norvic_schematic.toml holds the offset row on the leaf schematics, where the specification judges it, with the gain stage, the CMFB and the conveyors drawn as the layout's units, so that each unit takes its own mismatch draw.
 
