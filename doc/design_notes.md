@@ -708,3 +708,29 @@ The compact core keeps the first drawn core's matching, with these changes.
 | R2 trim | the seven rppd units and their end dummies in one serpentine, taps facing the switches, R2's fixed part at its end against C5 |
 | CMFB | inputs and mirror in ABBA with dummies, mirrored about the axis; tail and reference in two mirrored groups; two of the five capacitors beside the rows and three in the core's lower corners |
 | Output tap | the channel-01 switch and its dummy as two halves beside the output pins |
+
+## Crossings on the compact core
+
+`make crossings` was run again on the compact core at code 4 (`signoff sim benches/crossings.toml ac cmfb cancel vcii startup gaincheck loadsweep --corner ss_bcs,ff_wcs,tt_low_hot,ss_high_cold --samples 0 -j 4 --out build/crossings`, extracted core with the bias and test blocks on the schematic, and the cmfb bench on the leaf schematics).
+
+| Figure | ss_bcs | ff_wcs | tt_low_hot | ss_high_cold | Limit |
+|---|---|---|---|---|---|
+| Gain | 12.56 dB | 15.38 dB | 12.23 dB | 15.69 dB | at least 11 dB |
+| Bandwidth, cancellation on | 1.205 GHz | 1.796 GHz | 1.373 GHz | 1.592 GHz | at least 1.2 GHz |
+| Peaking | 0 dB | 1.23 dB | 0.04 dB | 1.27 dB | at most 1.5 dB |
+| Settled 20 mV step | 1 | 1 | 1 | 1 | 1 |
+| Cancellation ratio, worst in band | 0.39 | 0.66 | 0.46 | 0.67 | at most 0.99 |
+| CMFB phase margin | 73.8 deg | 60.6 deg | 75.6 deg | 62.5 deg | at least 55 deg |
+| CMFB loop gain | 37.2 dB | 43.9 dB | 35.2 dB | 44.9 dB | at least 30 dB |
+| Output common-mode error | 0.58 mV | 0.44 mV | 0.75 mV | 1.10 mV | at most 2 mV |
+| Start-up settled | 1 | 1 | 1 | 1 | 1 |
+| Common-mode move at a cancel_en edge | 28.7 mV | 41.7 mV | 30.5 mV | 42.3 mV | at most 50 mV |
+| Gain check errors | 0 | 0 | 0 | 0 | 0 |
+| Conveyor transimpedance corner | 2.55 GHz | 3.37 GHz | 2.65 GHz | 3.15 GHz | |
+| Conveyor follower gain | 0.32 | 0.47 | 0.36 | 0.45 | |
+| Lightest load with at most 1.5 dB of peaking | 50 fF or less | 136 fF | 50 fF or less | 138 fF | |
+
+Every locked row and every row of the project's own holds at the four crossings. ss_bcs reaches 1.205 GHz, so the case that stood in signoff/pending since the first drawn core is closed at the reset code, with 0.4 % to spare. The cancel_en row, which missed at every crossing on the first drawn core, now holds at all four. The cancellation ratio still spreads from 0.39 to 0.67 with the passives, and at ff_wcs and ss_high_cold a next stage lighter than about 140 fF per side peaks by more than 1.5 dB.
+
+Over 20 mismatch samples at ff_wcs (`signoff sim benches/crossings.toml ac --corner ff_wcs --samples 20 -j 2 --out build/cross-mm`, extracted core) the peaking runs from 1.07 to 1.57 dB, and sample 6 misses 1.5 dB. Every step settles. C1 could not be lowered for it, because a tenth less C1 costs about 2 % of bandwidth at the slow corners (design notes, Bandwidth at the slow corners), which would take ss_bcs under 1.2 GHz. The case stands in signoff/pending as peaking_ff_wcs_mismatch, for the code chosen per part.
+
