@@ -123,29 +123,29 @@ The table gives each row of the specification at the five corners, with the mism
 <!-- specification table: typed out by doc/tables.py, do not edit -->
 | Row | Limit | Model | Schematic | Extracted core |
 |---|---|---|---|---|
-| gain | at least 11 dB | 14.1, **11.5** (fast_hot), 11.5 to 14.8 | 14.0, **11.4** (fast_hot), 11.4 to 14.5 | 14.1, **11.5** (fast_hot), 11.5 to 14.8 |
-| bandwidth | at least 1.2 GHz | 1.35, **1.18** (slow_hot), 1.18 to 1.53 | 1.94, **1.64** (slow_hot), 1.64 to 2.22 | 1.46, **1.25** (slow_hot), 1.25 to 1.65 |
-| peaking | at most 1.5 dB | 0.498, **0.728** (slow_cold), 0.0859 to 0.728 | 0.835, **1.26** (slow_cold), 0.0499 to 1.26 | 0.0663, **0.332** (slow_cold), 0 to 0.332 |
+| gain | at least 11 dB | 14.1, **11.5** (fast_hot), 11.5 to 14.8 | 14.1, **11.5** (fast_hot), 11.5 to 14.8 | 14.1, **11.5** (fast_hot), 11.5 to 14.8 |
+| bandwidth | at least 1.2 GHz | 1.35, **1.18** (slow_hot), 1.18 to 1.52 | 1.81, **1.54** (slow_hot), 1.54 to 2.06 | 1.48, **1.27** (slow_hot), 1.27 to 1.68 |
+| peaking | at most 1.5 dB | 0.635, **0.911** (slow_cold), 0.16 to 0.911 | 0.707, **1.19** (slow_cold), 0.0236 to 1.19 | 0.241, **0.584** (slow_cold), 0 to 0.584 |
 | step_settled | at least 1 |  | **1** (every corner) | **1** (every corner) |
-| peaking_mismatch | at most 1.5 dB |  | **1** (typ sample 7), 0.642 to 1 | **0.322** (typ sample 6), 0 to 0.322 |
+| peaking_mismatch | at most 1.5 dB |  | **0.888** (typ sample 4), 0.518 to 0.888 | **0.411** (typ sample 6), 0.158 to 0.411 |
 | step_settled_mismatch | at least 1 |  | **1** (every sample) | **1** (every sample) |
-| bandwidth_cancel_off (stretch) | reported, in GHz | 0.773, 0.703 to 0.935 | 0.905, 0.823 to 1.09 | 0.749, 0.685 to 0.913 |
-| cancel_ratio | at most 0.99 |  | 0.622, **0.659** (slow_cold), 0.47 to 0.659 | 0.513, **0.545** (slow_cold), 0.389 to 0.545 |
-| cmfb_phase_margin | at least 55 deg |  | 70.2, **64.2** (fast_cold), 64.2 to 77.8 | 70.2, **64.2** (fast_cold), 64.2 to 77.8 |
+| bandwidth_cancel_off (stretch) | reported, in GHz | 0.785, 0.713 to 0.949 | 0.858, 0.784 to 1.04 | 0.763, 0.697 to 0.93 |
+| cancel_ratio | at most 0.99 |  | 0.607, **0.653** (slow_cold), 0.463 to 0.653 | 0.534, **0.575** (slow_cold), 0.409 to 0.575 |
+| cmfb_phase_margin | at least 55 deg |  | 67.6, **60.0** (fast_cold), 60.0 to 75.9 | 67.6, **60.0** (fast_cold), 60.0 to 75.9 |
 | startup | at least 1 |  | **1** (every corner) | **1** (every corner) |
-| offset_sigma | at most 4 mV |  | **4.04** (typ, sigma of 30 samples) | **2.99** (typ, sigma of 30 samples) |
-| power | at most 8.5 mW |  | **7.88** (typ) | **7.88** (typ) |
-| eye_typical | at least 0.7 |  | **0.988** (typ) | **0.982** (typ) |
-| eye_open | at least 0.01 |  | 0.988, **0.971** (slow_cold), 0.971 to 0.99 | 0.982, **0.98** (fast_cold), 0.98 to 0.986 |
+| offset_sigma | at most 4 mV |  | **2.91** (typ, sigma of 30 samples) | **2.69** (typ, sigma of 30 samples) |
+| power | at most 8.5 mW |  | **8.09** (typ) | **8.09** (typ) |
+| eye_typical | at least 0.7 |  | **0.981** (typ) | **0.983** (typ) |
+| eye_open | at least 0.01 |  | 0.981, **0.971** (slow_cold), 0.971 to 0.989 | 0.983, **0.98** (fast_cold), 0.98 to 0.986 |
 | gain_check | at most 0 |  | **0** (every corner) | **0** (every corner) |
-| model_bandwidth | at most 10 % | 7.15, **8** (slow_cold), 2.54 to 8 | 10.5, **11.1** (slow_cold), 4.61 to 11.1 | 7.15, **8** (slow_cold), 2.54 to 8 |
+| model_bandwidth | at most 10 % | 8.61, **9.62** (slow_cold), 4.09 to 9.62 | 10.1, **11.0** (slow_cold), 4.57 to 11.0 | 8.61, **9.62** (slow_cold), 4.09 to 9.62 |
 | logic_bench | at most 0 | **0** (Icarus) |  |  |
 | logic_reset | at most 0 | **0** (Icarus) |  |  |
 | flow_setup_slack | at least 0 ns |  |  | **1.79** (routed, slow and fast) |
 | flow_hold_slack | at least 0 ns |  |  | **0.11** (routed, slow and fast) |
 | flow_route_violations | at most 0 |  |  | **0** (routed, slow and fast) |
-| bandwidth_stretch (stretch) | at least 1.8 GHz | **1.35** (typ) | **1.94** (typ) | **1.46** (typ) |
-| eye_3g (stretch) | at least 0.01 |  | 0.984, **0.981** (slow_hot), 0.981 to 0.987 | 0.983, **0.843** (slow_hot), 0.843 to 0.988 |
+| bandwidth_stretch (stretch) | at least 1.8 GHz | **1.35** (typ) | **1.81** (typ) | **1.48** (typ) |
+| eye_3g (stretch) | at least 0.01 |  | 0.986, **0.969** (slow_cold), 0.969 to 0.99 | 0.978, **0.851** (slow_hot), 0.851 to 0.987 |
 <!-- end of specification table -->
 
 The project's own rows, from the same runs:
@@ -153,31 +153,33 @@ The project's own rows, from the same runs:
 <!-- own rows: typed out by doc/tables.py, do not edit -->
 | Row | Limit | Schematic | Extracted core |
 |---|---|---|---|
-| cancel_ratio_100mhz | at most 0.99 | 0.605, **0.649** (slow_cold), 0.452 to 0.649 | 0.501, **0.538** (slow_cold), 0.376 to 0.538 |
-| cmfb_loop_gain | at least 30 dB | 40.7, **32.9** (fast_hot), 32.9 to 43.5 | 40.7, **32.9** (fast_hot), 32.9 to 43.5 |
-| cmfb_cm_error | at most 2 mV | 0.342, **1.09** (fast_hot), 0.0842 to 1.09 | 0.342, **1.09** (fast_hot), 0.0842 to 1.09 |
-| cmfb_phase_margin_mismatch | at least 55 deg | **62.3** (fast_cold sample 9), 62.3 to 72.0 | **62.3** (fast_cold sample 9), 62.3 to 72.0 |
-| cmfb_cm_error_mismatch | at most 20 mV | **16.3** (typ sample 25), 0.151 to 16.3 | **16.3** (typ sample 25), 0.151 to 16.3 |
-| supply_to_cm_100mhz (stretch) | reported, in dB | -3.28, -7.43 to -2.12 | -4.57, -8.41 to -3.12 |
-| supply_to_dm_100mhz_mismatch (stretch) | reported, in dB | -76.7 to -26.2 | -49.4 to -30.7 |
-| cancel_toggle_cm_step | at most 50 mV | 60.7, **75.9** (slow_cold), 39.1 to 75.9 | 121, **139** (fast_cold), 95.5 to 139 |
-| pair_saturation | at least 50 mV | -20.3, **-86.6** (fast_hot), -86.6 to 48.0 | -4.82, **-82.7** (fast_hot), -82.7 to 59.6 |
-| load_saturation | at least 50 mV | 25.3, **-65.8** (fast_hot), -65.8 to 101 | 34.3, **-63.9** (fast_hot), -63.9 to 108 |
-| cmfb_load_saturation | at least 50 mV | 32.8, **-59.5** (fast_hot), -59.5 to 95.6 | 42.3, **-57.1** (fast_hot), -57.1 to 103 |
-| loadsweep_bw_50ff (stretch) | reported, in GHz | 2.47, 2.1 to 2.47 | 1.85, 1.57 to 1.85 |
-| loadsweep_bw_100ff (stretch) | reported, in GHz | 2.19, 1.86 to 2.19 | 1.64, 1.4 to 1.64 |
-| loadsweep_bw_150ff (stretch) | reported, in GHz | 1.94, 1.64 to 1.94 | 1.46, 1.25 to 1.46 |
-| loadsweep_bw_200ff (stretch) | reported, in GHz | 1.7, 1.45 to 1.7 | 1.29, 1.11 to 1.29 |
-| loadsweep_bw_250ff (stretch) | reported, in GHz | 1.49, 1.27 to 1.49 | 1.14, 0.993 to 1.14 |
-| loadsweep_bw_300ff (stretch) | reported, in GHz | 1.3, 1.12 to 1.3 | 1.01, 0.887 to 1.01 |
-| loadsweep_peaking_50ff (stretch) | reported, in dB | 3.29, 2.75 to 3.29 | 1.27, 1.14 to 1.27 |
-| loadsweep_peaking_100ff (stretch) | reported, in dB | 1.83, 1.58 to 1.83 | 0.558, 0.532 to 0.558 |
-| loadsweep_peaking_150ff (stretch) | reported, in dB | 0.835, 0.762 to 0.835 | 0.0663, 0.0663 to 0.105 |
-| loadsweep_peaking_200ff (stretch) | reported, in dB | 0.184, 0.184 to 0.209 | 0 (every corner) |
+| cancel_ratio_100mhz | at most 0.99 | 0.592, **0.644** (slow_cold), 0.447 to 0.644 | 0.522, **0.568** (slow_cold), 0.396 to 0.568 |
+| cmfb_loop_gain | at least 30 dB | 41.1, **33.1** (fast_hot), 33.1 to 43.9 | 41.1, **33.1** (fast_hot), 33.1 to 43.9 |
+| cmfb_cm_error | at most 2 mV | 0.22, **1.01** (fast_hot), 0.22 to 1.01 | 0.22, **1.01** (fast_hot), 0.22 to 1.01 |
+| cmfb_phase_margin_mismatch | at least 55 deg | **58.6** (fast_cold sample 1), 58.6 to 69.3 | **58.6** (fast_cold sample 1), 58.6 to 69.3 |
+| cmfb_cm_error_mismatch | at most 20 mV | **15.0** (typ sample 4), 0.128 to 15.0 | **15.0** (typ sample 4), 0.128 to 15.0 |
+| supply_to_cm_100mhz (stretch) | reported, in dB | -2.62, -6.54 to -1.48 | -3.36, -7.34 to -2.6 |
+| supply_to_dm_100mhz_mismatch (stretch) | reported, in dB | -50.2 to -28.4 | -56.6 to -28.8 |
+| cancel_toggle_cm_step | at most 50 mV | 25.0, **29.1** (slow_cold), 24.0 to 29.1 | 34.9, **39.0** (fast_cold), 31.1 to 39.0 |
+| ratio_code_cm_settled | at most 50 mV |  | 0.22, **1.01** (fast_hot), 0.22 to 1.01 |
+| pair_saturation | at least 50 mV | -20.8, **-88.0** (fast_hot), -88.0 to 45.9 | -8.77, **-84.5** (fast_hot), -84.5 to 55.9 |
+| load_saturation | at least 50 mV | 23.9, **-67.1** (fast_hot), -67.1 to 98.8 | 31.3, **-65.2** (fast_hot), -65.2 to 105 |
+| cmfb_load_saturation | at least 50 mV | 31.7, **-60.5** (fast_hot), -60.5 to 93.5 | 39.2, **-58.6** (fast_hot), -58.6 to 100 |
+| loadsweep_least_load (stretch) | reported, in fF | 105, 96.8 to 133 | 53.1, 50.0 to 80.6 |
+| loadsweep_bw_50ff (stretch) | reported, in GHz | 2.31, 1.96 to 2.31 | 1.86, 1.58 to 1.86 |
+| loadsweep_bw_100ff (stretch) | reported, in GHz | 2.05, 1.74 to 2.05 | 1.66, 1.42 to 1.66 |
+| loadsweep_bw_150ff (stretch) | reported, in GHz | 1.81, 1.54 to 1.81 | 1.48, 1.27 to 1.48 |
+| loadsweep_bw_200ff (stretch) | reported, in GHz | 1.6, 1.37 to 1.6 | 1.31, 1.13 to 1.31 |
+| loadsweep_bw_250ff (stretch) | reported, in GHz | 1.4, 1.21 to 1.4 | 1.17, 1.01 to 1.17 |
+| loadsweep_bw_300ff (stretch) | reported, in GHz | 1.23, 1.07 to 1.23 | 1.04, 0.91 to 1.04 |
+| loadsweep_peaking_50ff (stretch) | reported, in dB | 2.88, 2.49 to 2.88 | 1.55, 1.4 to 1.55 |
+| loadsweep_peaking_100ff (stretch) | reported, in dB | 1.6, 1.44 to 1.6 | 0.788, 0.751 to 0.788 |
+| loadsweep_peaking_150ff (stretch) | reported, in dB | 0.707, 0.689 to 0.707 | 0.241, 0.241 to 0.274 |
+| loadsweep_peaking_200ff (stretch) | reported, in dB | 0.12, 0.12 to 0.177 | 0 (every corner) |
 | loadsweep_peaking_250ff (stretch) | reported, in dB | 0 (every corner) | 0 (every corner) |
 | loadsweep_peaking_300ff (stretch) | reported, in dB | 0 (every corner) | 0 (every corner) |
-| noise_input_100mhz (stretch) | reported, in nV/sqrt(Hz) | 7, 5.78 to 7.83 | 6.95, 5.74 to 7.78 |
-| noise_output_rms (stretch) | reported, in uV | 1112, 872 to 1112 | 1038, 834 to 1038 |
+| noise_input_100mhz (stretch) | reported, in nV/sqrt(Hz) | 7.04, 5.84 to 7.88 | 6.98, 5.8 to 7.82 |
+| noise_output_rms (stretch) | reported, in uV | 1124, 885 to 1124 | 1052, 845 to 1052 |
 | noise_rsil_ratio (stretch) | reported | 1, 1 to 1 | 1, 1 to 1 |
 | noise_rppd_ratio (stretch) | reported | 1, 1 to 1 | 1, 1 to 1 |
 <!-- end of own rows -->
@@ -249,16 +251,16 @@ R2 is the y-to-z transimpedance over AM, so it holds the z copy's current ratio 
 | Parameter | Unit | typ | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|---|
 | GM | mS | 11.5 | 9.25 | 11.5 | 13.9 | 10.2 |
-| ROUT | ohm | 442 | 483 | 472 | 393 | 368 |
-| CNODE | fF | 458 | 462 | 467 | 457 | 452 |
-| F_IN | GHz | 5.87 | 5.79 | 5.62 | 5.97 | 6.26 |
+| ROUT | ohm | 442 | 484 | 473 | 393 | 369 |
+| CNODE | fF | 451 | 455 | 460 | 449 | 444 |
+| F_IN | GHz | 5.83 | 5.71 | 5.58 | 5.87 | 6.23 |
 | C1 | fF | 152 | 167 | 167 | 137 | 137 |
-| R2 | ohm | 779 | 824 | 872 | 722 | 663 |
-| R3 | ohm | 202 | 218 | 219 | 186 | 185 |
-| AF |  | 0.433 | 0.404 | 0.431 | 0.454 | 0.385 |
-| AM |  | 0.943 | 0.914 | 0.905 | 0.966 | 0.953 |
-| F_Y | GHz | 1.84 | 1.48 | 1.59 | 2.23 | 1.85 |
-| F_Z | GHz | 4.51 | 3.95 | 3.91 | 5.15 | 4.95 |
+| R2 | ohm | 786 | 836 | 892 | 725 | 675 |
+| R3 | ohm | 202 | 219 | 219 | 186 | 185 |
+| AF |  | 0.435 | 0.406 | 0.433 | 0.456 | 0.387 |
+| AM |  | 0.942 | 0.913 | 0.904 | 0.965 | 0.952 |
+| F_Y | GHz | 1.77 | 1.43 | 1.53 | 2.11 | 1.78 |
+| F_Z | GHz | 3.99 | 3.41 | 3.4 | 4.71 | 4.3 |
 <!-- end of model parameters -->
 
 ## Controller implementation
