@@ -245,7 +245,7 @@ The model bench (`model` in signoff/norvic.toml, model/fit.py) takes every param
 | AF, R3 | the same run, the follower's gain from z to x and its output current per volt at z, at 100 to 200 MHz |
 | C1 | a lone copy of C1 in the same run |
 
-R2 is the y-to-z transimpedance over AM, so it holds the z copy's current ratio of 2 over the y1 copy. The conveyor cell is the schematic with the drawn wiring of the extracted core's conveyors added to its nets as capacitors to ground. The bench then runs the model in Icarus, a sine at each frequency from 100 MHz to 10 GHz, and compares its bandwidth with the whole stage's ac run at the same corner. The model's figures are in the model column of the table above. Its parameters in the sign-off run follow.
+R2 is the y-to-z transimpedance over AM, so it holds the z copy's current ratio of 2 over the y1 copy. The conveyor cell is the schematic with the drawn wiring of the extracted core's conveyors added to its nets as capacitors to ground. The bench then runs the model in Icarus, a sine at each frequency from 100 MHz to 10 GHz, and compares its bandwidth with the whole stage's ac run at the same corner. The model's figures are in the model column of the table above. Against the extracted core the model reads 4.1 to 9.6 % low (sign-off run), and against the schematic, which peaks more, 4.6 to 11.0 % low (`make schematic-run`), because the model has no phase lead from the follower. The row is judged on the extracted core. Its parameters in the sign-off run follow.
 
 <!-- model parameters: typed out by doc/tables.py, do not edit -->
 | Parameter | Unit | typ | slow_hot | slow_cold | fast_cold | fast_hot |
