@@ -734,3 +734,7 @@ Every locked row and every row of the project's own holds at the four crossings.
 
 Over 20 mismatch samples at ff_wcs (`signoff sim benches/crossings.toml ac --corner ff_wcs --samples 20 -j 2 --out build/cross-mm`, extracted core) the peaking runs from 1.07 to 1.57 dB, and sample 6 misses 1.5 dB. Every step settles. C1 could not be lowered for it, because a tenth less C1 costs about 2 % of bandwidth at the slow corners (design notes, Bandwidth at the slow corners), which would take ss_bcs under 1.2 GHz. The case stands in signoff/pending as peaking_ff_wcs_mismatch, for the code chosen per part.
 
+
+## Drawn wiring in the cmfb testbench
+
+The cmfb testbench opens the loop between the leaf cells, so it simulates their schematics, which carry no wire loads since the core was drawn. It now adds the compact core's extracted wiring as the kit's cparasitic: 43 fF on each output (its wiring less the coupling between the outputs, which a common-mode signal does not see) and 155 fF on the load gates (vctl, mostly the metal5 lanes to the CMFB capacitors in the core's corners). The sense node's 10 fF is inside the CMFB cell and is left out. With them the phase margin is 60.0 degrees at fast_cold against 60.2 degrees without, and the other corners move by less than 0.2 degrees (sign-off run).
