@@ -122,7 +122,7 @@ Draw the datasheet plots from a sign-off run's files (build/signoff/norvic by de
 
 Every plot's title names the netlist and the corners of the run it was drawn from. The script fails, and writes no plot, when a file it needs is missing or cannot be read.
 
-`bash .ci/run` does both from a clean build, after installing the packages it uses, and prints signoff/pending. The tools it expects on the machine are ngspice 45, xschem, Magic 8.3, Icarus Verilog 13, OpenROAD-flow-scripts under /opt/orfs/flow (with its OpenROAD, Yosys and KLayout) and the IHP SG13G2 kit under $PDK_ROOT. On a clean clone with 8 cores and an empty HOME the whole run took 25 minutes 37 seconds of wall time (21 and 24 minutes in earlier runs of the same design), most of it the sign-off of signoff/norvic.toml with its mismatch samples and its three planted faults (the ORFS flow takes about a minute, the controller testbench half a minute). Its figures are the ones in the results table above, identical to the local sign-off run, and the plots it draws into build/plots are identical to those in doc/. The drawn core's own configuration takes seconds.
+`bash .ci/run` does both from a clean build, after installing the packages it uses, and prints signoff/pending. The tools it expects on the machine are ngspice 45, xschem, Magic 8.3, Icarus Verilog 13, OpenROAD-flow-scripts under /opt/orfs/flow (with its OpenROAD, Yosys and KLayout) and the IHP SG13G2 kit under $PDK_ROOT. On a clean clone with 8 cores and an empty HOME the whole run took 24 minutes 1 second of wall time, most of it the sign-off of signoff/norvic.toml with its mismatch samples and its three planted faults (the ORFS flow takes about a minute, the controller testbench half a minute). Its figures are the ones in the results table above, identical to the local sign-off run, and the plots it draws into build/plots are identical to those in doc/. The drawn core's own configuration and the schematic offset configuration take under a minute each.
 
 ## Checks
 
