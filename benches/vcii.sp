@@ -89,48 +89,14 @@ let conveyor_ghz = conveyor_f/1e9
 print conveyor_ghz
 
 * transimpedance at every ratio code
-
-alterparam code=0
-reset
-op
-ac dec 50 10meg 50g
-let zt = mag(v(xdut.z))
-meas ac zt_ohm_code0 find zt at=100meg
-
-alterparam code=1
-reset
-op
-ac dec 50 10meg 50g
-let zt = mag(v(xdut.z))
-meas ac zt_ohm_code1 find zt at=100meg
-
-alterparam code=2
-reset
-op
-ac dec 50 10meg 50g
-let zt = mag(v(xdut.z))
-meas ac zt_ohm_code2 find zt at=100meg
-
-alterparam code=3
-reset
-op
-ac dec 50 10meg 50g
-let zt = mag(v(xdut.z))
-meas ac zt_ohm_code3 find zt at=100meg
-
-alterparam code=5
-reset
-op
-ac dec 50 10meg 50g
-let zt = mag(v(xdut.z))
-meas ac zt_ohm_code5 find zt at=100meg
-
-alterparam code=6
-reset
-op
-ac dec 50 10meg 50g
-let zt = mag(v(xdut.z))
-meas ac zt_ohm_code6 find zt at=100meg
+foreach code 0 1 2 3 5 6
+  alterparam code=$code
+  reset
+  op
+  ac dec 50 10meg 50g
+  let zt = mag(v(xdut.z))
+  meas ac zt_ohm_code{$code} find zt at=100meg
+end
 
 alterparam code=7
 reset
