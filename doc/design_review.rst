@@ -170,8 +170,8 @@ The new common-mode law and the new conveyor were reviewed separately, from the 
    * - D3
      - serious
      - switching cancel_en steps z from 0.669 to 1.2 V, and the output common mode moves -360 and +279 mV for about 25 ns.
-     - cancel_en hands R2's current from the z copy M3 to a matched sink M12 through complementary source switches, M6 and M18, driven by two small inverters in the cell so that the hand-over is make-before-break on both edges, and M12 copies M3's current within 1 %, so z keeps its level. A first fix, a PMOS that tied zs to z, left 96 to 139 mV on the extracted core, because M12 drew 14 % more than the z copy and the hand-over left z without current for about 0.1 ns (design notes, Common-mode move at a cancel_en edge, second look).
-     - cancel_toggle_cm_step row at every corner (31 to 39 mV on the extracted core).
+     - cancel_en hands R2's current from the z copy M3 to a matched sink M12 through complementary source switches, M6 and M18, driven by two small inverters in the cell so that, for a cancel_en edge of about 0.1 ns, the hand-over is make-before-break on both edges, and M12 copies M3's current within 1 %, so z keeps its level. A slower edge, such as a minimum-size kit buffer gives cancel_en, lets M18 go on the rising edge before M6 has pulled zs down, so z and the output common mode move further until the CMFB restores them. A first fix, a PMOS that tied zs to z, left 96 to 139 mV on the extracted core, because M12 drew 14 % more than the z copy and the hand-over left z without current for about 0.1 ns (design notes, Common-mode move at a cancel_en edge, second look).
+     - cancel_toggle_cm_step row at every corner, startup bench's 0.1 ns edge (31 to 39 mV on the extracted core).
    * - D4
      - moderate
      - the CMFB amplifier's tail is in triode at the slow corners, with 4 to 11 mV of error and 25 to 29 dB of loop gain.
@@ -222,7 +222,7 @@ Three more cases were found by working register sequences and threshold slips th
    * - T3
      - serious
      - the status was captured when sen fell. After a passing check at 1.2 V, the frame that starts a failing check at 1.08 V captures the old done and pass, and the single frame shifted after the check returns them, so a failing part is accepted.
-     - The shift register reloads the status on every edge while sen is low, so a frame reads the status as it stands when the frame starts, and a start clears done and pass.
+     - The shift register reloads the status on every edge while sen is low, so a frame reads the status as it stood at the last rising clk edge before sen rose, and a start clears done and pass.
      - logic_bench row, two successive checks with opposite results (pass then fail, fail then pass), each read by one frame.
 
 Review of the trim and macro plan

@@ -2,7 +2,9 @@
 
 // frames are shifted msb first, one bit on every rising clk edge while sen
 // is high, so a tester drives sdi and reads sdo between rising edges. sdo
-// carries the status as it stood when sen rose.
+// carries the status as it stood at the last rising clk edge before sen rose,
+// so a frame that begins in the cycle after a start frame still reads the
+// status from before the start.
 module norvic_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -72,7 +74,9 @@ module norvic_ctrl (
       sen_q <= sen;
 
       // the status is reloaded on every edge while sen is low, so a frame
-      // always reads the state of the check at its own start
+      // reads the status as it stood at the last rising edge before sen rose:
+      // a frame that begins in the cycle after a start frame's write edge
+      // still reads the status from before the start
       if (sen) shift <= {shift[6:0], sdi};
       else     shift <= status;
 

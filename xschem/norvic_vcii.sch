@@ -222,8 +222,10 @@ C {lab_pin.sym} 640 1120 0 0 {name=l_M22_g lab=h}
 C {lab_pin.sym} 680 1150 0 1 {name=l_M22_s lab=vss}
 C {lab_pin.sym} 680 1120 0 1 {name=l_M22_b lab=vss}
 T {h turns M18 on as soon as cancel_en falls, and c follows h.
-The strong pull-down of h and pull-up of c turn M6 on before
-M18 lets go, so neither edge leaves z without its current} 720 1040 0 0 0.2 0.2 {}
+For a cancel_en edge of about 0.1 ns the strong pull-down of h
+and pull-up of c turn M6 on before M18 lets go, so neither edge
+leaves z without its current. A slower rising edge lets M18 go
+before M6 has pulled zs down} 720 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 1180 0 0 {name=M16 l=0.2u w=9u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 1150 0 1 {name=l_M16_s lab=vdd}
 C {lab_pin.sym} -220 1180 0 0 {name=l_M16_g lab=pd}

@@ -23,7 +23,7 @@ Every device is the kit's sg13_lv MOS, rppd, rsil or cap_cmim. Leaf cells are xs
                                 --> cancel_en, tst_en, tst_pol, tst_hold, mux_sel[1:0], comp_clk
 ```
 
-Each VCII- cell couples its output n through C1 into the diode input y of an NMOS mirror. The mirror copies the y current to z, where R2 turns it into a voltage, and to a second output that sinks the same current from the other output nb. A source follower, AC-coupled from z and biased by its own replica, copies the voltage to x, where R3 sets its current, and its drain returns that current to n. For a differential signal each output then sees about -Af C1 R2/R3. With cancel_en low, a switch in the z copy's source opens and a matched sink takes over R2's current through a second switch, with two small inverters in each cell ordering the hand-over make-before-break, so z and every DC current keep their values. ratio_code2 to ratio_code0 trim R2, a fixed rppd at z in series with segments of one, two and four units at its vdd end, each bypassed by a PMOS, so the negative capacitance rises with the code. Code 100 is the untrimmed design, and every testbench ties the code to 100.
+Each VCII- cell couples its output n through C1 into the diode input y of an NMOS mirror. The mirror copies the y current to z, where R2 turns it into a voltage, and to a second output that sinks the same current from the other output nb. A source follower, AC-coupled from z and biased by its own replica, copies the voltage to x, where R3 sets its current, and its drain returns that current to n. For a differential signal each output then sees about -Af C1 R2/R3. With cancel_en low, a switch in the z copy's source opens and a matched sink takes over R2's current through a second switch, so z and every DC current keep their values from one state to the other. Two small inverters in each cell drive the two switches so that, for a cancel_en edge of about 0.1 ns, the hand-over is make-before-break on both edges. A slower edge, such as a minimum-size kit buffer gives this pin, breaks before it makes on the rising edge, and z and the output common mode move further until the CMFB restores them. ratio_code2 to ratio_code0 trim R2, a fixed rppd at z in series with segments of one, two and four units at its vdd end, each bypassed by a PMOS, so the negative capacitance rises with the code. Code 100 is the untrimmed design, and every testbench ties the code to 100.
 
 The output common mode is held at vcm = vsrc + 0.46 (vdd - vsrc), where vsrc is the source voltage of a replica of the input pair. The outputs therefore sit between the pair's source and vdd, with the pair and its loads sharing the headroom at every corner. Bias enters the core as three currents (ibn, ibp, ibl), each into its reference device beside its mirrors, and each conveyor has its own local reference.
 
@@ -66,7 +66,7 @@ The project's own rows in the same run:
 | Output common-mode error | at most 2 mV | 1.01 mV | fast_hot | met, schematic |
 | CMFB phase margin, 30 samples at typ and fast_cold | at least 55 deg | 58.6 deg | fast_cold | met, schematic |
 | Output common-mode error, 30 samples at typ and fast_cold | at most 20 mV | 15.0 mV | typ | met, schematic |
-| Common-mode move at a cancel_en edge | at most 50 mV | 39.0 mV | fast_cold | met, extracted core |
+| Common-mode move at a 0.1 ns cancel_en edge through 200 ohm (startup bench) | at most 50 mV | 39.0 mV | fast_cold | met, extracted core |
 | Output common mode from 1 us after a ratio code change | at most 50 mV | 1.0 mV | fast_hot | met, extracted core |
 | Saturation margin of the input pair on the eye | at least 50 mV | -84.5 mV | fast_hot | missed, out of reach (three records), extracted core |
 | Saturation margin of the fixed loads | at least 50 mV | -65.2 mV | fast_hot | missed, out of reach (three records), extracted core |

@@ -23,7 +23,7 @@ Every device is the kit's sg13_lv MOS, rppd, rsil or cap_cmim. The core (gain st
                                 --> cancel_en, tst_en, tst_pol, tst_hold, mux_sel[1:0], comp_clk
 ```
 
-Each VCII- cell couples its output n through C1 into the diode input y of an NMOS mirror. The mirror copies the y current to z, where R2 turns it into a voltage, and to a second output that sinks the same current from the other output nb. A source follower, AC-coupled from z, copies the voltage to x, where R3 sets its current, and its drain returns that current to n. For a differential signal the C1 current and the copy from the other cell cancel, and each output sees the follower's current as a negative capacitance. A capacitor across R3 holds the follower's transconductance flat past the stage's bandwidth. With cancel_en low, a switch in the z copy's source opens and a matched sink, biased from a replica of the mirror, takes over R2's current through a second switch. Two small inverters in each cell drive the two switches so that the hand-over is make-before-break on both edges, and z and every DC current keep their values.
+Each VCII- cell couples its output n through C1 into the diode input y of an NMOS mirror. The mirror copies the y current to z, where R2 turns it into a voltage, and to a second output that sinks the same current from the other output nb. A source follower, AC-coupled from z, copies the voltage to x, where R3 sets its current, and its drain returns that current to n. For a differential signal the C1 current and the copy from the other cell cancel, and each output sees the follower's current as a negative capacitance. A capacitor across R3 holds the follower's transconductance flat past the stage's bandwidth. With cancel_en low, a switch in the z copy's source opens and a matched sink, biased from a replica of the mirror, takes over R2's current through a second switch, so z and every DC current keep their values from one state to the other. Two small inverters in each cell drive the two switches so that, for a cancel_en edge of about 0.1 ns, the hand-over is make-before-break on both edges. A slower edge, such as a minimum-size kit buffer gives this pin, breaks before it makes on the rising edge, and z and the output common mode move further until the CMFB restores them.
 
 ratio_code scales the negative capacitance by trimming R2. R2 is a fixed rppd at z in series with three rppd segments of one, two and four units at its vdd end, each bypassed by a PMOS. A code bit at vdd opens its switch and leaves its segment in, so the transimpedance rises with the code, and code 100 gives the untrimmed design's ratio. The trim adds no DC current, but z's DC level moves with the code, so a code should be written while no data is received. The output common mode is settled within 1 us of a code change (ratio_code_cm_settled row).
 
@@ -71,7 +71,7 @@ The figures below are taken at five corners of the kit:
 
 ## Register map and serial protocol
 
-The control register is written and read through one 8-bit frame. A frame is shifted msb first, one bit on each rising clk edge while sen is high. The tester sets sdi and reads sdo between rising edges, normally at the falling edge. sdo carries the status as it stood when sen rose. When sen falls, the frame updates the control register, except while a check runs, when the whole frame is ignored so that the channel and cancellation stay steady until the decision.
+The control register is written and read through one 8-bit frame. A frame is shifted msb first, one bit on each rising clk edge while sen is high. The tester sets sdi and reads sdo between rising edges, normally at the falling edge. sdo carries the status as it stood at the last rising clk edge before sen rose, so a frame that begins in the cycle after a start frame still reads the status from before the start. When sen falls, the frame updates the control register, except while a check runs, when the whole frame is ignored so that the channel and cancellation stay steady until the decision.
 
 | Bit | Name | Reset | Write | Read |
 |---|---|---|---|---|
@@ -83,15 +83,17 @@ The control register is written and read through one 8-bit frame. A frame is shi
 | 7:6 | reserved | 00 | ignored | 0 |
 
 ```
-clk     _/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_
-sen     ___/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_________
-sdi     ---< b7>< b6>< b5>< b4>< b3>< b2>< b1>< b0>---
-sdo     ---< s7>< s6>< s5>< s4>< s3>< s2>< s1>< s0>---
-                                            ^ register written on the first
-                                              rising edge with sen low
+clk     _/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~\_/~
+sen     ___/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_______
+sdi     ---<b7><b6><b5><b4><b3><b2><b1><b0>--------
+sdo     -<s7><s6><s5><s4><s3><s2><s1><s0>----------
+         ^ status loaded on the last         ^ register written on the first
+           rising edge with sen low            rising edge with sen low
 ```
 
-A start clears done and pass. A start on channel 00 or 11, or while a check runs, starts nothing. A check takes 37 cycles from the edge that ends the start frame to done, so a frame that starts later reads the result. The reset state is data mode with cancellation on, so a part that is never programmed passes data.
+bN is bit N of the frame written and sN bit N of the status read. sdo changes on rising edges: s7 is on sdo from the last rising edge with sen low until the first shifting edge, and each later bit from one shifting edge to the next, half a period ahead of the sdi bit with the same index. A tester must therefore read sN at the falling edge at which it drives bN, which puts s7 at the falling edge on which sen rises.
+
+A start clears done and pass. A start on channel 00 or 11, or while a check runs, starts nothing. A check sets done on the 37th rising edge after the edge that ends the start frame, so a frame whose sen rises after the 38th reads the result. The reset state is data mode with cancellation on, so a part that is never programmed passes data.
 
 ## Gain check
 
@@ -282,7 +284,7 @@ A tester on the 100 MHz clock must change sdi and sen within 2 ns after the fall
 - At 1.08 V with the 0.9 V input common mode, the input pair and its loads cannot both keep 50 mV of saturation margin over the eye pattern. At fast_hot the margins are -84.5 mV for the pair, -65.2 mV for the fixed loads and -58.6 mV for the controlled loads, and at slow_hot -62.8, -33.8 and -5.4 mV (sign-off run, extracted core). At fast_cold they are 55.9, 105.4 and 100.1 mV. The eye, gain and bandwidth rows still hold at every corner. The margins are estimates from node voltages (see the project's rows).
 - The ratio code trims the negative capacitance in steps of 0.05 to 0.13 of code 4's value, and code 7 reaches 1.19 to 1.22 times it, short of equal steps of at most 0.12 and a span to 1.35 (vcii bench, schematic). Every code is above the one below. Code 4 is the untrimmed design, and the figures above are all at code 4.
 - At the crossing of slow devices with fast passives at 1.08 V and 95 C (outside the five corners) the bandwidth is 1.205 GHz at code 4, and at fast devices with slow passives at 1.32 V and -40 C one of 20 mismatch samples peaks by 1.57 dB (`make crossings` and a 20-sample run of the crossings configuration, extracted core). Both follow the cancellation ratio's spread with the passives, which a code chosen per part is meant to take out.
-- The output common mode moves by up to 39 mV within a few nanoseconds of a cancel_en edge, and by up to about 240 mV after a code change, and has settled within 1 us in both cases (start-up and code-change rows). cancel_en and the code are static settings, so data should not be received across a change.
+- The output common mode moves by up to 39 mV within a few nanoseconds of a 0.1 ns cancel_en edge (startup bench), and further with a slower edge. Driven from a minimum-size kit buffer it fails the 50 mV of the cancel_toggle_cm_step row. It moves by up to about 240 mV after a code change, and has settled within 1 us in both cases (start-up and code-change rows). cancel_en and the code are static settings, so data should not be received across a change.
 - A next stage lighter than 150 fF per side is cancelled harder. The peaking stays at most 1.5 dB down to 53 fF per side at typ and down to 81 fF at slow_cold, the locked corner of the highest cancellation ratio (load sweep of the sign-off run, extracted core), but only down to 136 fF at ff_wcs and 138 fF at ss_high_cold (`make crossings`, extracted core).
 - The comparator's offset is not cancelled, so parts within about 1 dB of the 9 dB threshold can be decided either way.
 - Noise figures come from .noise, since ngspice has no periodic noise analysis. The noise of the clocked comparator is not given.

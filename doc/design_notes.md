@@ -411,7 +411,7 @@ The figures were first printed with the bench's name in front (flow.setup_slack_
 
 ## Status read one frame late
 
-The controller first loaded the status into the shift register when a frame ended, so the frame that started a check read back busy with done and pass cleared, and a tester that shifted one frame well after the check read the state captured before it ran. The shift register now reloads the status on every edge while sen is low, so each frame reads the check as it stands when the frame starts. The controller testbench runs two successive checks with opposite results, each read by one frame, on a 12 dB and a 7 dB part (`make logic`).
+The controller first loaded the status into the shift register when a frame ended, so the frame that started a check read back busy with done and pass cleared, and a tester that shifted one frame well after the check read the state captured before it ran. The shift register now reloads the status on every edge while sen is low, so each frame reads the status as it stood at the last rising clk edge before sen rose. The controller testbench runs two successive checks with opposite results, each read by one frame, on a 12 dB and a 7 dB part (`make logic`).
 
 ## Reset test blind to a missing reset
 
@@ -546,7 +546,7 @@ Scratch runs of the startup deck (cm_step_off_mv and cm_step_on_mv, the worse of
 
 The inverter widths are PMOS then NMOS, and every row from the fourth on has M12 at 20 um and M17 at one 2.5 um finger.
 
-Matching the two current paths removed the DC step (z_step_mv below 0.1 mV). What was left was timing, and the two inverters order the edges as needed: h turns M18 on as soon as cancel_en falls, and M6 stays on until c has fallen one inverter later, while on the rising edge the strong pull-down of h and the strong pull-up of c, whose threshold sits high, turn M6 on before M18 lets go. Make-before-break on both edges costs less than a gap, because zs and zo must be pulled down from their floating levels before either path conducts.
+Matching the two current paths removed the DC step (z_step_mv below 0.1 mV). What was left was timing, and with the startup bench's 0.1 ns cancel_en edge the two inverters order the edges as needed: h turns M18 on as soon as cancel_en falls, and M6 stays on until c has fallen one inverter later, while on the rising edge the strong pull-down of h and the strong pull-up of c, whose threshold sits high, turn M6 on before M18 lets go. Make-before-break on both edges costs less than a gap, because zs and zo must be pulled down from their floating levels before either path conducts.
 
 M12 at the z copy's full 20 um loaded z and took 2 % off the y-to-z corner, which the trim of R2 could not spare. M12 therefore stays at 10 um at twice the z copy's density, with its gate at yr from one 2.5 um finger of M17 (the mirror unit's finger) fed 150 uA by six fingers of M16. M12 then carries 1 % less than the z copy, and z moves by 6.5 mV at typ and 5.6 mV at slow_hot between the modes (vcii bench, z_step_mv). M16's extra 75 uA per cell costs 0.18 mW at typ. With the trim in place the falling edge was worst (37 mV at fast_cold), and M19 went from 4 to 8 um so that h rises sooner.
 
