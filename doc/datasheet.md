@@ -284,7 +284,7 @@ A tester on the 100 MHz clock must change sdi and sen within 2 ns after the fall
 - At 1.08 V with the 0.9 V input common mode, the input pair and its loads cannot both keep 50 mV of saturation margin over the eye pattern. At fast_hot the margins are -84.5 mV for the pair, -65.2 mV for the fixed loads and -58.6 mV for the controlled loads, and at slow_hot -62.8, -33.8 and -5.4 mV (sign-off run, extracted core). At fast_cold they are 55.9, 105.4 and 100.1 mV. The eye, gain and bandwidth rows still hold at every corner. The margins are estimates from node voltages (see the project's rows).
 - The ratio code trims the negative capacitance in steps of 0.05 to 0.13 of code 4's value, and code 7 reaches 1.19 to 1.22 times it, short of equal steps of at most 0.12 and a span to 1.35 (vcii bench, schematic). Every code is above the one below. Code 4 is the untrimmed design, and the figures above are all at code 4.
 - At the crossing of slow devices with fast passives at 1.08 V and 95 C (outside the five corners) the bandwidth is 1.205 GHz at code 4, and at fast devices with slow passives at 1.32 V and -40 C one of 20 mismatch samples peaks by 1.57 dB (`make crossings` and a 20-sample run of the crossings configuration, extracted core). Both follow the cancellation ratio's spread with the passives, which a code chosen per part is meant to take out.
-- The output common mode moves by up to 39 mV within a few nanoseconds of a 0.1 ns cancel_en edge (startup bench), and further with a slower edge. Driven from a minimum-size kit buffer it fails the 50 mV of the cancel_toggle_cm_step row. It moves by up to about 240 mV after a code change, and has settled within 1 us in both cases (start-up and code-change rows). cancel_en and the code are static settings, so data should not be received across a change.
+- The output common mode moves by up to 39 mV within a few nanoseconds of a 0.1 ns cancel_en edge (startup bench of the sign-off run, extracted core), and further with a slower edge. Driven from a minimum-size kit buffer it fails the 50 mV of the cancel_toggle_cm_step row. It moves by up to about 240 mV after a code change (codestep bench, schematic; design notes, Output common mode after a code change), and has settled within 1 us in both cases (start-up and code-change rows). cancel_en and the code are static settings, so data should not be received across a change.
 - A next stage lighter than 150 fF per side is cancelled harder. The peaking stays at most 1.5 dB down to 53 fF per side at typ and down to 81 fF at slow_cold, the locked corner of the highest cancellation ratio (load sweep of the sign-off run, extracted core), but only down to 136 fF at ff_wcs and 138 fF at ss_high_cold (`make crossings`, extracted core).
 - The comparator's offset is not cancelled, so parts within about 1 dB of the 9 dB threshold can be decided either way.
 - Noise figures come from .noise, since ngspice has no periodic noise analysis. The noise of the clocked comparator is not given.
